@@ -1,0 +1,60 @@
+# ----------------------------------------------------------------------------
+# ports.py   Two-port S-parameters from the bench raw files
+# ----------------------------------------------------------------------------
+"""Turn the port voltages that the AC benches write into S-parameters."""
+
+from __future__ import annotations
+
+import os
+import pathlib
+
+import numpy as np
+import skrf
+
+from badsel.measure import MeasurementError, STATES
+from badsel.rawfile import read_raw
+
+Z0 = 50.0
+
+
+def run_folder() -> pathlib.Path:
+    """The bench run folder that the sign-off tool names."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        raise MeasurementError("SIGNOFF_DIR is not set, so there is no run to read")
+    return pathlib.Path(folder)
+
+
+def networks(path, states=STATES) -> list[skrf.Network]:
+    """One two-port network a state, from plots written in state, direction order.
+
+    Each port is a 1 V source behind 50 ohm and the other port is a 50-ohm
+    load, so S11 = 2 v(rfin) - 1 and S21 = 2 v(rfout) with port 1 driven.
+    """
+    plots = read_raw(path)
+    if len(plots) != 2 * states:
+        raise MeasurementError(
+            f"{path}: {len(plots)} analyses, expected {2 * states} "
+            f"({states} states, two directions)")
+
+    frequency = plots[0].vector("frequency").real
+    result = []
+    for state in range(states):
+        forward, reverse = plots[2 * state], plots[2 * state + 1]
+        for plot in (forward, reverse):
+            if not np.array_equal(plot.vector("frequency").real, frequency):
+                raise MeasurementError(f"{path}: frequency grids differ between analyses")
+
+        matrix = np.empty((frequency.size, 2, 2), dtype=complex)
+        matrix[:, 0, 0] = 2 * forward.vector("v(rfin)") - 1
+        matrix[:, 1, 0] = 2 * forward.vector("v(rfout)")
+        matrix[:, 0, 1] = 2 * reverse.vector("v(rfin)")
+        matrix[:, 1, 1] = 2 * reverse.vector("v(rfout)") - 1
+        result.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
+                                   s=matrix, z0=Z0, name=f"state{state:02d}"))
+    return result
+
+
+def stack(states: list[skrf.Network], row: int, column: int) -> np.ndarray:
+    """One S-parameter of every state, shape (states, frequencies)."""
+    return np.array([network.s[:, row, column] for network in states])

@@ -1,0 +1,230 @@
+# ----------------------------------------------------------------------------
+# switches.py   Block bench: figures of every switch in a core
+# ----------------------------------------------------------------------------
+"""Ron, Coff, junction and gate capacitance of each switch at 13.6 GHz.
+
+Run by the sign-off tool as a command bench of one core. Each switch is
+simulated alone, with its own gate resistor, under the corner's header.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import math
+import os
+import pathlib
+import re
+import subprocess
+import sys
+
+from badsel.measure import MeasurementError
+from badsel.rawfile import read_raw
+
+FREQUENCY = 13.6e9
+OMEGA     = 2 * math.pi * FREQUENCY
+SWITCH    = "sg13_lv_nmos"
+RESISTOR  = "rhigh"
+
+
+@dataclasses.dataclass
+class Device:
+    name:   str
+    nodes:  list[str]
+    model:  str
+    params: dict[str, str]
+
+
+@dataclasses.dataclass
+class Switch:
+    transistor: Device
+    resistor:   Device
+
+    @property
+    def width_um(self) -> float:
+        return spice_number(self.transistor.params["w"]) * 1e6
+
+
+# ============================================================================
+# Netlist
+# ============================================================================
+
+_NUMBER = re.compile(r"^([-+]?[0-9.]+(?:e[-+]?[0-9]+)?)(meg|[tgkmunpf])?", re.IGNORECASE)
+_SCALE  = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3,
+           "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+
+
+def spice_number(text: str) -> float:
+    match = _NUMBER.match(text.strip())
+    if not match:
+        raise MeasurementError(f"'{text}' is not a SPICE number")
+    value = float(match.group(1))
+    suffix = (match.group(2) or "").lower()
+    return value * _SCALE.get(suffix, 1.0)
+
+
+def subcircuit(netlist: str, cell: str) -> list[Device]:
+    """Instances of one subcircuit, continuation lines joined."""
+    lines = []
+    for raw in netlist.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+
+    body, inside = [], False
+    for line in lines:
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+        elif inside and words[0].lower().startswith(".ends"):
+            break
+        elif inside and words[0][0] in "xX":
+            positional = [word for word in words[1:] if "=" not in word]
+            params = dict(word.split("=", 1) for word in words[1:] if "=" in word)
+            body.append(Device(words[0], positional[:-1], positional[-1], params))
+    if not inside:
+        raise MeasurementError(f"the netlist has no subcircuit {cell}")
+    return body
+
+
+def switches(devices: list[Device]) -> list[Switch]:
+    """Transistors whose gate hangs on a gate resistor; the driver has none."""
+    resistors = [device for device in devices if device.model == RESISTOR]
+    found = []
+    for device in devices:
+        if device.model != SWITCH:
+            continue
+        gate = device.nodes[1]
+        feeding = [resistor for resistor in resistors if gate in resistor.nodes[:2]]
+        if len(feeding) > 1:
+            raise MeasurementError(f"{device.name}: gate {gate} has {len(feeding)} resistors")
+        if feeding:
+            found.append(Switch(device, feeding[0]))
+    if not found:
+        raise MeasurementError("no switch with a gate resistor was found")
+    return found
+
+
+# ============================================================================
+# Simulation
+# ============================================================================
+
+def _instance(device: Device, nodes: list[str], **changes) -> str:
+    params = dict(device.params, **changes)
+    return " ".join([device.name, *nodes, device.model,
+                     *(f"{key}={value}" for key, value in params.items())])
+
+
+def deck(header: str, switch: Switch, vdd: float, pre_layout: str | None = None) -> str:
+    """Y-parameters of one switch on and off, and its gate capacitance."""
+    changes = {} if pre_layout is None else {"pre_layout": pre_layout}
+    transistor = _instance(switch.transistor, ["d", "g", "s", "0"], **changes)
+    resistor = _instance(switch.resistor, ["ctl", "g", "0"])
+    gate_only = _instance(switch.transistor, ["0", "gd", "0", "0"], **changes).replace(
+        switch.transistor.name, switch.transistor.name + "c", 1)
+    return f"""* one switch
+{header}
+.param level={vdd}
+vd   d   0 dc 0 ac 1
+vs   s   0 dc 0 ac 0
+vctl ctl 0 dc {{level}}
+vgd  gd  0 dc {{level}} ac 1
+{transistor}
+{resistor}
+{gate_only}
+.control
+set filetype=binary
+set appendwrite
+ac lin 1 {FREQUENCY} {FREQUENCY}
+write switch.raw i(vd) i(vs) i(vgd)
+alterparam level=0
+reset
+ac lin 1 {FREQUENCY} {FREQUENCY}
+write switch.raw i(vd) i(vs)
+.endc
+.end
+"""
+
+
+def figures(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
+            pre_layout: str | None = None) -> dict[str, float]:
+    raw = folder / "switch.raw"
+    raw.unlink(missing_ok=True)
+    (folder / "switch.sp").write_text(deck(header, switch, vdd, pre_layout))
+    run = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder,
+                         capture_output=True, text=True, timeout=600)
+    if run.returncode != 0 or "error" in run.stdout.lower():
+        raise MeasurementError(f"{switch.transistor.name}: ngspice failed\n{run.stdout[-2000:]}")
+
+    plots = read_raw(raw)
+    if len(plots) != 2:
+        raise MeasurementError(f"{switch.transistor.name}: {len(plots)} analyses, expected 2")
+    on, off = plots
+
+    # Y-parameters with the drain driven; branch currents flow into the sources
+    y11_on, y21_on = -on.vector("i(vd)")[0], -on.vector("i(vs)")[0]
+    y11_off, y21_off = -off.vector("i(vd)")[0], -off.vector("i(vs)")[0]
+    gate = -on.vector("i(vgd)")[0]
+
+    return {
+        "ron_ohm": (1 / -y21_on).real,
+        "coff_ff": (-y21_off).imag / OMEGA * 1e15,
+        "cj_ff":   (y11_off + y21_off).imag / OMEGA * 1e15,
+        "cg_ff":   gate.imag / OMEGA * 1e15,
+    }
+
+
+def resistor_ohm(header: str, switch: Switch, folder: pathlib.Path) -> float:
+    (folder / "resistor.sp").write_text(f"""* gate resistor
+{header}
+vr  a 0 dc 1
+{_instance(switch.resistor, ["a", "0", "0"])}
+.control
+op
+print -i(vr)
+.endc
+.end
+""")
+    run = subprocess.run(["ngspice", "-b", "resistor.sp"], cwd=folder,
+                         capture_output=True, text=True, timeout=600)
+    match = re.search(r"-i\(vr\)\s*=\s*(\S+)", run.stdout)
+    if run.returncode != 0 or not match:
+        raise MeasurementError(f"{switch.resistor.name}: resistor run failed\n{run.stdout[-2000:]}")
+    return 1 / float(match.group(1))
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def main() -> int:
+    try:
+        cell = sys.argv[1]
+        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+        vdd = float(os.environ["SIGNOFF_VDD"])
+        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    except (IndexError, KeyError) as error:
+        print(f"switches: missing {error}: give the cell and run under the sign-off tool",
+              file=sys.stderr)
+        return 2
+
+    for switch in switches(subcircuit(netlist, cell)):
+        name = switch.transistor.name.lower().lstrip("x")
+        values = figures(header, switch, vdd, folder)
+        values["rg_kohm"] = resistor_ohm(header, switch, folder) / 1e3
+        values["tau_ns"] = values["rg_kohm"] * 1e3 * values["cg_ff"] * 1e-15 * 1e9
+        values["width_um"] = switch.width_um
+        for key, value in values.items():
+            print(f"{name}_{key} = {value:.6g}")
+
+        # Overlap with the pre-layout model, to show what extraction removes
+        if switch.transistor.params.get("pre_layout") == "0":
+            other = figures(header, switch, vdd, folder, pre_layout="1")
+            print(f"{name}_coff_prelayout_ff = {other['coff_ff']:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

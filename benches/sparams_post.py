@@ -1,0 +1,52 @@
+# ----------------------------------------------------------------------------
+# sparams_post.py   Phase, amplitude and match figures of the states
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from badsel import measure
+from badsel.ports import networks, run_folder, stack
+from badsel.touchstone import write_s2p
+
+CENTRE_HZ = 13.6e9
+
+
+def main() -> int:
+    folder = run_folder()
+    states = networks(folder / "sparams.raw")
+    frequency = states[0].f
+    centre = int(np.argmin(abs(frequency - CENTRE_HZ)))
+    if abs(frequency[centre] - CENTRE_HZ) > 1e6:
+        raise measure.MeasurementError("13.6 GHz is not on the frequency grid")
+
+    s11 = stack(states, 0, 0)
+    s21 = stack(states, 1, 0)
+    s22 = stack(states, 1, 1)
+
+    for network in states:
+        write_s2p(network, folder / f"{network.name}.s2p")
+
+    # state table at 13.6 GHz
+    relative = measure.relative_phase_deg(s21[:, centre])
+    error = measure.phase_error_deg(s21[:, centre])
+    print("state  phase_deg  error_deg  loss_db  s11_db  s22_db  (13.6 GHz)")
+    for state in range(measure.STATES):
+        print(f"{state:5d}  {relative[state]:9.2f}  {error[state]:9.2f}  "
+              f"{-20 * np.log10(abs(s21[state, centre])):7.3f}  "
+              f"{20 * np.log10(abs(s11[state, centre])):6.1f}  "
+              f"{20 * np.log10(abs(s22[state, centre])):6.1f}")
+
+    rms, worst = measure.rms_phase_error_deg(s21)
+    print(f"worst RMS phase error at {frequency[worst] / 1e9:.3f} GHz")
+    print(f"rms_phase_error_deg = {rms:.6g}")
+    print(f"rms_amplitude_error_db = {measure.rms_amplitude_error_db(s21[:, centre]):.6g}")
+    print(f"return_loss_db = {measure.return_loss_db(s11, s22):.6g}")
+    print(f"insertion_loss_max_db = {(-20 * np.log10(abs(s21[:, centre]))).max():.6g}")
+    print(f"phase_180_error_deg = {error[8]:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
