@@ -3,13 +3,17 @@
 # ----------------------------------------------------------------------------
 
 CORES    := core_22 core_45 core_90 core_180
+CORNERS  := tt ss_cold ss_hot ff_cold
+BLOCKS   := bits $(CORES:core_%=switches_%)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CORES:%=build/xschem/%.spice)
 CONFIGS  := $(wildcard signoff/*.toml)
 CONFIGS  := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON   ?= python3
 
-.PHONY: all setup netlists sparams check test signoff clean
+export PDK := ihp-sg13g2
+
+.PHONY: all setup netlists sparams blocks check test signoff clean
 
 all: netlists
 
@@ -42,6 +46,23 @@ build/xschem/%.spice: xschem/%.sch
 sparams: netlists
 	signoff sim signoff/badsel.toml sparams --corner tt
 	@cat build/signoff/badsel.sim.sparams/spec/sparams/tt/post.log
+
+# ============================================================================
+# Block benches: switch figures and bits alone, every corner
+# ============================================================================
+
+# No row reads these figures, so signoff run skips them; they feed the
+# error budget and, later, the model
+blocks: netlists
+	@mkdir -p build/blocks
+	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
+	    log=build/blocks/$$bench.$$corner.log; \
+	    signoff sim signoff/badsel.toml $$bench --corner $$corner > $$log 2>&1 \
+	        || { cat $$log; exit 1; }; \
+	    grep -q "^$$bench $$corner: .* = \|^$$bench $$corner: [a-z0-9_]*=" $$log \
+	        || { cat $$log; echo "$$bench $$corner printed no figure"; exit 1; }; \
+	    head -1 $$log | cut -c1-160; \
+	done; done
 
 # ============================================================================
 # Tests and sign-off

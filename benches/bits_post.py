@@ -1,0 +1,45 @@
+# ----------------------------------------------------------------------------
+# bits_post.py   Step, loss and match of each bit alone
+# ----------------------------------------------------------------------------
+
+import sys
+
+import numpy as np
+
+from badsel.measure import MeasurementError
+from badsel.ports import run_folder
+from badsel.rawfile import read_raw
+
+BITS    = {"22": 22.5, "45": 45.0, "90": 90.0, "180": 180.0}
+EDGES   = {"low": 0, "mid": 20, "high": 40}
+
+
+def main() -> int:
+    plots = read_raw(run_folder() / "bits.raw")
+    if len(plots) != 4:
+        raise MeasurementError(f"bits.raw holds {len(plots)} analyses, expected 4")
+    if plots[0].vector("frequency").size != 41:
+        raise MeasurementError("expected 41 points from 13.4 to 13.8 GHz")
+
+    # plots: reference forward, reference reverse, delay forward, delay reverse
+    for bit, ideal in BITS.items():
+        s21, s11, s22 = [], [], []
+        for state in (0, 1):
+            forward, reverse = plots[2 * state], plots[2 * state + 1]
+            s11.append(2 * forward.vector(f"v(in{bit})") - 1)
+            s21.append(2 * forward.vector(f"v(out{bit})"))
+            s22.append(2 * reverse.vector(f"v(out{bit})") - 1)
+
+        step = np.degrees(np.angle(s21[0]) - np.angle(s21[1])) % 360.0
+        match = -20 * np.log10(np.abs(np.concatenate(s11 + s22)))
+        for edge, index in EDGES.items():
+            print(f"bit{bit}_step_{edge}_deg = {step[index]:.6g}")
+        print(f"bit{bit}_error_mid_deg = {step[20] - ideal:.6g}")
+        print(f"bit{bit}_loss_reference_db = {-20 * np.log10(abs(s21[0][20])):.6g}")
+        print(f"bit{bit}_loss_delay_db = {-20 * np.log10(abs(s21[1][20])):.6g}")
+        print(f"bit{bit}_return_loss_db = {match.min():.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
