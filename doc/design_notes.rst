@@ -49,8 +49,31 @@ the 90-degree step 92.4 and 86.8 (bench bits). The cascade RMS phase error
 is 8.48 degrees at ss_hot and 9.56 at ff_cold against 8. The nodes of the T
 sections are almost wholly junction capacitance, which moves +11 % at
 ss_hot and −10 % at ff_cold, and the shunt branch factor of about 1.65
-magnifies it. This is the first recorded attempt at the row. It is not
-fixed, and the row stays on the pending list.
+magnifies it.
+
+Three attempts are recorded, each on the 180-degree bit alone (bits bench
+conditions, tt, ss_hot and ff_cold).
+
+===  ================================================  =====================
+#    Change                                            180-degree step at
+                                                       ss_hot / ff_cold
+===  ================================================  =====================
+1    first cut, spirals tuned at tt                    +5.4° / −5.4°
+2    spirals and widths tuned on the three corners     +5.4° / −5.4°
+     together                                          (no move)
+3    series switches from 160/200 to 400/500 µm,       +8.5/−6.7° to
+     spirals retuned at tt                             +6.0/−4.4°, with
+                                                       return loss down to
+                                                       8 dB at the widest
+===  ================================================  =====================
+
+Wider series switches put more of the step into the arms, whose
+off-capacitance moves against the junctions, but they load the ports and
+spoil the match long before the spread is halved. Neither spirals nor widths
+reach the ±2.1-degree allocation in this topology. The row stays on the
+pending list. What is left to try is a node capacitance split between
+junction and overlap, and the 180-degree bit built from two cascaded
+90-degree sections.
 
 6. Outside wire loads carry the 180-degree step
 ===============================================

@@ -35,7 +35,8 @@ The findings, their fixes and their coverage are listed below.
        path is part of every bit's loss.
      - noise bench at ss_hot (85 C, rhigh bcs): 6.30 dB. Block benches give
        Z0·ΣCg/τ = 0.063 for the 180-degree bit at ss_hot, above the 0.06
-       budget line (error budget, section 5). switching bench at ss_cold.
+       budget line (error budget, section 5). switching bench at ss_cold:
+       1.62 ns against 10.
    * - R2
      - With a line as the reference state each step grows with frequency.
        The 180-degree bit reaches −6.6 and +6.4 degrees at the band edges
@@ -90,8 +91,9 @@ The findings, their fixes and their coverage are listed below.
      - stretch row only
      - Transient benches use a −10 dBm tone. Stacking is left for the
        linearity work.
-     - linearity bench (stretch row, tt). function and switching at
-       −10 dBm.
+     - linearity bench (stretch row, tt): state 15 compresses at
+       +1.85 dBm, so the case held and the stretch row is missed. State 0
+       compresses near +12 dBm. function and switching use −10 dBm.
    * - R9
      - One device per finger after extraction makes the function transient
        take minutes per corner.
@@ -99,7 +101,9 @@ The findings, their fixes and their coverage are listed below.
      - Fingers of 4 µm or more, codes held at most 8 ns in the function
        bench, an AC mismatch bench.
      - .ci/run prints the wall time of the block benches and of make check.
-       The README records the time of each bench at tt.
+       One core at tt took 70 s for function, 22 s for switching, 5 s for
+       idle and 60 s for linearity (``time signoff sim``). The whole
+       ``signoff run`` took 94 s on 8 cores.
    * - R10
      - The plan gave X_N = tan(Δφ/2) for a π too, and said ff has the lowest
        off-capacitance.
