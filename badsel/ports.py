@@ -25,6 +25,14 @@ def run_folder() -> pathlib.Path:
     return pathlib.Path(folder)
 
 
+def run_plots(filename: str, count: int) -> list:
+    """The analyses that a bench wrote to one raw file of its run folder."""
+    plots = read_raw(run_folder() / filename)
+    if len(plots) != count:
+        raise MeasurementError(f"{filename} holds {len(plots)} analyses, expected {count}")
+    return plots
+
+
 def networks(path, states=STATES) -> list[skrf.Network]:
     """One two-port network a state, from plots written in state, direction order.
 

@@ -163,7 +163,7 @@ def figures(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
     on, off = plots
 
     # Y-parameters with the drain driven; branch currents flow into the sources
-    y11_on, y21_on = -on.vector("i(vd)")[0], -on.vector("i(vs)")[0]
+    y21_on = -on.vector("i(vs)")[0]
     y11_off, y21_off = -off.vector("i(vd)")[0], -off.vector("i(vs)")[0]
     gate = -on.vector("i(vgd)")[0]
 

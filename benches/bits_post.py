@@ -7,17 +7,14 @@ import sys
 import numpy as np
 
 from badsel.measure import MeasurementError
-from badsel.ports import run_folder
-from badsel.rawfile import read_raw
+from badsel.ports import run_plots
 
 BITS    = {"22": 22.5, "45": 45.0, "90": 90.0, "180": 180.0}
 EDGES   = {"low": 0, "mid": 20, "high": 40}
 
 
 def main() -> int:
-    plots = read_raw(run_folder() / "bits.raw")
-    if len(plots) != 4:
-        raise MeasurementError(f"bits.raw holds {len(plots)} analyses, expected 4")
+    plots = run_plots("bits.raw", 4)
     if plots[0].vector("frequency").size != 41:
         raise MeasurementError("expected 41 points from 13.4 to 13.8 GHz")
 

@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 from badsel import measure
-from badsel.ports import run_folder
-from badsel.rawfile import read_raw
+from badsel.ports import run_plots
 
 TONE_HZ        = 13.6e9
 WINDOW_PERIODS = 13
@@ -33,10 +32,7 @@ def holds(time, pins):
 
 
 def main() -> int:
-    plots = read_raw(run_folder() / "function.raw")
-    if len(plots) != 1:
-        raise measure.MeasurementError(f"function.raw holds {len(plots)} analyses, expected 1")
-    plot = plots[0]
+    plot, = run_plots("function.raw", 1)
     time = plot.vector("time").real
     output = plot.vector("v(rfout)").real
     pins = np.array([plot.vector(name).real for name in PINS])

@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 from badsel import measure
-from badsel.ports import run_folder
-from badsel.rawfile import read_raw
+from badsel.ports import run_plots
 
 TONE_HZ        = 13.6e9
 WINDOW_PERIODS = 13
@@ -31,10 +30,7 @@ def plateaus(time, level):
 
 
 def main() -> int:
-    plots = read_raw(run_folder() / "linearity.raw")
-    if len(plots) != 1:
-        raise measure.MeasurementError(f"linearity.raw holds {len(plots)} analyses, expected 1")
-    plot = plots[0]
+    plot, = run_plots("linearity.raw", 1)
     time = plot.vector("time").real
     level = plot.vector("v(dbm)").real
     source = plot.vector("v(s1)").real

@@ -7,14 +7,11 @@ import sys
 import numpy as np
 
 from badsel.measure import MeasurementError
-from badsel.ports import run_folder
-from badsel.rawfile import read_raw
+from badsel.ports import run_plots
 
 
 def main() -> int:
-    plots = read_raw(run_folder() / "mismatch.raw")
-    if len(plots) != 2:
-        raise MeasurementError(f"mismatch.raw holds {len(plots)} analyses, expected states 0 and 8")
+    plots = run_plots("mismatch.raw", 2)
 
     reference, delayed = (plot.vector("v(rfout)")[0] for plot in plots)
     if reference == 0 or delayed == 0:

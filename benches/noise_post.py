@@ -7,14 +7,11 @@ import sys
 import numpy as np
 
 from badsel import measure
-from badsel.ports import run_folder
-from badsel.rawfile import read_raw
+from badsel.ports import run_plots
 
 
 def main() -> int:
-    plots = read_raw(run_folder() / "noise.raw")
-    if len(plots) != measure.STATES:
-        raise measure.MeasurementError(f"noise.raw holds {len(plots)} analyses, expected 16")
+    plots = run_plots("noise.raw", measure.STATES)
 
     # ngspice gives noise spectra in V/sqrt(Hz)
     figures = []

@@ -7,8 +7,7 @@ import sys
 import numpy as np
 
 from badsel import measure
-from badsel.ports import run_folder
-from badsel.rawfile import read_raw
+from badsel.ports import run_plots
 
 TONE_HZ      = 13.6e9
 TOL_DEG      = 5.0
@@ -35,10 +34,7 @@ def settle_ns(time, output, step, stop):
 
 
 def main() -> int:
-    plots = read_raw(run_folder() / "switching.raw")
-    if len(plots) != 1:
-        raise measure.MeasurementError(f"switching.raw holds {len(plots)} analyses, expected 1")
-    plot = plots[0]
+    plot, = run_plots("switching.raw", 1)
     time = plot.vector("time").real
     output = plot.vector("v(rfout)").real
     word = plot.vector("v(word)").real
