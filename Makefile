@@ -59,7 +59,7 @@ blocks: netlists
 	    log=build/blocks/$$bench.$$corner.log; \
 	    signoff sim signoff/badsel.toml $$bench --corner $$corner > $$log 2>&1 \
 	        || { cat $$log; exit 1; }; \
-	    grep -q "^$$bench $$corner: .* = \|^$$bench $$corner: [a-z0-9_]*=" $$log \
+	    grep -q "^$$bench $$corner: [a-z0-9_]*=" $$log \
 	        || { cat $$log; echo "$$bench $$corner printed no figure"; exit 1; }; \
 	    head -1 $$log | cut -c1-160; \
 	done; done

@@ -33,31 +33,31 @@ def run_plots(filename: str, count: int) -> list:
     return plots
 
 
-def networks(path, states=STATES) -> list[skrf.Network]:
+def networks(plots, states=STATES, ports=("v(rfin)", "v(rfout)")) -> list[skrf.Network]:
     """One two-port network a state, from plots written in state, direction order.
 
     Each port is a 1 V source behind 50 ohm and the other port is a 50-ohm
-    load, so S11 = 2 v(rfin) - 1 and S21 = 2 v(rfout) with port 1 driven.
+    load, so S11 = 2 v(port 1) - 1 and S21 = 2 v(port 2) with port 1 driven.
     """
-    plots = read_raw(path)
     if len(plots) != 2 * states:
         raise MeasurementError(
-            f"{path}: {len(plots)} analyses, expected {2 * states} "
+            f"{len(plots)} analyses, expected {2 * states} "
             f"({states} states, two directions)")
 
+    first, second = ports
     frequency = plots[0].vector("frequency").real
     result = []
     for state in range(states):
         forward, reverse = plots[2 * state], plots[2 * state + 1]
         for plot in (forward, reverse):
             if not np.array_equal(plot.vector("frequency").real, frequency):
-                raise MeasurementError(f"{path}: frequency grids differ between analyses")
+                raise MeasurementError("frequency grids differ between analyses")
 
         matrix = np.empty((frequency.size, 2, 2), dtype=complex)
-        matrix[:, 0, 0] = 2 * forward.vector("v(rfin)") - 1
-        matrix[:, 1, 0] = 2 * forward.vector("v(rfout)")
-        matrix[:, 0, 1] = 2 * reverse.vector("v(rfin)")
-        matrix[:, 1, 1] = 2 * reverse.vector("v(rfout)") - 1
+        matrix[:, 0, 0] = 2 * forward.vector(first) - 1
+        matrix[:, 1, 0] = 2 * forward.vector(second)
+        matrix[:, 0, 1] = 2 * reverse.vector(first)
+        matrix[:, 1, 1] = 2 * reverse.vector(second) - 1
         result.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"),
                                    s=matrix, z0=Z0, name=f"state{state:02d}"))
     return result

@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from badsel.measure import MeasurementError
-from badsel.ports import run_plots
+from badsel.ports import networks, run_plots
 
 BITS    = {"22": 22.5, "45": 45.0, "90": 90.0, "180": 180.0}
 EDGES   = {"low": 0, "mid": 20, "high": 40}
@@ -20,15 +20,12 @@ def main() -> int:
 
     # plots: reference forward, reference reverse, delay forward, delay reverse
     for bit, ideal in BITS.items():
-        s21, s11, s22 = [], [], []
-        for state in (0, 1):
-            forward, reverse = plots[2 * state], plots[2 * state + 1]
-            s11.append(2 * forward.vector(f"v(in{bit})") - 1)
-            s21.append(2 * forward.vector(f"v(out{bit})"))
-            s22.append(2 * reverse.vector(f"v(out{bit})") - 1)
+        states = networks(plots, states=2, ports=(f"v(in{bit})", f"v(out{bit})"))
+        s21 = [network.s[:, 1, 0] for network in states]
+        match = -20 * np.log10(np.abs(np.concatenate(
+            [network.s[:, port, port] for network in states for port in (0, 1)])))
 
         step = np.degrees(np.angle(s21[0]) - np.angle(s21[1])) % 360.0
-        match = -20 * np.log10(np.abs(np.concatenate(s11 + s22)))
         for edge, index in EDGES.items():
             print(f"bit{bit}_step_{edge}_deg = {step[index]:.6g}")
         print(f"bit{bit}_error_mid_deg = {step[20] - ideal:.6g}")

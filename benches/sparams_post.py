@@ -7,7 +7,7 @@ import sys
 import numpy as np
 
 from badsel import measure
-from badsel.ports import networks, run_folder, stack
+from badsel.ports import networks, run_folder, run_plots, stack
 from badsel.touchstone import write_s2p
 
 CENTRE_HZ = 13.6e9
@@ -15,7 +15,7 @@ CENTRE_HZ = 13.6e9
 
 def main() -> int:
     folder = run_folder()
-    states = networks(folder / "sparams.raw")
+    states = networks(run_plots("sparams.raw", 2 * measure.STATES))
     frequency = states[0].f
     centre = int(np.argmin(abs(frequency - CENTRE_HZ)))
     if abs(frequency[centre] - CENTRE_HZ) > 1e6:

@@ -10,6 +10,7 @@ import pytest
 
 from badsel.measure import MeasurementError
 from badsel.ports import networks, stack
+from badsel.rawfile import read_raw
 
 F0    = 13.6e9
 OMEGA = 2 * math.pi * F0
@@ -67,7 +68,7 @@ def raw(tmp_path_factory):
 
 @pytest.fixture(scope="module")
 def states(raw):
-    return networks(raw, states=3)
+    return networks(read_raw(raw), states=3)
 
 
 def test_through_is_unity(states):
@@ -96,4 +97,4 @@ def test_stack_orders_states(states):
 
 def test_wrong_state_count_fails(raw):
     with pytest.raises(MeasurementError, match="expected 32"):
-        networks(raw)
+        networks(read_raw(raw))
