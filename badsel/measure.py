@@ -11,6 +11,7 @@ import numpy as np
 
 STATES    = 16
 STEP_DEG  = 22.5
+CENTRE_HZ = 13.6e9          # band centre, and the tone of the transient benches
 BOLTZMANN = 1.380649e-23
 
 _IDEAL_DEG = STEP_DEG * np.arange(STATES)

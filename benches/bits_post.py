@@ -25,12 +25,13 @@ def main() -> int:
         match = -20 * np.log10(np.abs(np.concatenate(
             [network.s[:, port, port] for network in states for port in (0, 1)])))
 
+        mid = EDGES["mid"]
         step = np.degrees(np.angle(s21[0]) - np.angle(s21[1])) % 360.0
         for edge, index in EDGES.items():
             print(f"bit{bit}_step_{edge}_deg = {step[index]:.6g}")
-        print(f"bit{bit}_error_mid_deg = {step[20] - ideal:.6g}")
-        print(f"bit{bit}_loss_reference_db = {-20 * np.log10(abs(s21[0][20])):.6g}")
-        print(f"bit{bit}_loss_delay_db = {-20 * np.log10(abs(s21[1][20])):.6g}")
+        print(f"bit{bit}_error_mid_deg = {step[mid] - ideal:.6g}")
+        print(f"bit{bit}_loss_reference_db = {-20 * np.log10(abs(s21[0][mid])):.6g}")
+        print(f"bit{bit}_loss_delay_db = {-20 * np.log10(abs(s21[1][mid])):.6g}")
         print(f"bit{bit}_return_loss_db = {match.min():.6g}")
     return 0
 

@@ -9,7 +9,6 @@ import numpy as np
 from badsel import measure
 from badsel.ports import run_plots
 
-TONE_HZ        = 13.6e9
 WINDOW_PERIODS = 13
 PINS           = ("v(p0)", "v(p1)", "v(p2)", "v(p3)")
 
@@ -44,13 +43,13 @@ def main() -> int:
         raise measure.MeasurementError(f"the sweep applied codes {words}, not each of 0 to 15 once")
 
     # output phase over the last periods of each hold
-    window = WINDOW_PERIODS / TONE_HZ
+    window = WINDOW_PERIODS / measure.CENTRE_HZ
     phase = np.empty(measure.STATES)
     for word, start, stop in found:
         if stop - start < window:
             raise measure.MeasurementError(
                 f"code {word} is held {(stop - start) * 1e9:.3f} ns, shorter than the window")
-        phase[word] = measure.tone_phase_deg(time, output, TONE_HZ, stop - window, stop)
+        phase[word] = measure.tone_phase_deg(time, output, measure.CENTRE_HZ, stop - window, stop)
 
     # state table
     relative = np.mod(phase[0] - phase, 360.0)

@@ -9,7 +9,6 @@ import numpy as np
 from badsel import measure
 from badsel.ports import run_plots
 
-TONE_HZ        = 13.6e9
 WINDOW_PERIODS = 13
 Z0             = 50.0
 AGREEMENT_DB   = 0.1
@@ -37,14 +36,14 @@ def main() -> int:
     output = plot.vector("v(rfout)").real
 
     # tone amplitudes over the last periods of each step
-    window = WINDOW_PERIODS / TONE_HZ
+    window = WINDOW_PERIODS / measure.CENTRE_HZ
     input_dbm, output_dbm = [], []
     for setting, start, stop in plateaus(time, level):
         if stop - start < window:
             raise measure.MeasurementError(
                 f"the {setting:.2f} dBm step is flat for {(stop - start) * 1e9:.3f} ns, shorter than the window")
-        emf = measure.tone_amplitude(time, source, TONE_HZ, stop - window, stop)
-        swing = measure.tone_amplitude(time, output, TONE_HZ, stop - window, stop)
+        emf = measure.tone_amplitude(time, source, measure.CENTRE_HZ, stop - window, stop)
+        swing = measure.tone_amplitude(time, output, measure.CENTRE_HZ, stop - window, stop)
         available = dbm(emf**2 / (8.0 * Z0))
         if abs(available - setting) > AGREEMENT_DB:
             raise measure.MeasurementError(

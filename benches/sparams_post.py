@@ -10,15 +10,13 @@ from badsel import measure
 from badsel.ports import networks, run_folder, run_plots, stack
 from badsel.touchstone import write_s2p
 
-CENTRE_HZ = 13.6e9
-
 
 def main() -> int:
     folder = run_folder()
     states = networks(run_plots("sparams.raw", 2 * measure.STATES))
     frequency = states[0].f
-    centre = int(np.argmin(abs(frequency - CENTRE_HZ)))
-    if abs(frequency[centre] - CENTRE_HZ) > 1e6:
+    centre = int(np.argmin(abs(frequency - measure.CENTRE_HZ)))
+    if abs(frequency[centre] - measure.CENTRE_HZ) > 1e6:
         raise measure.MeasurementError("13.6 GHz is not on the frequency grid")
 
     s11 = stack(states, 0, 0)

@@ -9,7 +9,6 @@ import numpy as np
 from badsel import measure
 from badsel.ports import run_plots
 
-TONE_HZ      = 13.6e9
 TOL_DEG      = 5.0
 DRIFT_DEG    = 0.5
 TAIL_SECONDS = 2e-9
@@ -22,15 +21,15 @@ def settle_ns(time, output, step, stop):
 
     # The helper takes the last window as the final phase, so the hold must
     # end with the phase at rest or the figure reads short.
-    late = measure.tone_phase_deg(time, output, TONE_HZ, stop - TAIL_SECONDS, stop)
-    early = measure.tone_phase_deg(time, output, TONE_HZ, stop - 2 * TAIL_SECONDS, stop - TAIL_SECONDS)
+    late = measure.tone_phase_deg(time, output, measure.CENTRE_HZ, stop - TAIL_SECONDS, stop)
+    early = measure.tone_phase_deg(time, output, measure.CENTRE_HZ, stop - 2 * TAIL_SECONDS, stop - TAIL_SECONDS)
     drift = abs((late - early + 180.0) % 360.0 - 180.0)
     if drift > DRIFT_DEG:
         raise measure.MeasurementError(
             f"phase still moves {drift:.3f} deg over the last {2 * TAIL_SECONDS * 1e9:.0f} ns of the"
             f" hold from {step * 1e9:.3f} ns")
 
-    return measure.settling_time_ns(time, output, TONE_HZ, step, tol_deg=TOL_DEG)
+    return measure.settling_time_ns(time, output, measure.CENTRE_HZ, step, tol_deg=TOL_DEG)
 
 
 def main() -> int:
