@@ -70,7 +70,8 @@ def _wrap_360(degrees):
     return np.where(wrapped >= 360.0, 0.0, wrapped)
 
 
-def _wrap_180(degrees):
+def wrap_180(degrees):
+    """Angle in degrees folded into (-180, 180]."""
     wrapped = 180.0 - np.mod(180.0 - np.asarray(degrees, dtype=float), 360.0)
     return np.where(wrapped <= -180.0, 180.0, wrapped)
 
@@ -89,7 +90,7 @@ def relative_phase_deg(s21) -> np.ndarray:
 def phase_error_deg(s21) -> np.ndarray:
     """Relative phase minus n*22.5, in (-180, 180]."""
     relative = relative_phase_deg(s21)
-    return _wrap_180(relative - _ideal(relative.shape))
+    return wrap_180(relative - _ideal(relative.shape))
 
 
 def rms_phase_error_deg(s21) -> tuple[float, int]:
@@ -102,11 +103,22 @@ def rms_phase_error_deg(s21) -> tuple[float, int]:
     return float(rms[worst]), worst
 
 
+def step_deg(reference, delayed) -> np.ndarray:
+    """Lag of the delayed S21 behind the reference S21, in [0, 360)."""
+    reference = _array(reference, "reference", np.complex128)
+    delayed = _array(delayed, "delayed", np.complex128)
+    if reference.shape != delayed.shape:
+        raise MeasurementError(f"reference has shape {reference.shape} but delayed has {delayed.shape}")
+    if np.any(reference == 0) or np.any(delayed == 0):
+        raise MeasurementError("zero transmission in one state, phase undefined")
+    return _wrap_360(np.degrees(np.angle(reference) - np.angle(delayed)))
+
+
 def max_state_error_deg(phase_deg) -> float:
     """Largest |phase error| from 16 absolute output phases in degrees."""
     phase = _states(phase_deg, "phase_deg", dtype=np.float64, ndims=(1,))
     relative = _wrap_360(phase[0] - phase)
-    return float(np.max(np.abs(_wrap_180(relative - _IDEAL_DEG))))
+    return float(np.max(np.abs(wrap_180(relative - _IDEAL_DEG))))
 
 
 # ============================================================================
@@ -263,7 +275,7 @@ def settling_time_ns(t, v, f0, t_step, tol_deg=5.0, window_periods=2) -> float:
             " so there is no final phase"
         )
 
-    late = np.nonzero(np.abs(_wrap_180(phase - phase[-1])) > tol_deg)[0]
+    late = np.nonzero(np.abs(wrap_180(phase - phase[-1])) > tol_deg)[0]
     if late.size == 0:
         return 0.0
     return float((late[-1] + 1) * window * 1e9)

@@ -6,7 +6,7 @@ import sys
 
 import numpy as np
 
-from badsel.measure import MeasurementError
+from badsel.measure import MeasurementError, step_deg
 from badsel.ports import networks, run_plots
 
 BITS    = {"22": 22.5, "45": 45.0, "90": 90.0, "180": 180.0}
@@ -26,10 +26,12 @@ def main() -> int:
             [network.s[:, port, port] for network in states for port in (0, 1)])))
 
         mid = EDGES["mid"]
-        step = np.degrees(np.angle(s21[0]) - np.angle(s21[1])) % 360.0
+        step = step_deg(s21[0], s21[1])
         for edge, index in EDGES.items():
             print(f"bit{bit}_step_{edge}_deg = {step[index]:.6g}")
         print(f"bit{bit}_error_mid_deg = {step[mid] - ideal:.6g}")
+        for state, name in ((0, "reference"), (1, "delay")):
+            print(f"bit{bit}_lag_{name}_deg = {-np.degrees(np.angle(s21[state][mid])):.6g}")
         print(f"bit{bit}_loss_reference_db = {-20 * np.log10(abs(s21[0][mid])):.6g}")
         print(f"bit{bit}_loss_delay_db = {-20 * np.log10(abs(s21[1][mid])):.6g}")
         print(f"bit{bit}_return_loss_db = {match.min():.6g}")

@@ -4,9 +4,7 @@
 
 import sys
 
-import numpy as np
-
-from badsel.measure import MeasurementError
+from badsel.measure import step_deg
 from badsel.ports import run_plots
 
 
@@ -14,11 +12,7 @@ def main() -> int:
     plots = run_plots("mismatch.raw", 2)
 
     reference, delayed = (plot.vector("v(rfout)")[0] for plot in plots)
-    if reference == 0 or delayed == 0:
-        raise MeasurementError("no output in state 0 or state 8")
-
-    phase = np.degrees(np.angle(reference) - np.angle(delayed)) % 360.0
-    print(f"phase_180_deg = {phase:.6g}")
+    print(f"phase_180_deg = {float(step_deg(reference, delayed)):.6g}")
     return 0
 
 

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# sensitivity.py   Bit step and loss against switch width
+# sensitivity.py   Bit step and loss against width and node load
 # ----------------------------------------------------------------------------
-"""Rerun the bits bench with every switch of one core 10 % wider.
+"""Rerun the bits bench with one change at a time.
+
+    sensitivity.py width [CORNER]   every switch of one core 10 % wider
+    sensitivity.py node [CORNER]    1 fF more at one node of a bit
 
 Needs a finished `signoff sim signoff/badsel.toml bits --corner CORNER`,
-whose assembled deck and cells are reused with the widths changed.
+whose assembled deck and cells are reused with the change made.
 """
 
 import os
@@ -16,9 +19,16 @@ import subprocess
 import sys
 import tempfile
 
-CORES = ("22", "45", "90", "180")
-SCALE = 1.10
+CORES  = ("22", "45", "90", "180")
+SCALE  = 1.10
+PROBE  = "1f"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+# nodes of each bit, from its subcircuit line
+NODES = {
+    "90":  ("in", "mid", "shm"),
+    "180": ("in", "m1", "sh1"),
+}
 
 
 def widen(cells: str, core: str) -> str:
@@ -36,7 +46,17 @@ def widen(cells: str, core: str) -> str:
     return "\n".join(out) + "\n"
 
 
+def load(deck: str, bit: str, node: str) -> str:
+    """Add the probe capacitor to one node inside the bit's subcircuit."""
+    end = f".ends bit_{bit}"
+    if end not in deck:
+        sys.exit(f"the bits deck has no subcircuit bit_{bit}")
+    return deck.replace(end, f"cprobe {node} vss {PROBE}\n{end}", 1)
+
+
 def figures(folder: pathlib.Path) -> dict:
+    for stale in folder.glob("*.raw"):
+        stale.unlink()
     run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True)
     if run.returncode:
         sys.exit(f"ngspice failed in {folder}")
@@ -47,8 +67,44 @@ def figures(folder: pathlib.Path) -> dict:
     return {name: float(value) for name, value in FIGURE.findall(post.stdout)}
 
 
+def variant(base: pathlib.Path, name: str, filename: str, change) -> dict:
+    folder = base.parent / name
+    shutil.copytree(base, folder)
+    path = folder / filename
+    path.write_text(change(path.read_text()))
+    return figures(folder)
+
+
+# ============================================================================
+# Reports
+# ============================================================================
+
+def width_report(base: pathlib.Path, nominal: dict, corner: str) -> None:
+    print(f"switch width +10 % at {corner}")
+    print("bit   step_deg  loss_reference_db  loss_delay_db")
+    for core in CORES:
+        wide = variant(base, f"wide{core}", "cells.spice", lambda text: widen(text, core))
+        change = {key: wide[f"bit{core}_{key}"] - nominal[f"bit{core}_{key}"]
+                  for key in ("step_mid_deg", "loss_reference_db", "loss_delay_db")}
+        print(f"{core:>4}  {change['step_mid_deg']:8.2f}  {change['loss_reference_db']:17.3f}"
+              f"  {change['loss_delay_db']:13.3f}")
+
+
+def node_report(base: pathlib.Path, nominal: dict, corner: str) -> None:
+    print(f"lag gained per {PROBE}F at 13.6 GHz, {corner}")
+    print("bit   node   reference_deg  delay_deg  step_deg")
+    for bit, nodes in NODES.items():
+        for node in nodes:
+            loaded = variant(base, f"load{bit}{node}", "run.sp", lambda text: load(text, bit, node))
+            reference, delay = (loaded[f"bit{bit}_lag_{state}_deg"] - nominal[f"bit{bit}_lag_{state}_deg"]
+                                for state in ("reference", "delay"))
+            print(f"{bit:>4}  {node:<5}  {reference:13.3f}  {delay:9.3f}  {delay - reference:8.3f}")
+
+
 def main() -> int:
-    corner = sys.argv[1] if len(sys.argv) > 1 else "tt"
+    if len(sys.argv) < 2 or sys.argv[1] not in ("width", "node"):
+        sys.exit("usage: sensitivity.py width|node [CORNER]")
+    corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
     source = pathlib.Path(f"build/signoff/badsel.sim.bits/spec/bits/{corner}")
     if not (source / "run.sp").exists():
         sys.exit(f"no bits run at {corner}: run signoff sim signoff/badsel.toml bits --corner {corner}")
@@ -56,24 +112,12 @@ def main() -> int:
     with tempfile.TemporaryDirectory() as scratch:
         base = pathlib.Path(scratch) / "base"
         shutil.copytree(source, base)
-        for stale in base.glob("*.raw"):
-            stale.unlink()
         shutil.copy(source.parent.parent.parent / "spice" / ".spiceinit", base)
         nominal = figures(base)
-
-        print(f"switch width +10 % at {corner}")
-        print("bit   step_deg  loss_reference_db  loss_delay_db")
-        for core in CORES:
-            folder = pathlib.Path(scratch) / core
-            shutil.copytree(base, folder)
-            for stale in folder.glob("*.raw"):
-                stale.unlink()
-            cells = folder / "cells.spice"
-            cells.write_text(widen(cells.read_text(), core))
-            wide = figures(folder)
-            print(f"{core:>4}  {wide[f'bit{core}_step_mid_deg'] - nominal[f'bit{core}_step_mid_deg']:8.2f}"
-                  f"  {wide[f'bit{core}_loss_reference_db'] - nominal[f'bit{core}_loss_reference_db']:17.3f}"
-                  f"  {wide[f'bit{core}_loss_delay_db'] - nominal[f'bit{core}_loss_delay_db']:13.3f}")
+        if sys.argv[1] == "width":
+            width_report(base, nominal, corner)
+        else:
+            node_report(base, nominal, corner)
     return 0
 
 

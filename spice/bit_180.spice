@@ -5,14 +5,15 @@
 .subckt bit_180 in out bit vdd vss
 xcore  in out m1 m2 sh1 sh2 bit vdd vss  core_180
 
-* two T sections sharing the middle arm
-xlsa   in  m1   spiral  l=0.516n
-xlsm   m1  m2   spiral  l=0.9012n
-xlsb   m2  out  spiral  l=0.516n
-xlp1   m1  sh1  spiral  l=1.0n
-xlp2   m2  sh2  spiral  l=1.0n
-xlfa   in  vss  spiral  l=2.058n
-xlfb   out vss  spiral  l=2.058n
+* Two T sections share the middle arm. Each shunt spiral runs from its
+* switch's source to vss and resonates the merged node when the switch is on.
+xlsa   in  m1   spiral  l=0.6245n
+xlsm   m1  m2   spiral  l=0.9593n
+xlsb   m2  out  spiral  l=0.6245n
+xlp1   sh1 vss  spiral  l=0.5651n
+xlp2   sh2 vss  spiral  l=0.5651n
+xlfa   in  vss  spiral  l=2.375n
+xlfb   out vss  spiral  l=2.375n
 
 * wiring inside the core
 xwire  in out m1 m2 sh1 sh2 vss  wires_core_180

@@ -6,7 +6,7 @@
 xcore  in out sha shb bit vdd vss  core_22
 
 * pi arm and end spirals
-xls    in  out  spiral  l=0.1955n
+xls    in  out  spiral  l=0.1965n
 xlpa   in  sha  spiral  l=3.681n
 xlpb   out shb  spiral  l=3.681n
 

@@ -5,12 +5,12 @@
 .subckt bit_90 in out bit vdd vss
 xcore  in out mid shm bit vdd vss  core_90
 
-* T arms, shunt spiral and port spirals
-xlsa   in  mid  spiral  l=0.5125n
-xlsb   mid out  spiral  l=0.5125n
-xlp    mid shm  spiral  l=1.0n
-xlfa   in  vss  spiral  l=2.061n
-xlfb   out vss  spiral  l=2.061n
+* T arms, shunt spiral from the switch's source to vss, port spirals
+xlsa   in  mid  spiral  l=0.475n
+xlsb   mid out  spiral  l=0.475n
+xlp    shm vss  spiral  l=0.435n
+xlfa   in  vss  spiral  l=3.149n
+xlfb   out vss  spiral  l=3.149n
 
 * wiring inside the core
 xwire  in out mid shm vss  wires_core_90

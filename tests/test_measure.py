@@ -23,8 +23,10 @@ from badsel.measure import (
     rms_amplitude_error_db,
     rms_phase_error_deg,
     settling_time_ns,
+    step_deg,
     tone_amplitude,
     tone_phase_deg,
+    wrap_180,
 )
 
 F0        = 13.6e9
@@ -36,6 +38,32 @@ STATE     = np.arange(STATES)
 def line(theta_deg):
     """S21 of a lossless matched line of electrical length theta."""
     return np.exp(-1j * np.radians(theta_deg))
+
+
+# ============================================================================
+# One bit
+# ============================================================================
+
+@pytest.mark.parametrize("step", [22.5, 90.0, 180.0, 200.0])
+def test_step_of_a_delayed_line(step):
+    reference, delayed = line(35.0), 0.8 * line(35.0 + step)
+    assert step_deg(reference, delayed) == pytest.approx(step, abs=1e-9)
+    assert step_deg(delayed, reference) == pytest.approx(360.0 - step, abs=1e-9)
+
+
+def test_step_keeps_shape_and_refuses_silence():
+    reference = line(np.array([10.0, 20.0]))
+    assert step_deg(reference, reference * line(45.0)) == pytest.approx([45.0, 45.0], abs=1e-9)
+    with pytest.raises(MeasurementError):
+        step_deg(reference, np.array([0.5, 0.0]))
+    with pytest.raises(MeasurementError):
+        step_deg(reference, line(np.array([1.0, 2.0, 3.0])))
+
+
+@pytest.mark.parametrize("angle, folded", [(190.0, -170.0), (-190.0, 170.0), (180.0, 180.0),
+                                           (-180.0, 180.0), (540.0, 180.0), (-3.5, -3.5)])
+def test_wrap_180(angle, folded):
+    assert wrap_180(angle) == pytest.approx(folded, abs=1e-9)
 
 
 # ============================================================================

@@ -8,7 +8,7 @@ T {core_22   22.5-degree bit switches, gate resistors and driver} 0 -520 0 0 0.5
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1
 l=0.13u
 w=100u
-ng=25
+ng=10
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch across the pi arm
-6.3 ohm on, 13 fF off
+6.0 ohm on, 14 fF off, 10 um fingers
 junctions set the pi shunt C} 40 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2
 l=0.13u
 w=16u
-ng=4
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -40,7 +40,7 @@ small: pi end needs only
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=M3
 l=0.13u
 w=16u
-ng=4
+ng=2
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

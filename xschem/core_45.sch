@@ -8,7 +8,7 @@ T {core_45   45-degree bit switches, gate resistors and driver} 0 -520 0 0 0.5 0
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1
 l=0.13u
 w=200u
-ng=50
+ng=20
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch across the pi arm
-3.2 ohm on, 26 fF off
+3.0 ohm on, 27 fF off, 10 um fingers
 junctions set the pi shunt C} 40 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2
 l=0.13u
 w=40u
-ng=10
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -39,7 +39,7 @@ T {shunt switch, port side
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=M3
 l=0.13u
 w=40u
-ng=10
+ng=4
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -7,8 +7,8 @@ E {}
 T {core_90   90-degree bit switches, gate resistors and driver} 0 -520 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1
 l=0.13u
-w=220u
-ng=55
+w=250u
+ng=25
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -19,12 +19,12 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch, input arm
-2.9 ohm on, 29 fF off
+2.4 ohm on, 33 fF off, 10 um fingers
 inner junction loads mid} 40 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2
 l=0.13u
-w=220u
-ng=55
+w=250u
+ng=25
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -38,24 +38,26 @@ T {series switch, output arm
 same as M1} 400 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=M3
 l=0.13u
-w=140u
-ng=35
+w=190u
+ng=19
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m pre_layout=0"
 }
-C {devices/lab_pin.sym} 840 -230 0 0 {name=l9 lab=shm}
+C {devices/lab_pin.sym} 840 -230 0 0 {name=l9 lab=mid}
 C {devices/lab_pin.sym} 800 -200 0 0 {name=l10 lab=g3}
-C {devices/lab_pin.sym} 840 -170 0 0 {name=l11 lab=vss}
+C {devices/lab_pin.sym} 840 -170 0 0 {name=l11 lab=shm}
 C {devices/lab_pin.sym} 840 -200 0 0 {name=l12 lab=vss}
 T {shunt switch of the T
-57 fF off with its junction
-below 0.4 of the spiral's limit} 760 -330 0 0 0.25 0.25 {}
-T {gate resistors, tau = Rg Cg of 1.3 ns each} 0 -20 0 0 0.25 0.25 {}
+drain on mid, spiral from shm to vss:
+its two junctions pull the step
+opposite ways across the corners} 760 -330 0 0 0.25 0.25 {}
+T {gate resistors, tau = Rg Cg of 2.5 ns each
+longer than the small bits to cut the gate-path loss} 0 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 80 0 0 {name=R1
 w=0.5e-6
-l=1.57e-6
+l=2.76e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -64,10 +66,10 @@ m=1
 }
 C {devices/lab_pin.sym} 100 50 0 0 {name=l13 lab=ctl}
 C {devices/lab_pin.sym} 100 110 0 0 {name=l14 lab=g1}
-T {5.4k for 239 fF} 120 120 0 0 0.25 0.25 {}
+T {9.3k for 273 fF} 120 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 460 80 0 0 {name=R2
 w=0.5e-6
-l=1.57e-6
+l=2.76e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -76,10 +78,10 @@ m=1
 }
 C {devices/lab_pin.sym} 460 50 0 0 {name=l15 lab=ctl}
 C {devices/lab_pin.sym} 460 110 0 0 {name=l16 lab=g2}
-T {5.4k for 239 fF} 480 120 0 0 0.25 0.25 {}
+T {9.3k for 273 fF} 480 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 820 80 0 0 {name=R3
 w=0.5e-6
-l=2.46e-6
+l=3.64e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -88,7 +90,7 @@ m=1
 }
 C {devices/lab_pin.sym} 820 50 0 0 {name=l17 lab=ctl}
 C {devices/lab_pin.sym} 820 110 0 0 {name=l18 lab=g3}
-T {8.3k for 152 fF} 840 120 0 0 0.25 0.25 {}
+T {12.1k for 208 fF} 840 120 0 0 0.25 0.25 {}
 T {driver and bypass} 1200 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -260 0 0 {name=MP1
 l=0.13u
@@ -114,8 +116,8 @@ C {devices/lab_pin.sym} 1260 -170 0 0 {name=l23 lab=ctl}
 C {devices/lab_pin.sym} 1220 -140 0 0 {name=l24 lab=bit}
 C {devices/lab_pin.sym} 1260 -110 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1260 -140 0 0 {name=l26 lab=vss}
-T {4/8 um: 0.63 pF of gates
-behind 2.0k of rhigh} 1300 -200 0 0 0.25 0.25 {}
+T {4/8 um: 0.75 pF of gates
+behind 3.5k of rhigh} 1300 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C1
 model=cap_cmim
 w=26e-6
