@@ -4,7 +4,10 @@
 """Ron, Coff, junction and gate capacitance of each switch at 13.6 GHz.
 
 Run by the sign-off tool as a command bench of one core. Each switch is
-simulated alone, with its own gate resistor, under the corner's header.
+simulated alone, all its fingers with its own gate resistor, under the
+corner's header. A switch is named after its gate net, because extraction
+renames the devices and gives one device per finger. The wiring of an
+extracted core is left out, so the figures are those of the devices.
 """
 
 from __future__ import annotations
@@ -36,12 +39,13 @@ class Device:
 
 @dataclasses.dataclass
 class Switch:
-    transistor: Device
-    resistor:   Device
+    name:     str
+    fingers:  list[Device]
+    resistor: Device
 
     @property
     def width_um(self) -> float:
-        return spice_number(self.transistor.params["w"]) * 1e6
+        return sum(spice_number(finger.params["w"]) for finger in self.fingers) * 1e6
 
 
 # ============================================================================
@@ -89,9 +93,9 @@ def subcircuit(netlist: str, cell: str) -> list[Device]:
 
 
 def switches(devices: list[Device]) -> list[Switch]:
-    """Transistors whose gate hangs on a gate resistor; the driver has none."""
+    """Transistors grouped by a gate that hangs on a gate resistor; the driver has none."""
     resistors = [device for device in devices if device.model == RESISTOR]
-    found = []
+    groups: dict[str, list[Device]] = {}
     for device in devices:
         if device.model != SWITCH:
             continue
@@ -100,9 +104,20 @@ def switches(devices: list[Device]) -> list[Switch]:
         if len(feeding) > 1:
             raise MeasurementError(f"{device.name}: gate {gate} has {len(feeding)} resistors")
         if feeding:
-            found.append(Switch(device, feeding[0]))
-    if not found:
+            groups.setdefault(gate, []).append(device)
+    if not groups:
         raise MeasurementError("no switch with a gate resistor was found")
+
+    found = []
+    for gate, fingers in groups.items():
+        channel = {fingers[0].nodes[0], fingers[0].nodes[2]}
+        for finger in fingers:
+            if {finger.nodes[0], finger.nodes[2]} != channel:
+                raise MeasurementError(
+                    f"{finger.name}: gate {gate} also drives a channel between"
+                    f" {finger.nodes[0]} and {finger.nodes[2]}, not {' and '.join(sorted(channel))}")
+        resistor = next(r for r in resistors if gate in r.nodes[:2])
+        found.append(Switch(gate, fingers, resistor))
     return found
 
 
@@ -119,10 +134,15 @@ def _instance(device: Device, nodes: list[str], **changes) -> str:
 def deck(header: str, switch: Switch, vdd: float, pre_layout: str | None = None) -> str:
     """Y-parameters of one switch on and off, and its gate capacitance."""
     changes = {} if pre_layout is None else {"pre_layout": pre_layout}
-    transistor = _instance(switch.transistor, ["d", "g", "s", "0"], **changes)
+    first = switch.fingers[0]
+    ends = {first.nodes[0]: "d", first.nodes[2]: "s"}
+    transistor = "\n".join(
+        _instance(finger, [ends[finger.nodes[0]], "g", ends[finger.nodes[2]], "0"], **changes)
+        for finger in switch.fingers)
+    gate_only = "\n".join(
+        _instance(finger, ["0", "gd", "0", "0"], **changes).replace(finger.name, finger.name + "c", 1)
+        for finger in switch.fingers)
     resistor = _instance(switch.resistor, ["ctl", "g", "0"])
-    gate_only = _instance(switch.transistor, ["0", "gd", "0", "0"], **changes).replace(
-        switch.transistor.name, switch.transistor.name + "c", 1)
     return f"""* one switch
 {header}
 .param level={vdd}
@@ -155,11 +175,11 @@ def figures(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
     run = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder,
                          capture_output=True, text=True, timeout=600)
     if run.returncode != 0 or "error" in run.stdout.lower():
-        raise MeasurementError(f"{switch.transistor.name}: ngspice failed\n{run.stdout[-2000:]}")
+        raise MeasurementError(f"{switch.name}: ngspice failed\n{run.stdout[-2000:]}")
 
     plots = read_raw(raw)
     if len(plots) != 2:
-        raise MeasurementError(f"{switch.transistor.name}: {len(plots)} analyses, expected 2")
+        raise MeasurementError(f"{switch.name}: {len(plots)} analyses, expected 2")
     on, off = plots
 
     # Y-parameters with the drain driven; branch currents flow into the sources
@@ -211,7 +231,7 @@ def main() -> int:
         return 2
 
     for switch in switches(subcircuit(netlist, cell)):
-        name = switch.transistor.name.lower().lstrip("x")
+        name = switch.name.lower()
         values = figures(header, switch, vdd, folder)
         values["rg_kohm"] = resistor_ohm(header, switch, folder) / 1e3
         values["tau_ns"] = values["rg_kohm"] * 1e3 * values["cg_ff"] * 1e-15 * 1e9
@@ -220,7 +240,7 @@ def main() -> int:
             print(f"{name}_{key} = {value:.6g}")
 
         # Overlap with the pre-layout model, to show what extraction removes
-        if switch.transistor.params.get("pre_layout") == "0":
+        if switch.fingers[0].params.get("pre_layout") == "0":
             other = figures(header, switch, vdd, folder, pre_layout="1")
             print(f"{name}_coff_prelayout_ff = {other['coff_ff']:.6g}")
     return 0

@@ -2,8 +2,8 @@
 
 .include spice/badsel.spice
 
-* State 15 alone: its compression point lies 9 to 10 dB below that of
-* state 0 at all four corners.
+* State 15 alone, the worst of the 16 at tt in the make compression record
+* (3.91 dBm against 12.47 for state 0, schematic); state 13 lies 0.03 dB above.
 .param code=15
 .param start_dbm=-10 step_db=1 steps=31 hold=3n ramp=100p
 .csparam tstop={steps*hold}

@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # noise_contributions.py   Output noise of one state by device kind
 # ----------------------------------------------------------------------------
-"""Split the .noise output of one state among switches, rhigh and spirals.
+"""Split the .noise output of one state among transistors, rhigh and spirals.
 
     noise_contributions.py CORNER STATE
 
@@ -24,11 +24,12 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from badsel.rawfile import read_raw  # noqa: E402
 
+# Kind of a device from its instance path and the name of its own total,
+# which holds for the schematic and for extracted cores alike
 KINDS = (
-    ("gate resistors", re.compile(r"\.xcore\.xr\d+$")),
-    ("switches",       re.compile(r"\.xcore\.xm\d+$")),
-    ("inverters",      re.compile(r"\.xcore\.xm[pn]\d+$")),
-    ("spirals",        re.compile(r"\.xl\w+$")),
+    ("spirals",        lambda instance, own: re.search(r"\.xl\w+$", instance)),
+    ("gate resistors", lambda instance, own: own == "nr1"),
+    ("transistors",    lambda instance, own: own.startswith("nsg13_lv_")),
 )
 
 
@@ -45,9 +46,9 @@ def rerun(folder: pathlib.Path, state: int) -> pathlib.Path:
     return folder / "contributions.raw"
 
 
-def kind(instance: str) -> str:
-    for name, pattern in KINDS:
-        if pattern.search(instance):
+def kind(instance: str, own: str) -> str:
+    for name, test in KINDS:
+        if test(instance, own):
             return name
     return "other"
 
@@ -76,12 +77,11 @@ def main() -> int:
         match = re.fullmatch(r"onoise_\w\.(.+)\.(\w+)", name)
         if match:
             entries[match.group(1)].append((match.group(2), value))
-    device = collections.Counter({instance: min(items, key=lambda item: len(item[0]))[1]
-                                  for instance, items in entries.items()})
-
-    grouped = collections.Counter()
-    for instance, value in device.items():
-        grouped[kind(instance)] += value
+    device, grouped = collections.Counter(), collections.Counter()
+    for instance, items in entries.items():
+        own, value = min(items, key=lambda item: len(item[0]))
+        device[instance] = value
+        grouped[kind(instance, own)] += value
 
     print(f"output noise of state {state} at 13.6 GHz, {corner}, {runs[0].name}")
     print(f"devices sum to {100 * sum(device.values()) / total:.1f} % of onoise_spectrum")

@@ -4,10 +4,11 @@
 # ----------------------------------------------------------------------------
 """Rerun the bits bench with one change at a time.
 
-    sensitivity.py width [CORNER]   every switch of one core 10 % wider
-    sensitivity.py node [CORNER]    1 fF more at one node of a bit
+    sensitivity.py width [CORNER [CONFIG]]   every switch of one core 10 % wider
+    sensitivity.py node [CORNER [CONFIG]]    1 fF more at one node of a bit
 
-Needs a finished `signoff sim signoff/badsel.toml bits --corner CORNER`,
+Needs a finished `signoff sim signoff/CONFIG.toml bits --corner CORNER`
+(CONFIG badsel by default; design/schematic.toml for the schematic cores),
 whose assembled deck and cells are reused with the change made.
 """
 
@@ -103,11 +104,13 @@ def node_report(base: pathlib.Path, nominal: dict, corner: str) -> None:
 
 def main() -> int:
     if len(sys.argv) < 2 or sys.argv[1] not in ("width", "node"):
-        sys.exit("usage: sensitivity.py width|node [CORNER]")
+        sys.exit("usage: sensitivity.py width|node [CORNER [CONFIG]]")
     corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
-    source = pathlib.Path(f"build/signoff/badsel.sim.bits/spec/bits/{corner}")
+    config = sys.argv[3] if len(sys.argv) > 3 else "badsel"
+    source = pathlib.Path(f"build/signoff/{config}.sim.bits/spec/bits/{corner}")
     if not (source / "run.sp").exists():
-        sys.exit(f"no bits run at {corner}: run signoff sim signoff/badsel.toml bits --corner {corner}")
+        sys.exit(f"no bits run at {corner}: run signoff sim with the {config} configuration,"
+                 f" bench bits, --corner {corner}")
 
     with tempfile.TemporaryDirectory() as scratch:
         base = pathlib.Path(scratch) / "base"

@@ -1,17 +1,14 @@
 * ----------------------------------------------------------------------------
-* bit_45.spice   45-degree bit: core, spirals and wire loads
+* bit_45.spice   45-degree bit: drawn core, spirals and leads
 * ----------------------------------------------------------------------------
 
 .subckt bit_45 in out bit vdd vss
 xcore  in out sha shb bit vdd vss  core_45
 
 * pi arm and end spirals
-xls    in  out  spiral  l=0.3604n
-xlpa   in  sha  spiral  l=1.858n
-xlpb   out shb  spiral  l=1.858n
-
-* wiring inside the core
-xwire  in out sha shb vss  wires_core_45
+xls    in  out  spiral  l=0.28n
+xlpa   in  sha  spiral  l=2n
+xlpb   out shb  spiral  l=2n
 
 * spiral leads and wires to the next bit
 clin   in  vss  10.5f
@@ -19,16 +16,3 @@ clout  out vss  10.5f
 clsha  sha vss  4f
 clshb  shb vss  4f
 .ends bit_45
-
-* ============================================================================
-* Estimated wiring inside the drawn core
-* ============================================================================
-
-* Dropped from bit_45 once core_45 is extracted, because extraction then
-* carries this wiring. The leads above stay in every bench.
-.subckt wires_core_45 in out sha shb vss
-cin    in  vss  3f
-cout   out vss  3f
-csha   sha vss  2f
-cshb   shb vss  2f
-.ends wires_core_45

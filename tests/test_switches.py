@@ -28,12 +28,40 @@ def test_numbers():
         spice_number("wide")
 
 
+EXTRACTED = """\
+.subckt core_test in out bit vdd vss
+X0 out g1 in vss sg13_lv_nmos ad=3.4p pd=20.68u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0
+X1 in g1 out vss sg13_lv_nmos ad=1.9p pd=10.38u as=1.9p ps=10.38u w=10u l=0.13u pre_layout=0
+X2 g1 ctl vss rhigh l=3u w=0.5u
+X3 out g1 in vss sg13_lv_nmos ad=1.9p pd=10.38u as=3.4p ps=20.68u w=10u l=0.13u pre_layout=0
+X4 vdd bit ctl vdd sg13_lv_pmos w=2u l=0.13u pre_layout=0
+X5 ctl bit vss vss sg13_lv_nmos w=1u l=0.13u pre_layout=0
+Cw1 in out 5f
+.ends
+"""
+
+
 def test_driver_is_not_a_switch():
     found = switches(subcircuit(CORE, "core_test"))
-    assert [switch.transistor.name for switch in found] == ["XM1"]
+    assert [switch.name for switch in found] == ["g1"]
+    assert [finger.name for finger in found[0].fingers] == ["XM1"]
     assert found[0].resistor.name == "XR1"
     assert found[0].width_um == pytest.approx(100)
-    assert found[0].transistor.params["pre_layout"] == "0"
+    assert found[0].fingers[0].params["pre_layout"] == "0"
+
+
+def test_extracted_fingers_make_one_switch():
+    found = switches(subcircuit(EXTRACTED, "core_test"))
+    assert [switch.name for switch in found] == ["g1"]
+    assert [finger.name for finger in found[0].fingers] == ["X0", "X1", "X3"]
+    assert found[0].resistor.name == "X2"
+    assert found[0].width_um == pytest.approx(30)
+
+
+def test_gate_on_two_channels_fails():
+    stray = EXTRACTED.replace("X3 out g1 in", "X3 out g1 vdd")
+    with pytest.raises(MeasurementError, match="also drives"):
+        switches(subcircuit(stray, "core_test"))
 
 
 def test_missing_cell_fails():

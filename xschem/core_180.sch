@@ -7,8 +7,8 @@ E {}
 T {core_180   180-degree bit switches, gate resistors and driver} 0 -520 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1
 l=0.13u
-w=200u
-ng=20
+w=140u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -19,13 +19,14 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=m1}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch, input arm
-3.0 ohm on, 27 fF off
+4.3 ohm on, 32 fF off, and 23 fF
+of finger metal once drawn
 10 um fingers keep the extracted
 netlist small} 40 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2
 l=0.13u
-w=200u
-ng=20
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -36,11 +37,12 @@ C {devices/lab_pin.sym} 440 -200 0 0 {name=l6 lab=g2}
 C {devices/lab_pin.sym} 480 -170 0 0 {name=l7 lab=m2}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l8 lab=vss}
 T {series switch, middle arm
-as M1, bridges 0.96 nH} 400 -330 0 0 0.25 0.25 {}
+narrower: its arm is nearest
+to parallel resonance} 400 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=M3
 l=0.13u
-w=200u
-ng=20
+w=140u
+ng=14
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -54,8 +56,8 @@ T {series switch, output arm
 same as M1} 760 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 0 {name=M4
 l=0.13u
-w=220u
-ng=22
+w=150u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -71,8 +73,8 @@ its two junctions pull the step
 opposite ways across the corners} 1120 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -200 0 0 {name=M5
 l=0.13u
-w=220u
-ng=22
+w=150u
+ng=15
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -84,11 +86,11 @@ C {devices/lab_pin.sym} 1560 -170 0 0 {name=l19 lab=sh2}
 C {devices/lab_pin.sym} 1560 -200 0 0 {name=l20 lab=vss}
 T {shunt switch, second T
 same as M4} 1480 -330 0 0 0.25 0.25 {}
-T {gate resistors, tau = Rg Cg of 2.5 ns each
+T {gate resistors, tau = Rg Cg of 3.4 ns each on the extracted devices
 longer than the small bits to cut the gate-path loss} 0 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 80 0 0 {name=R1
 w=0.5e-6
-l=3.46e-6
+l=4.93e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -97,10 +99,10 @@ m=1
 }
 C {devices/lab_pin.sym} 100 50 0 0 {name=l21 lab=ctl}
 C {devices/lab_pin.sym} 100 110 0 0 {name=l22 lab=g1}
-T {11.5k for 219 fF} 120 120 0 0 0.25 0.25 {}
+T {16.3k for 207 fF} 120 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 460 80 0 0 {name=R2
 w=0.5e-6
-l=3.46e-6
+l=5.75e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -109,10 +111,10 @@ m=1
 }
 C {devices/lab_pin.sym} 460 50 0 0 {name=l23 lab=ctl}
 C {devices/lab_pin.sym} 460 110 0 0 {name=l24 lab=g2}
-T {11.5k for 219 fF} 480 120 0 0 0.25 0.25 {}
+T {18.9k for 177 fF} 480 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 820 80 0 0 {name=R3
 w=0.5e-6
-l=3.46e-6
+l=4.93e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -121,10 +123,10 @@ m=1
 }
 C {devices/lab_pin.sym} 820 50 0 0 {name=l25 lab=ctl}
 C {devices/lab_pin.sym} 820 110 0 0 {name=l26 lab=g3}
-T {11.5k for 219 fF} 840 120 0 0 0.25 0.25 {}
+T {16.3k for 207 fF} 840 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1180 80 0 0 {name=R4
 w=0.5e-6
-l=3.14e-6
+l=4.6e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -133,10 +135,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1180 50 0 0 {name=l27 lab=ctl}
 C {devices/lab_pin.sym} 1180 110 0 0 {name=l28 lab=g4}
-T {10.5k for 241 fF} 1200 120 0 0 0.25 0.25 {}
+T {15.2k for 221 fF} 1200 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1540 80 0 0 {name=R5
 w=0.5e-6
-l=3.14e-6
+l=4.6e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -145,7 +147,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1540 50 0 0 {name=l29 lab=ctl}
 C {devices/lab_pin.sym} 1540 110 0 0 {name=l30 lab=g5}
-T {10.5k for 241 fF} 1560 120 0 0 0.25 0.25 {}
+T {15.2k for 221 fF} 1560 120 0 0 0.25 0.25 {}
 T {driver and bypass} 1920 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -260 0 0 {name=MP1
 l=0.13u
@@ -171,8 +173,8 @@ C {devices/lab_pin.sym} 1980 -170 0 0 {name=l35 lab=ctl}
 C {devices/lab_pin.sym} 1940 -140 0 0 {name=l36 lab=bit}
 C {devices/lab_pin.sym} 1980 -110 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1980 -140 0 0 {name=l38 lab=vss}
-T {6/12 um: 1.1 pF of gates
-behind 2.2k of rhigh} 2020 -200 0 0 0.25 0.25 {}
+T {6/12 um: 1.0 pF of gates
+behind 3.3k of rhigh} 2020 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2220 -200 0 0 {name=C1
 model=cap_cmim
 w=26e-6

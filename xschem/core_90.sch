@@ -7,8 +7,8 @@ E {}
 T {core_90   90-degree bit switches, gate resistors and driver} 0 -520 0 0 0.5 0.5 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1
 l=0.13u
-w=250u
-ng=25
+w=210u
+ng=21
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -19,12 +19,13 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch, input arm
-2.4 ohm on, 33 fF off, 10 um fingers
+2.8 ohm on, 48 fF off, and 34 fF
+of finger metal once drawn
 inner junction loads mid} 40 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2
 l=0.13u
-w=250u
-ng=25
+w=210u
+ng=21
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -38,8 +39,8 @@ T {series switch, output arm
 same as M1} 400 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=M3
 l=0.13u
-w=190u
-ng=19
+w=120u
+ng=12
 m=1
 model=sg13_lv_nmos
 spiceprefix=X
@@ -53,11 +54,11 @@ T {shunt switch of the T
 drain on mid, spiral from shm to vss:
 its two junctions pull the step
 opposite ways across the corners} 760 -330 0 0 0.25 0.25 {}
-T {gate resistors, tau = Rg Cg of 2.5 ns each
+T {gate resistors, tau = Rg Cg of 3.4 ns each on the extracted devices
 longer than the small bits to cut the gate-path loss} 0 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 80 0 0 {name=R1
 w=0.5e-6
-l=2.76e-6
+l=3.29e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -66,10 +67,10 @@ m=1
 }
 C {devices/lab_pin.sym} 100 50 0 0 {name=l13 lab=ctl}
 C {devices/lab_pin.sym} 100 110 0 0 {name=l14 lab=g1}
-T {9.3k for 273 fF} 120 120 0 0 0.25 0.25 {}
+T {11.0k for 310 fF} 120 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 460 80 0 0 {name=R2
 w=0.5e-6
-l=2.76e-6
+l=3.29e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -78,10 +79,10 @@ m=1
 }
 C {devices/lab_pin.sym} 460 50 0 0 {name=l15 lab=ctl}
 C {devices/lab_pin.sym} 460 110 0 0 {name=l16 lab=g2}
-T {9.3k for 273 fF} 480 120 0 0 0.25 0.25 {}
+T {11.0k for 310 fF} 480 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 820 80 0 0 {name=R3
 w=0.5e-6
-l=3.64e-6
+l=5.75e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -90,7 +91,7 @@ m=1
 }
 C {devices/lab_pin.sym} 820 50 0 0 {name=l17 lab=ctl}
 C {devices/lab_pin.sym} 820 110 0 0 {name=l18 lab=g3}
-T {12.1k for 208 fF} 840 120 0 0 0.25 0.25 {}
+T {18.9k for 177 fF} 840 120 0 0 0.25 0.25 {}
 T {driver and bypass} 1200 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -260 0 0 {name=MP1
 l=0.13u
@@ -116,8 +117,8 @@ C {devices/lab_pin.sym} 1260 -170 0 0 {name=l23 lab=ctl}
 C {devices/lab_pin.sym} 1220 -140 0 0 {name=l24 lab=bit}
 C {devices/lab_pin.sym} 1260 -110 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1260 -140 0 0 {name=l26 lab=vss}
-T {4/8 um: 0.75 pF of gates
-behind 3.5k of rhigh} 1300 -200 0 0 0.25 0.25 {}
+T {4/8 um: 0.8 pF of gates
+behind 4.3k of rhigh} 1300 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C1
 model=cap_cmim
 w=26e-6

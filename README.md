@@ -6,7 +6,10 @@ path of a Ku-band beamformer. It gives 16 states of 22.5 degrees from 13.4 to
 noise figure. Each bit is an embedded-switch filter: sg13_lv_nmos switches and
 lumped spirals form the network, and the off-capacitance of the switches is
 every filter capacitor. With its pin low a bit is a direct line, and with its
-pin high a low-pass section that delays the signal by the bit's step.
+pin high a low-pass section that delays the signal by the bit's step. In the
+T sections of the 90 and 180-degree bits each shunt switch sits at the inner
+node with its spiral to vss, so that its two junctions pull the step in
+opposite directions and the steps hold over the corners.
 
 ```
         b0        b3        b2        b1          state pins
@@ -38,39 +41,51 @@ behind state 0.
 ## 2. Results
 
 The figures below are from `signoff run signoff/badsel.toml` in `make check`
-(run by .ci/run), on the schematic netlists of the four cores (switches with
-pre_layout = 0, estimated wire loads). The worst corner is given with the
-typical one. Nothing is drawn or extracted yet.
+(run by .ci/run). The four cores are drawn and extracted, so every figure
+comes from the extracted cores (one device per finger, Magic's wiring
+capacitance) with the spirals, their leads and the wires between bits as
+SPICE models. The worst corner is given with the typical one.
 
-| Row                        | Limit        | tt        | Worst            | Bench      | Status  |
-|----------------------------|--------------|-----------|------------------|------------|---------|
-| function_typical           | ≤ 11.25°     | 0.81°     | tt only          | function   | met     |
-| function                   | ≤ 11.25°     | 0.81°     | 8.70° ss_hot     | function   | met     |
-| rms_phase_error            | ≤ 8°         | 4.64°     | 9.56° ff_cold    | sparams    | pending |
-| rms_amplitude_error        | ≤ 1.2 dB     | 0.452 dB  | 0.513 dB ss_hot  | sparams    | met     |
-| noise_figure (85 C)        | ≤ 12.5 dB    | 5.62 dB   | 6.30 dB ss_hot   | noise      | met     |
-| return_loss                | ≥ 9 dB       | 17.3 dB   | 12.7 dB ss_hot   | sparams    | met     |
-| settling, 0 to 15          | ≤ 10 ns      | 1.62 ns   | 1.76 ns ff_cold  | switching  | met     |
-| phase_sigma_180, 30 samples| ≤ 2°         | 0.092°    | tt only          | mismatch   | met     |
-| supply_current             | ≤ 1 µA       | 0.069 µA  | tt only          | idle       | met     |
-| model_agreement            | ≤ 1.5°       |           |                  | model      | pending, no model yet |
-| input_p1db (stretch)       | ≥ +5 dBm     | +1.85 dBm | tt only          | linearity  | missed  |
-| rms_phase_error (stretch)  | ≤ 5°         | 4.64°     | 9.56° ff_cold    | sparams    | missed  |
+| Row                         | Limit       | tt        | Worst            | Bench     | Source    | Status  |
+|-----------------------------|-------------|-----------|------------------|-----------|-----------|---------|
+| function_typical            | ≤ 11.25°    | 1.68°     | tt only          | function  | extracted | met     |
+| function                    | ≤ 11.25°    | 1.68°     | 1.68° tt         | function  | extracted | met     |
+| rms_phase_error             | ≤ 8°        | 4.26°     | 4.26° tt         | sparams   | extracted | met     |
+| rms_amplitude_error         | ≤ 1.2 dB    | 0.313 dB  | 0.553 dB ss_hot  | sparams   | extracted | met     |
+| noise_figure (85 C)         | ≤ 12.5 dB   | 5.86 dB   | 6.70 dB ss_hot   | noise     | extracted | met     |
+| return_loss                 | ≥ 9 dB      | 14.0 dB   | 11.0 dB ss_hot   | sparams   | extracted | met     |
+| settling, 0 to 15           | ≤ 10 ns     | 4.56 ns   | 4.56 ns tt       | switching | extracted | met     |
+| phase_sigma_180, 30 samples | ≤ 2°        | 0.016°    | tt only          | mismatch  | extracted | met     |
+| supply_current              | ≤ 1 µA      | 0.060 µA  | tt only          | idle      | extracted | met     |
+| model_agreement             | ≤ 1.5°      |           |                  | model     |           | pending, no model yet |
+| input_p1db (stretch)        | ≥ +5 dBm    | +2.21 dBm | tt only          | linearity | extracted | missed  |
+| rms_phase_error (stretch)   | ≤ 5°        | 4.26°     | 4.26° tt         | sparams   | extracted | met     |
 
-The insertion loss at 13.6 GHz and tt is 3.1 to 4.7 dB over the 16 states
-(sparams). Everything not met, and every part not built yet, is listed in
+The insertion loss at 13.6 GHz and tt is 3.7 to 4.7 dB over the 16 states
+(sparams). Each drawn core has its own configuration, in which DRC, LVS and
+the step error of its bit alone (bench bit) are judged on the extracted
+core at every corner.
+
+| Core     | Area        | Wiring   | Step error, worst  | Sign-off |
+|----------|-------------|----------|--------------------|----------|
+| core_22  | 1163 µm²    | 56 fF    | 0.57° ff_cold      | PASS     |
+| core_45  | 1566 µm²    | 87 fF    | 0.58° ss_hot       | PASS     |
+| core_90  | 1335 µm²    | 172 fF   | 0.46° ff_cold      | PASS     |
+| core_180 | 2007 µm²    | 228 fF   | 0.24° ff_cold      | PASS     |
+
+Everything not met, and every part not built yet, is listed in
 signoff/pending with its reason.
 
 ## 3. Use
 
-The project needs ngspice, xschem, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3.11 and the sign-off command `signoff` (`signoff help`), which is the
-project's sign-off. Only a run whose last line reads `SIGNOFF PASS` is signed
+The project needs ngspice, xschem, Magic, the IHP SG13G2 PDK under
+`$PDK_ROOT`, Python 3.11 with the klayout module and the sign-off command
+`signoff` (`signoff help`), which is the project's sign-off. Only a run whose last line reads `SIGNOFF PASS` is signed
 off; `SIGNOFF OPEN` means that everything that failed is on the list in
 signoff/pending.
 
-The main job builds the netlists and prints the S-parameters of all 16 states
-at tt as a table:
+The main job builds the netlists and the drawn cores and prints the
+S-parameters of all 16 states at tt as a table:
 
     make setup sparams
 
@@ -80,16 +95,20 @@ The tests run pytest, then `signoff run` on each configuration in signoff/:
 
 `make blocks` runs the block benches (the switch figures of each core and
 each bit alone) at every corner; their figures feed doc/error_budget.rst.
+`make layout` draws the four cores into build/layout. `make compression`
+and `make crossings` are recorded runs outside CI, whose results are
+committed in design/ with the command and commit that made them.
 
 ## 4. Files
 
 | Path                    | Contents                                                |
 |-------------------------|---------------------------------------------------------|
 | xschem/core_*.sch       | leaf cores: switches, gate resistors, inverter, bypass  |
-| spice/                  | spiral, the four bits with their wire loads, the cascade |
+| layout/                 | Magic scripts of the four cores, GDS post-processing    |
+| spice/                  | spiral, the four bits with their leads, the cascade     |
 | benches/                | ngspice testbenches and their Python posts              |
 | badsel/                 | measurement package (numpy, scikit-rf)                  |
-| design/sensitivity.py   | step and loss against switch width, per bit             |
+| design/                 | sensitivity and noise scripts, crossing corners, records |
 | signoff/                | sign-off configuration, locked limits, pending list     |
-| tests/                  | pytest tests and the planted fault patch                |
+| tests/                  | pytest tests and the planted fault patches              |
 | doc/                    | error budget, design review, design notes               |
