@@ -3,7 +3,7 @@
 .include spice/badsel.spice
 
 * State 15 alone, the worst of the 16 at tt in the make compression record
-* (3.91 dBm against 12.47 for state 0, schematic); state 13 lies 0.03 dB above.
+* (2.21 dBm against 11.85 for state 0); state 11 lies 0.16 dB above.
 .param code=15
 .param start_dbm=-10 step_db=1 steps=31 hold=3n ramp=100p
 .csparam tstop={steps*hold}

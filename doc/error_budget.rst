@@ -222,4 +222,35 @@ by more than 1.4 degrees at tt.
 8. Crossings
 ============
 
-CROSSINGS_TEXT
+The shortest bench of each block was run once at the crossings that the
+specification's ranges allow (``make crossings``, which records its
+commands and figures in design/crossings.txt, commit cac38ac, extracted
+cores). Slow and cold is the sign-off corner ss_cold itself. The crossing
+corners are listed below.
+
+==============  =======  =======  ======  ==========  ==========
+Corner          Process  Supply   Temp.   rhigh       MIM
+==============  =======  =======  ======  ==========  ==========
+ff_hot_low      ff       1.08 V   85 C    bcs         bcs
+ss_passive_bcs  ss       1.08 V   85 C    bcs         bcs
+ff_passive_wcs  ff       1.32 V   −40 C   wcs         wcs
+==============  =======  =======  ======  ==========  ==========
+
+Their figures are given below, with ss_cold from ``signoff run``.
+
+==============  ============  ============  ===========  ===========  ==========
+Corner          180-degree    90-degree     RMS phase    Return loss  Settling,
+                step          step          error                     0 to 15
+==============  ============  ============  ===========  ===========  ==========
+ss_cold         179.95°       90.11°        4.05°        12.9 dB      4.56 ns
+ff_hot_low      179.68°       89.65°        4.29°        14.8 dB      3.82 ns
+ss_passive_bcs  180.18°       90.37°        4.04°        11.0 dB      2.79 ns
+ff_passive_wcs  179.78°       89.55°        4.05°        12.7 dB      7.35 ns
+==============  ============  ============  ===========  ===========  ==========
+
+Every block works and every row holds at the crossings. The longest
+settling comes with fast switches and slow gate resistors (ff_passive_wcs),
+where the low threshold and the longest gate time constant meet, and it
+leaves 2.6 ns against the limit. No crossing was added as a row. The
+ss_passive_bcs case differs from ss_hot only in the MIM corner, which
+touches the supply bypass alone, and gives the same AC figures.
