@@ -109,7 +109,9 @@ below.
      - Single runs on the extracted cores (``time signoff sim``, one
        corner each): function 279 s at tt, linearity 188 s, switching 82 s
        at ss_cold, idle 26 s, mismatch 17 s for 30 samples, noise 16 s.
-       The whole ``signoff run`` and .ci/run print their wall times.
+       The whole ``signoff run signoff/badsel.toml`` took 5 min 14 s on
+       8 cores and 29.5 CPU-minutes, and each core configuration 5 to
+       11 s. .ci/run prints its wall times.
    * - R10
      - The plan gave X_N = tan(Δφ/2) for a π too, and said ff has the lowest
        off-capacitance.

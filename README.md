@@ -80,9 +80,9 @@ signoff/pending with its reason.
 
 The project needs ngspice, xschem, Magic, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3.11 with the klayout module and the sign-off command
-`signoff` (`signoff help`), which is the project's sign-off. Only a run whose last line reads `SIGNOFF PASS` is signed
-off; `SIGNOFF OPEN` means that everything that failed is on the list in
-signoff/pending.
+`signoff` (`signoff help`), which is the project's sign-off. Only a run
+whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
+that everything that failed is on the list in signoff/pending.
 
 The main job builds the netlists and the drawn cores and prints the
 S-parameters of all 16 states at tt as a table:
