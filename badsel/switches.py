@@ -95,7 +95,7 @@ def subcircuit(netlist: str, cell: str) -> list[Device]:
 def switches(devices: list[Device]) -> list[Switch]:
     """Transistors grouped by a gate that hangs on a gate resistor; the driver has none."""
     resistors = [device for device in devices if device.model == RESISTOR]
-    groups: dict[str, list[Device]] = {}
+    found: dict[str, Switch] = {}
     for device in devices:
         if device.model != SWITCH:
             continue
@@ -104,21 +104,18 @@ def switches(devices: list[Device]) -> list[Switch]:
         if len(feeding) > 1:
             raise MeasurementError(f"{device.name}: gate {gate} has {len(feeding)} resistors")
         if feeding:
-            groups.setdefault(gate, []).append(device)
-    if not groups:
+            found.setdefault(gate, Switch(gate, [], feeding[0])).fingers.append(device)
+    if not found:
         raise MeasurementError("no switch with a gate resistor was found")
 
-    found = []
-    for gate, fingers in groups.items():
-        channel = {fingers[0].nodes[0], fingers[0].nodes[2]}
-        for finger in fingers:
+    for switch in found.values():
+        channel = {switch.fingers[0].nodes[0], switch.fingers[0].nodes[2]}
+        for finger in switch.fingers:
             if {finger.nodes[0], finger.nodes[2]} != channel:
                 raise MeasurementError(
-                    f"{finger.name}: gate {gate} also drives a channel between"
+                    f"{finger.name}: gate {switch.name} also drives a channel between"
                     f" {finger.nodes[0]} and {finger.nodes[2]}, not {' and '.join(sorted(channel))}")
-        resistor = next(r for r in resistors if gate in r.nodes[:2])
-        found.append(Switch(gate, fingers, resistor))
-    return found
+    return list(found.values())
 
 
 # ============================================================================

@@ -106,3 +106,13 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
     port make
 }
+
+# ============================================================================
+# Generated switch outline
+# ============================================================================
+
+# Generated switches: fingers at a 0.51 um pitch, guard ring pSD 0.69 um
+# past the outer contact columns and 0.77 um past the finger ends, ring
+# Metal1 from 0.51 to 0.67 um past the finger ends
+proc ring_half  {count} { return [expr {$count * 0.255 + 0.69}] }
+proc plate_half {count} { return [expr {$count * 0.255 + 0.1}] }

@@ -27,11 +27,6 @@ set resistor_gap   0.9     ;# guard ring to rhigh implants
 set plate_inner    0.82    ;# via rows of a 10 um finger, from its centre
 set plate_outer    4.765
 
-# Generated switches: fingers at a 0.51 um pitch, guard ring pSD 0.69 um
-# past the outer contact columns and 0.77 um past the finger ends, ring
-# Metal1 from 0.51 to 0.67 um past the finger ends
-proc ring_half  {count} { return [expr {$count * 0.255 + 0.69}] }
-proc plate_half {count} { return [expr {$count * 0.255 + 0.1}] }
 set ring_metal [expr {$series_width / 2.0 + 0.51}]
 
 set finger_half [expr {$series_width / 2.0 + 0.77}]
