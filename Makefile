@@ -2,6 +2,9 @@
 # Makefile   Netlists, main job, tests and sign-off
 # ----------------------------------------------------------------------------
 
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
 CORES    := core_22 core_45 core_90 core_180
 CORNERS  := tt ss_cold ss_hot ff_cold
 BLOCKS   := bits $(CORES:core_%=switches_%)
