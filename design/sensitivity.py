@@ -42,6 +42,11 @@ def widen(cells: str, core: str) -> str:
         elif inside and words and words[0].startswith(".ends"):
             inside = False
         if inside and "pre_layout=0" in line:
+            # An extracted switch carries its drawn diffusion areas and finger
+            # metal, which a wider w would leave behind, so only the schematic
+            # gives a true width sensitivity.
+            if " ad=" in line:
+                sys.exit(f"core_{core} is extracted: run the width mode on design/schematic.toml")
             line = re.sub(r" w=([0-9.]+)u", lambda m: f" w={float(m.group(1)) * SCALE:.4g}u", line)
         out.append(line)
     return "\n".join(out) + "\n"
