@@ -20,6 +20,8 @@ import re
 import subprocess
 import sys
 
+import numpy as np
+
 from badsel.measure import MeasurementError
 from badsel.rawfile import read_raw
 
@@ -128,8 +130,28 @@ def _instance(device: Device, nodes: list[str], **changes) -> str:
                      *(f"{key}={value}" for key, value in params.items())])
 
 
+@dataclasses.dataclass
+class Measured:
+    """Admittances of one switch at 13.6 GHz, gate resistor to an AC ground.
+
+    Gate capacitances are to drain and source together, and to the body,
+    in each state.
+    """
+
+    y_on:    np.ndarray
+    y_off:   np.ndarray
+    cg_on:   float
+    cg_off:  float
+    cgb_on:  float
+    cgb_off: float
+
+
+# Drain driven, then source, in each gate state
+STATES = (("on", 0), ("on", 1), ("off", 0), ("off", 1))
+
+
 def deck(header: str, switch: Switch, vdd: float, pre_layout: str | None = None) -> str:
-    """Y-parameters of one switch on and off, and its gate capacitance."""
+    """Two-port of one switch on and off, and its gate capacitance."""
     changes = {} if pre_layout is None else {"pre_layout": pre_layout}
     first = switch.fingers[0]
     ends = {first.nodes[0]: "d", first.nodes[2]: "s"}
@@ -137,35 +159,37 @@ def deck(header: str, switch: Switch, vdd: float, pre_layout: str | None = None)
         _instance(finger, [ends[finger.nodes[0]], "g", ends[finger.nodes[2]], "0"], **changes)
         for finger in switch.fingers)
     gate_only = "\n".join(
-        _instance(finger, ["0", "gd", "0", "0"], **changes).replace(finger.name, finger.name + "c", 1)
+        _instance(finger, ["gds", "gd", "gds", "0"], **changes).replace(finger.name, finger.name + "c", 1)
         for finger in switch.fingers)
     resistor = _instance(switch.resistor, ["ctl", "g", "0"])
+    runs = []
+    for state, drive in STATES:
+        level = vdd if state == "on" else 0
+        runs.append(f"alterparam level={level}\nalterparam drive={drive}\nreset\n"
+                    f"ac lin 1 {FREQUENCY} {FREQUENCY}\nwrite switch.raw i(vd) i(vs) i(vgd) i(vgds)")
+    analyses = "\n".join(runs)
     return f"""* one switch
 {header}
-.param level={vdd}
-vd   d   0 dc 0 ac 1
-vs   s   0 dc 0 ac 0
+.param level={vdd} drive=0
+vd   d   0 dc 0 ac {{1-drive}}
+vs   s   0 dc 0 ac {{drive}}
 vctl ctl 0 dc {{level}}
 vgd  gd  0 dc {{level}} ac 1
+vgds gds 0 dc 0
 {transistor}
 {resistor}
 {gate_only}
 .control
 set filetype=binary
 set appendwrite
-ac lin 1 {FREQUENCY} {FREQUENCY}
-write switch.raw i(vd) i(vs) i(vgd)
-alterparam level=0
-reset
-ac lin 1 {FREQUENCY} {FREQUENCY}
-write switch.raw i(vd) i(vs)
+{analyses}
 .endc
 .end
 """
 
 
-def figures(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
-            pre_layout: str | None = None) -> dict[str, float]:
+def measure(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
+            pre_layout: str | None = None) -> Measured:
     raw = folder / "switch.raw"
     raw.unlink(missing_ok=True)
     (folder / "switch.sp").write_text(deck(header, switch, vdd, pre_layout))
@@ -175,20 +199,32 @@ def figures(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
         raise MeasurementError(f"{switch.name}: ngspice failed\n{run.stdout[-2000:]}")
 
     plots = read_raw(raw)
-    if len(plots) != 2:
-        raise MeasurementError(f"{switch.name}: {len(plots)} analyses, expected 2")
-    on, off = plots
+    if len(plots) != len(STATES):
+        raise MeasurementError(f"{switch.name}: {len(plots)} analyses, expected {len(STATES)}")
 
-    # Y-parameters with the drain driven; branch currents flow into the sources
-    y21_on = -on.vector("i(vs)")[0]
-    y11_off, y21_off = -off.vector("i(vd)")[0], -off.vector("i(vs)")[0]
-    gate = -on.vector("i(vgd)")[0]
+    # Branch currents flow into the sources, so the admittance is minus them
+    matrices = {"on": np.zeros((2, 2), complex), "off": np.zeros((2, 2), complex)}
+    gate, channel = {}, {}
+    for (state, drive), plot in zip(STATES, plots):
+        matrices[state][0, drive] = -plot.vector("i(vd)")[0]
+        matrices[state][1, drive] = -plot.vector("i(vs)")[0]
+        gate[state] = -plot.vector("i(vgd)")[0].imag / OMEGA
+        channel[state] = plot.vector("i(vgds)")[0].imag / OMEGA
 
+    return Measured(matrices["on"], matrices["off"], channel["on"], channel["off"],
+                    gate["on"] - channel["on"], gate["off"] - channel["off"])
+
+
+def figures(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
+            pre_layout: str | None = None) -> dict[str, float]:
+    """Ron, Coff, drain junction and gate capacitance as the error budget lists them."""
+    found = measure(header, switch, vdd, folder, pre_layout)
+    y_on, y_off = found.y_on, found.y_off
     return {
-        "ron_ohm": (1 / -y21_on).real,
-        "coff_ff": (-y21_off).imag / OMEGA * 1e15,
-        "cj_ff":   (y11_off + y21_off).imag / OMEGA * 1e15,
-        "cg_ff":   gate.imag / OMEGA * 1e15,
+        "ron_ohm": (1 / -y_on[1, 0]).real,
+        "coff_ff": (-y_off[1, 0]).imag / OMEGA * 1e15,
+        "cj_ff":   (y_off[0, 0] + y_off[1, 0]).imag / OMEGA * 1e15,
+        "cg_ff":   (found.cg_on + found.cgb_on) * 1e15,
     }
 
 

@@ -1,0 +1,487 @@
+# ----------------------------------------------------------------------------
+# model.py   Verilog-A model of the shifter from the block benches
+# ----------------------------------------------------------------------------
+"""Verilog-A model cores with the switch figures of the block benches.
+
+The topology of each model core is the designed one (model/cores.spice).
+Only the figures of each switch and the drawn wiring come from the netlist
+under test, so a wiring slip inside a drawn core shows up as a difference
+between model and transistors.
+"""
+
+from __future__ import annotations
+
+import dataclasses
+import json
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from badsel import measure, switches
+from badsel.measure import MeasurementError
+from badsel.ports import networks, stack
+from badsel.rawfile import read_raw
+
+ROOT   = pathlib.Path(__file__).resolve().parent.parent
+CORES  = ROOT / "model" / "cores.spice"
+OSDI   = (ROOT / "build" / "model" / "switch.osdi", ROOT / "build" / "model" / "driver.osdi")
+CELLS  = ("core_22", "core_45", "core_90", "core_180")
+OMEGA  = switches.OMEGA
+
+BAND   = (13.4e9, 13.8e9, 41)
+CENTRE = (13.6e9, 13.6e9, 1)
+WIDE   = (9.6e9, 17.6e9, 41)
+EDGES  = ((9.6e9, 9.6e9, 1), (17.6e9, 17.6e9, 1))
+
+
+@dataclasses.dataclass
+class SwitchModel:
+    """Figures of one Verilog-A switch, junctions by net."""
+
+    card:   str
+    ron:    float
+    coff:   float
+    cj:     dict[str, float]
+    cjon:   dict[str, float]
+    cgon:   float
+    cgoff:  float
+    cgbon:  float
+    cgboff: float
+    rg:     float
+
+
+@dataclasses.dataclass
+class Instance:
+    name:  str
+    nodes: list[str]
+    card:  str
+
+
+# ============================================================================
+# Gate network taken out of the measured two-port
+# ============================================================================
+
+def gate_network(cg: float, cgb: float, rg: float, omega: float = OMEGA) -> np.ndarray:
+    """Admittance at drain and source of a gate node with Cg/2 to each,
+    Cgb to the body and Rg to the control net, both at AC ground."""
+    half = 1j * omega * cg / 2
+    total = 2 * half + 1j * omega * cgb + 1 / rg
+    return np.array([[half - half**2 / total, -half**2 / total],
+                     [-half**2 / total, half - half**2 / total]])
+
+
+def deembed(found: switches.Measured, rg: float, ends: tuple[str, str]) -> dict:
+    """Ron, Coff and the junction of each end, with the gate network removed.
+
+    ends names the nets on the driven (first) and the second port.
+    """
+    if not rg > 0:
+        raise MeasurementError(f"gate resistance {rg} ohm is not positive")
+    core_on = found.y_on - gate_network(found.cg_on, found.cgb_on, rg)
+    core_off = found.y_off - gate_network(found.cg_off, found.cgb_off, rg)
+
+    through_on = -(core_on[0, 1] + core_on[1, 0]) / 2
+    through_off = -(core_off[0, 1] + core_off[1, 0]) / 2
+    shunt = core_off.sum(axis=1)
+    shunt_on = core_on.sum(axis=1)
+    values = {
+        "ron":  1 / through_on.real,
+        "coff": through_off.imag / OMEGA,
+        "cj":   {ends[0]: shunt[0].imag / OMEGA, ends[1]: shunt[1].imag / OMEGA},
+        "cjon": {ends[0]: shunt_on[0].imag / OMEGA, ends[1]: shunt_on[1].imag / OMEGA},
+    }
+    if not values["ron"] > 0:
+        raise MeasurementError(f"on-state conductance {through_on.real} S is not positive")
+    for net, value in values["cj"].items():
+        if value < 0:
+            raise MeasurementError(f"the junction at {net} comes out negative ({value * 1e15:.3g} fF)")
+    return values
+
+
+# ============================================================================
+# Model cores and their cards
+# ============================================================================
+
+def _lines(text: str) -> list[str]:
+    lines = []
+    for raw in text.splitlines():
+        line = raw.strip()
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            lines.append(line)
+    return lines
+
+
+def _body(text: str, cell: str) -> list[list[str]]:
+    body, inside = [], False
+    for line in _lines(text):
+        words = line.split()
+        if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
+            inside = True
+            body.append(words)
+        elif inside and words[0].lower().startswith(".ends"):
+            return body
+        elif inside:
+            body.append(words)
+    raise MeasurementError(f"no complete subcircuit {cell}")
+
+
+def model_instances(cell: str, text: str | None = None) -> tuple[list[Instance], list[str]]:
+    """Switch instances of a model core and the nets of its wiring instance."""
+    text = CORES.read_text() if text is None else text
+    found, wiring = [], None
+    for words in _body(text, cell)[1:]:
+        if words[0][0] in "nN" and words[-1].startswith(cell + "_"):
+            if len(words) != 7:
+                raise MeasurementError(f"{cell}: {words[0]} needs d g s b ctl and a card")
+            found.append(Instance(words[0], words[1:6], words[6]))
+        elif words[0][0] in "xX" and words[-1] == f"wiring_{cell}":
+            wiring = words[1:-1]
+    if not found:
+        raise MeasurementError(f"{cell}: the model core has no switch")
+    if wiring is None:
+        raise MeasurementError(f"{cell}: the model core has no wiring_{cell} instance")
+    return found, wiring
+
+
+def core_models(header: str, netlist: str, cell: str, vdd: float,
+                folder: pathlib.Path) -> list[SwitchModel]:
+    """Measure each switch of cell and fit the switch of the model core to it."""
+    measured = {switch.name: switch for switch in switches.switches(switches.subcircuit(netlist, cell))}
+    instances, _ = model_instances(cell)
+    result = []
+    for instance in instances:
+        drain, gate, source = instance.nodes[:3]
+        switch = measured.pop(gate, None)
+        if switch is None:
+            raise MeasurementError(f"{cell}: the netlist has no switch on gate {gate}")
+        first = switch.fingers[0]
+        ends = (first.nodes[0], first.nodes[2])
+        if set(ends) != {drain, source}:
+            raise MeasurementError(f"{cell}: switch {gate} joins {' and '.join(ends)},"
+                                   f" the model joins {drain} and {source}")
+        found = switches.measure(header, switch, vdd, folder)
+        rg = switches.resistor_ohm(header, switch, folder)
+        values = deembed(found, rg, ends)
+        result.append(SwitchModel(instance.card, values["ron"], values["coff"], values["cj"], values["cjon"],
+                                  found.cg_on, found.cg_off, found.cgb_on, found.cgb_off, rg))
+    if measured:
+        raise MeasurementError(f"{cell}: the model core lacks the switches {', '.join(measured)}")
+    return result
+
+
+def cards(models: list[SwitchModel], cell: str) -> str:
+    instances = {instance.card: instance for instance in model_instances(cell)[0]}
+    lines = []
+    for switch in models:
+        drain, source = instances[switch.card].nodes[0], instances[switch.card].nodes[2]
+        lines.append(f".model {switch.card} badsel_switch ron={switch.ron:.6g} coff={switch.coff:.6g}"
+                     f" cjdoff={switch.cj[drain]:.6g} cjsoff={switch.cj[source]:.6g}"
+                     f" cjdon={switch.cjon[drain]:.6g} cjson={switch.cjon[source]:.6g}"
+                     f" cgon={switch.cgon:.6g} cgoff={switch.cgoff:.6g}"
+                     f" cgbon={switch.cgbon:.6g} cgboff={switch.cgboff:.6g} rg={switch.rg:.6g}")
+    return "\n".join(lines)
+
+
+def wiring(netlist: str, cell: str, ports: list[str]) -> str:
+    """The capacitors of a drawn core between the nets of its model core.
+
+    A net that no model net matches is kept inside only while no device
+    touches it (a floating metal piece); anything else fails.
+    """
+    body = _body(netlist, cell)
+    device_nets = {node for words in body[1:] if words[0][0] in "xXmM"
+                   for node in words[1:] if "=" not in node}
+    elements = []
+    for words in body[1:]:
+        if words[0][0] not in "cCrR":
+            continue
+        for net in words[1:3]:
+            if net not in ports and net != "0" and net in device_nets:
+                raise MeasurementError(f"{cell}: wiring reaches net {net}, which the model core lacks")
+        elements.append(" ".join(words[:4]))
+    return "\n".join([f".subckt wiring_{cell} {' '.join(ports)}",
+                      f"* {len(elements)} elements from the netlist",
+                      *elements,
+                      f".ends wiring_{cell}"])
+
+
+def library(netlist: str, models: dict[str, list[SwitchModel]]) -> str:
+    parts = ["* Switch cards and drawn wiring, written by badsel.model"]
+    for cell in CELLS:
+        _, ports = model_instances(cell)
+        parts.append(cards(models[cell], cell))
+        parts.append(wiring(netlist, cell, ports))
+    return "\n\n".join(parts) + "\n"
+
+
+def to_json(models: dict[str, list[SwitchModel]]) -> str:
+    return json.dumps({cell: [dataclasses.asdict(model) for model in found]
+                       for cell, found in models.items()}, indent=1)
+
+
+def from_json(text: str) -> dict[str, list[SwitchModel]]:
+    data = json.loads(text)
+    return {cell: [SwitchModel(**model) for model in found] for cell, found in data.items()}
+
+
+# ============================================================================
+# Decks
+# ============================================================================
+
+def fixture(vdd: float, sweeps, directions: int = 2) -> str:
+    """The shifter between 50-ohm ports, 16 states, each port driven in turn
+    (or port 1 alone, with one direction)."""
+    analyses = "\n".join(
+        f"    ac lin {points} {start:.6g} {stop:.6g}\n    write sparams.raw v(rfin) v(rfout)"
+        for start, stop, points in sweeps)
+    return f"""
+.param vdd={vdd} code=0 dir=0
+
+* pins through 100 ohm, code 0 to 15 on b3 b2 b1 b0
+vb0   p0 0  {{vdd*(code-2*floor(code/2))}}
+vb1   p1 0  {{vdd*(floor(code/2)-2*floor(code/4))}}
+vb2   p2 0  {{vdd*(floor(code/4)-2*floor(code/8))}}
+vb3   p3 0  {{vdd*floor(code/8)}}
+rb0   p0 b0 100
+rb1   p1 b1 100
+rb2   p2 b2 100
+rb3   p3 b3 100
+vsup  vdd 0 {{vdd}}
+
+vp1   s1 0  dc 0 ac {{1-dir}}
+vp2   s2 0  dc 0 ac {{dir}}
+rp1   s1 rfin  50
+rp2   s2 rfout 50
+
+xdut  rfin rfout b0 b1 b2 b3 vdd 0 badsel
+
+.control
+set filetype=binary
+set appendwrite
+let state = 0
+while state < 16
+  let direction = 0
+  while direction < {directions}
+    alterparam code = $&state
+    alterparam dir = $&direction
+    reset
+{analyses}
+    let direction = direction + 1
+  end
+  let state = state + 1
+end
+.endc
+.end
+"""
+
+
+def transistor_deck(header: str, netlist: pathlib.Path, vdd: float, sweeps) -> str:
+    return (f"* transistor cascade\n{header}\n.include {netlist}\n"
+            f".include {ROOT / 'spice' / 'badsel.spice'}\n" + fixture(vdd, sweeps))
+
+
+def model_deck(library_file: pathlib.Path, vdd: float, sweeps, directions: int = 2) -> str:
+    for osdi in OSDI:
+        if not osdi.exists():
+            raise MeasurementError(f"{osdi} is missing; run make model")
+    loads = "\n".join(f"pre_osdi {osdi}" for osdi in OSDI)
+    deck = (f"* Verilog-A model\n.control\n{loads}\n.endc\n.include {library_file}\n"
+            f".include {CORES}\n.include {ROOT / 'spice' / 'badsel.spice'}\n"
+            + fixture(vdd, sweeps, directions))
+    return deck.replace(".control\nset filetype", ".control\nset num_threads=1\nset filetype", 1)
+
+
+def run_deck(deck: str, folder: pathlib.Path, name: str, expected: int) -> list:
+    """Run a deck that writes sparams.raw and return its analyses."""
+    (folder / f"{name}.sp").write_text(deck)
+    raw = folder / "sparams.raw"
+    raw.unlink(missing_ok=True)
+    # Outside the sign-off tool the folder gets its own start-up file, since
+    # the spice/ decks include each other from the project root
+    environment = dict(os.environ)
+    if "SPICE_USERINIT_DIR" not in environment:
+        (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( {ROOT} )\n")
+        environment["SPICE_USERINIT_DIR"] = str(folder)
+    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
+                         capture_output=True, text=True, timeout=3600)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or "error" in run.stdout.lower():
+        raise MeasurementError(f"{name}: ngspice failed\n{(run.stdout + run.stderr)[-2000:]}")
+    plots = read_raw(raw)
+    if len(plots) != expected:
+        raise MeasurementError(f"{name}: {len(plots)} analyses, expected {expected}")
+    return plots
+
+
+def simulate(deck: str, folder: pathlib.Path, name: str, sweeps) -> list:
+    """S-parameters of the 16 states, one list of networks a sweep."""
+    count = len(sweeps)
+    plots = run_deck(deck, folder, name, 2 * measure.STATES * count)
+    return [networks(plots[index::count]) for index in range(count)]
+
+
+def forward_s21(deck: str, folder: pathlib.Path, name: str) -> np.ndarray:
+    """S21 of the 16 states from a deck that drives port 1 alone, one sweep."""
+    plots = run_deck(deck, folder, name, measure.STATES)
+    frequency = plots[0].vector("frequency").real
+    for plot in plots:
+        if not np.array_equal(plot.vector("frequency").real, frequency):
+            raise MeasurementError("frequency grids differ between analyses")
+    return np.array([2 * plot.vector("v(rfout)") for plot in plots])
+
+
+# ============================================================================
+# Figures
+# ============================================================================
+
+def agreement(model_s21, transistor_s21) -> np.ndarray:
+    """Relative phase of the model minus that of the transistors, each state."""
+    return measure.wrap_180(measure.relative_phase_deg(model_s21)
+                            - measure.relative_phase_deg(transistor_s21))
+
+
+def loss_db(s21) -> np.ndarray:
+    return -20 * np.log10(np.abs(s21))
+
+
+# ============================================================================
+# Command
+# ============================================================================
+
+def _environment():
+    try:
+        return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+                pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+                float(os.environ["SIGNOFF_VDD"]),
+                pathlib.Path(os.environ["SIGNOFF_DIR"]),
+                os.environ.get("SIGNOFF_CORNER", ""))
+    except KeyError as error:
+        raise MeasurementError(f"missing {error}: run under the sign-off tool") from None
+
+
+def build(header: str, netlist_file: pathlib.Path, vdd: float,
+          folder: pathlib.Path) -> tuple[pathlib.Path, dict]:
+    netlist = netlist_file.read_text()
+    models = {cell: core_models(header, netlist, cell, vdd, folder) for cell in CELLS}
+    library_file = folder / "model.lib"
+    library_file.write_text(library(netlist, models))
+    (folder / "model.json").write_text(to_json(models))
+
+    print("switch            ron_ohm  coff_ff  cgon_ff  cgoff_ff  rg_kohm  junctions_ff (off/on)")
+    for cell in CELLS:
+        for switch in models[cell]:
+            junctions = "  ".join(f"{net} {value * 1e15:.2f}/{switch.cjon[net] * 1e15:.2f}"
+                                  for net, value in switch.cj.items())
+            print(f"{switch.card:16s}  {switch.ron:7.3f}  {switch.coff * 1e15:7.2f}  "
+                  f"{switch.cgon * 1e15:7.1f}  {switch.cgoff * 1e15:8.1f}  {switch.rg / 1e3:7.2f}  {junctions}")
+    return library_file, models
+
+
+def bench() -> int:
+    header, netlist_file, vdd, folder, _ = _environment()
+    library_file, _ = build(header, netlist_file, vdd, folder)
+
+    transistors, = simulate(transistor_deck(header, netlist_file, vdd, [CENTRE]),
+                            folder, "transistors", [CENTRE])
+    centre, band = simulate(model_deck(library_file, vdd, [CENTRE, BAND]),
+                            folder, "model", [CENTRE, BAND])
+
+    model_s21 = stack(centre, 1, 0)[:, 0]
+    transistor_s21 = stack(transistors, 1, 0)[:, 0]
+    difference = agreement(model_s21, transistor_s21)
+    model_phase = measure.relative_phase_deg(model_s21)
+    transistor_phase = measure.relative_phase_deg(transistor_s21)
+
+    print("state  transistors_deg  model_deg  difference_deg  transistors_db  model_db  (13.6 GHz)")
+    for state in range(measure.STATES):
+        print(f"{state:5d}  {transistor_phase[state]:15.3f}  {model_phase[state]:9.3f}  "
+              f"{difference[state]:14.3f}  {loss_db(transistor_s21)[state]:14.3f}  "
+              f"{loss_db(model_s21)[state]:8.3f}")
+
+    rms, _ = measure.rms_phase_error_deg(stack(band, 1, 0))
+    print(f"phase_agreement_deg = {np.max(np.abs(difference)):.6g}")
+    print(f"loss_agreement_db = {np.max(np.abs(loss_db(model_s21) - loss_db(transistor_s21))):.6g}")
+    print(f"rms_phase_error_deg = {rms:.6g}")
+    print(f"transistor_rms_state_error_deg = "
+          f"{np.sqrt(np.mean(measure.phase_error_deg(transistor_s21)**2)):.6g}")
+    return 0
+
+
+def parameters() -> int:
+    header, netlist_file, vdd, folder, _ = _environment()
+    _, models = build(header, netlist_file, vdd, folder)
+    print(f"switch_count = {sum(len(found) for found in models.values())}")
+    return 0
+
+
+SWEEP_COLUMNS = ("corner", "state", "frequency_ghz", "relative_phase_deg", "phase_error_deg",
+                 "loss_db", "s11_db", "s22_db")
+
+
+def sweep_rows(corner: str, states) -> list[str]:
+    """One CSV row a state and frequency."""
+    frequency = states[0].f
+    s21 = stack(states, 1, 0)
+    s11 = stack(states, 0, 0)
+    s22 = stack(states, 1, 1)
+    relative = measure.relative_phase_deg(s21)
+    error = measure.phase_error_deg(s21)
+    rows = []
+    for state in range(measure.STATES):
+        for index, hertz in enumerate(frequency):
+            rows.append(f"{corner},{state},{hertz / 1e9:.4f},{relative[state, index]:.4f},"
+                        f"{error[state, index]:.4f},{loss_db(s21[state, index]):.4f},"
+                        f"{20 * np.log10(abs(s11[state, index])):.3f},"
+                        f"{20 * np.log10(abs(s22[state, index])):.3f}")
+    return rows
+
+
+def sweep() -> int:
+    header, netlist_file, vdd, folder, corner = _environment()
+    library_file, _ = build(header, netlist_file, vdd, folder)
+
+    wide, = simulate(model_deck(library_file, vdd, [WIDE]), folder, "model", [WIDE])
+    (folder / "sweep.csv").write_text("\n".join([",".join(SWEEP_COLUMNS), *sweep_rows(corner, wide)]) + "\n")
+
+    # Model against transistors at both ends of the sweep
+    transistors = simulate(transistor_deck(header, netlist_file, vdd, EDGES), folder, "transistors", EDGES)
+    models = simulate(model_deck(library_file, vdd, EDGES), folder, "edges", EDGES)
+    print("state  " + "  ".join(f"difference_{start / 1e9:g}GHz_deg" for start, _, _ in EDGES))
+    differences = [agreement(stack(model, 1, 0)[:, 0], stack(transistor, 1, 0)[:, 0])
+                   for model, transistor in zip(models, transistors)]
+    for state in range(measure.STATES):
+        print(f"{state:5d}  " + "  ".join(f"{difference[state]:22.3f}" for difference in differences))
+    for (start, _, _), difference in zip(EDGES, differences):
+        name = f"{start / 1e9:g}".replace(".", "g")
+        print(f"agreement_{name}ghz_deg = {np.max(np.abs(difference)):.6g}")
+
+    frequency = wide[0].f
+    error = measure.phase_error_deg(stack(wide, 1, 0))
+    rms = np.sqrt(np.mean(error**2, axis=0))
+    band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
+    print(f"rms_phase_error_band_deg = {rms[band].max():.6g}")
+    print(f"rms_phase_error_wide_deg = {rms.max():.6g}")
+    print(f"sweep_points = {len(frequency)}")
+    return 0
+
+
+def main() -> int:
+    mode = sys.argv[1] if len(sys.argv) > 1 else "bench"
+    modes = {"bench": bench, "parameters": parameters, "sweep": sweep}
+    if mode not in modes:
+        print(f"model: unknown mode {mode}; one of {', '.join(modes)}", file=sys.stderr)
+        return 2
+    try:
+        return modes[mode]()
+    except MeasurementError as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())
