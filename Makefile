@@ -188,6 +188,40 @@ yield: netlists layout model
 	@cat design/yield.txt
 
 # ============================================================================
+# Datasheet plots and Touchstone files, outside CI
+# ============================================================================
+
+.PHONY: plots touchstone
+
+# design/plots.py reads each run from build/plots/BENCH.CORNER. PLOTS can
+# name a few of the plots (make plots PLOTS="phase loss"), empty means all.
+PLOT_RUNS := sparams.tt noise.ss_hot noise.tt switching.tt linearity.tt
+PLOTS     ?=
+
+plots: netlists layout
+	@mkdir -p build/plots
+	@for run in $(PLOT_RUNS); do \
+	    bench=$${run%.*}; corner=$${run#*.}; \
+	    echo "signoff sim signoff/badsel.toml $$bench --corner $$corner"; \
+	    signoff sim signoff/badsel.toml $$bench --corner $$corner \
+	        --out build/plots/$$run > build/plots/$$run.log 2>&1 \
+	        || { cat build/plots/$$run.log; exit 1; }; \
+	done
+	$(PYTHON) design/plots.py $(PLOTS)
+
+# The 16 states at tt go to build/touchstone/state00.s2p to state15.s2p
+touchstone: netlists layout
+	@rm -rf build/touchstone && mkdir -p build/touchstone
+	signoff sim signoff/badsel.toml sparams --corner tt --out build/touchstone.run \
+	    > build/touchstone.log 2>&1 || { cat build/touchstone.log; exit 1; }
+	@for state in $$(seq -w 0 15); do \
+	    test -s build/touchstone.run/spec/sparams/tt/state$$state.s2p \
+	        || { echo "touchstone: the sparams run wrote no state$$state.s2p"; exit 1; }; \
+	    cp build/touchstone.run/spec/sparams/tt/state$$state.s2p build/touchstone/; \
+	done
+	@ls build/touchstone
+
+# ============================================================================
 # Tests and sign-off
 # ============================================================================
 

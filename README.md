@@ -98,6 +98,10 @@ each bit alone) at every corner; their figures feed doc/error_budget.rst.
 `make layout` draws the four cores into build/layout. `make compression`
 and `make crossings` are recorded runs outside CI, whose results are
 committed in design/ with the command and commit that made them.
+`make plots` runs the benches that the datasheet plots need and draws them
+into doc/plots (design/plots.py), and its sweep plot reads design/sweep.csv.
+`make touchstone` writes the 16 states at tt into build/touchstone as
+state00.s2p to state15.s2p. Neither runs in CI.
 
 ## 4. Files
 
@@ -111,4 +115,4 @@ committed in design/ with the command and commit that made them.
 | design/                 | sensitivity and noise scripts, crossing corners, records |
 | signoff/                | sign-off configuration, locked limits, pending list     |
 | tests/                  | pytest tests and the planted fault patches              |
-| doc/                    | error budget, design review, design notes               |
+| doc/                    | error budget, design review, design notes, plots        |
