@@ -19,7 +19,7 @@ PYTHON   ?= python3
 export PDK := ihp-sg13g2
 
 .PHONY: all setup netlists layout model sparams blocks compression crossings sweep yield \
-        check test signoff clean
+        plots touchstone check test signoff clean
 
 all: netlists layout model
 
@@ -165,6 +165,7 @@ sweep: netlists layout model
 	   sed -n '/^state  difference/,/^ *15 /p' build/sweep/tt/spec/sweep/tt/command.log; \
 	 } > design/sweep_check.txt
 	@cat design/sweep_check.txt
+	$(PYTHON) design/plots.py sweep
 
 MISMATCH_SAMPLES := 30
 
@@ -190,8 +191,6 @@ yield: netlists layout model
 # ============================================================================
 # Datasheet plots and Touchstone files, outside CI
 # ============================================================================
-
-.PHONY: plots touchstone
 
 # design/plots.py reads each run from build/plots/BENCH.CORNER. PLOTS can
 # name a few of the plots (make plots PLOTS="phase loss"), empty means all.
