@@ -19,7 +19,7 @@ PYTHON   ?= python3
 export PDK := ihp-sg13g2
 
 .PHONY: all setup netlists layout model sparams blocks compression crossings sweep yield \
-        plots touchstone check test signoff clean
+        cards plots touchstone check test signoff clean
 
 all: netlists layout model
 
@@ -72,6 +72,15 @@ model: $(OSDI)
 build/model/%.osdi: model/%.va
 	@mkdir -p build/model
 	openvaf $< -o $@
+
+# Switch cards and drawn wiring of each corner, from the model bench
+cards: netlists layout model
+	@for corner in $(CORNERS); do \
+	    signoff sim signoff/badsel.toml model --corner $$corner --out build/model/run.$$corner \
+	        > build/model/run.$$corner.log 2>&1 || { cat build/model/run.$$corner.log; exit 1; }; \
+	    cp build/model/run.$$corner/spec/model/$$corner/model.lib build/model/$$corner.lib; \
+	    grep "^model $$corner: " build/model/run.$$corner.log; \
+	done
 
 # ============================================================================
 # Main job: S-parameters of the 16 states at tt

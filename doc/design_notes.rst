@@ -215,3 +215,47 @@ LVS would then have reported it instead. The patch now draws M4 with 7 of
 its 15 fingers in the schematic and the layout script together, so LVS
 still matches, and rms_phase_error rises to 13.4 to 14.2 degrees at the
 four corners (``signoff sim`` of sparams on a patched copy, extracted).
+
+12. Model switch fits, first two tries
+======================================
+
+The model bench fits each Verilog-A switch to the two-port that the block
+bench measures for that switch alone (extracted fingers, gate resistor to
+an AC ground, 13.6 GHz). Two tries failed before the model met
+model_agreement.
+
+The first split the gate capacitance measured with drain, source and body
+tied (202 fF off, 308 fF on for a 210 µm switch) half to the drain and half
+to the source. Taking that gate network out of the measured off-state
+two-port left a negative drain-source capacitance of −2.75 fF, so the
+module refused it. The gate-to-body part (11.7 fF off) does not couple
+drain to source. The bench now measures the gate's capacitance to drain
+and source apart from its capacitance to the body, and the module carries
+both. What is left between drain and source is then −0.02 to −0.22 fF. The
+off-capacitance of these switches is almost wholly the series path through
+the floating gate (for example 47.7 fF of a 210 µm switch), so the module
+keeps coff only as that residue and lets it take either sign.
+
+The second used the off-state junction in both states and gave a
+phase_agreement_deg of 7.58 degrees at tt (model bench). The model's steps
+came out long in every bit (22.5-degree +0.77, 45 +1.38, 90 +2.44, 180
++3.54 degrees). An on channel adds its own charge to the body, 2 to
+4 fF a side (in and mid of core_90 48.3 fF off and 52.5 fF on), so the
+reference states held more capacitance than the model gave them. A trial
+that also matched the small susceptance of the on channel (−17 fF across a
+210 µm switch) moved the agreement only from 0.118 to 0.051 degrees. The
+module therefore carries an off and an on junction on each side and no on
+capacitance. The agreement is then 0.10 to 0.15 degrees at the four
+corners.
+
+13. Control-bus fault, first draft
+==================================
+
+The first draft of the core_90 fault left out the Metal2 strap from the
+control bus to the lower end of R3, to leave that gate resistor on another
+net. Extraction still joined R3 to ctl, because the resistor's lower pad
+sits on the bus itself. The patch now draws the ground strap of the bypass
+capacitor one via too far, down onto the bus, and ties the bus to vss in
+the schematic alike. The block bench still sees every switch as before,
+while the 90-degree bit stays in its delay state, and the model bench at
+tt gives 90.19 degrees (``signoff sim`` of model on a patched copy).

@@ -91,8 +91,10 @@ below.
      - A model of Ron, Coff and lossless Cj misses the gate path and differs
        by up to 4.2 degrees at ss_hot.
      - risks model_agreement
-     - The model switch will carry Cg and Rg.
-     - Not built yet. model bench is on the pending list.
+     - The model switch carries its gate network (Cg to drain and source,
+       Cgb to the body, Rg to the control net) and an off and an on
+       junction on each side (design notes, section 12).
+     - model bench, every corner: phase_agreement_deg 0.10 to 0.15, met.
    * - R8
      - An off shunt switch conducts once its drain swings below −Vth, near
        0 dBm input.
