@@ -94,8 +94,8 @@ sparams: netlists layout
 # Block benches: switch figures and bits alone, every corner
 # ============================================================================
 
-# No row reads these figures, so signoff run skips them; they feed the
-# error budget and, later, the model
+# No row reads these figures, so signoff run skips them. They feed the
+# error budget, and the model bench measures the same switches itself.
 blocks: netlists layout
 	@mkdir -p build/blocks
 	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \

@@ -44,7 +44,8 @@ The figures below are from `signoff run signoff/badsel.toml` in `make check`
 (run by .ci/run). The four cores are drawn and extracted, so every figure
 comes from the extracted cores (one device per finger, Magic's wiring
 capacitance) with the spirals, their leads and the wires between bits as
-SPICE models. The worst corner is given with the typical one.
+SPICE models, except model_agreement, which compares the Verilog-A model
+with those transistors. The worst corner is given with the typical one.
 
 | Row                         | Limit       | tt        | Worst            | Bench     | Source    | Status  |
 |-----------------------------|-------------|-----------|------------------|-----------|-----------|---------|
@@ -57,7 +58,7 @@ SPICE models. The worst corner is given with the typical one.
 | settling, 0 to 15           | ≤ 10 ns     | 4.56 ns   | 4.56 ns tt       | switching | extracted | met     |
 | phase_sigma_180, 30 samples | ≤ 2°        | 0.016°    | tt only          | mismatch  | extracted | met     |
 | supply_current              | ≤ 1 µA      | 0.060 µA  | tt only          | idle      | extracted | met     |
-| model_agreement             | ≤ 1.5°      |           |                  | model     |           | pending, no model yet |
+| model_agreement             | ≤ 1.5°      | 0.118°    | 0.149° ss_cold   | model     | model     | met     |
 | input_p1db (stretch)        | ≥ +5 dBm    | +2.21 dBm | tt only          | linearity | extracted | missed  |
 | rms_phase_error (stretch)   | ≤ 5°        | 4.26°     | 4.26° tt         | sparams   | extracted | met     |
 
@@ -78,7 +79,7 @@ signoff/pending with its reason.
 
 ## 3. Use
 
-The project needs ngspice, xschem, Magic, the IHP SG13G2 PDK under
+The project needs ngspice, xschem, Magic, OpenVAF, the IHP SG13G2 PDK under
 `$PDK_ROOT`, Python 3.11 with the klayout module and the sign-off command
 `signoff` (`signoff help`), which is the project's sign-off. Only a run
 whose last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means
@@ -100,8 +101,22 @@ and `make crossings` are recorded runs outside CI, whose results are
 committed in design/ with the command and commit that made them.
 `make plots` runs the benches that the datasheet plots need and draws them
 into doc/plots (design/plots.py), and its sweep plot reads design/sweep.csv.
-`make touchstone` writes the 16 states at tt into build/touchstone as
-state00.s2p to state15.s2p. Neither runs in CI.
+Neither it nor the targets below runs in CI.
+
+The datasheet is doc/datasheet.rst. A user of the IP will mostly need the
+targets below.
+
+| Target            | Writes                                                        |
+|-------------------|---------------------------------------------------------------|
+| `make touchstone` | the 16 states at tt, extracted cores, build/touchstone/state00.s2p to state15.s2p |
+| `make model`      | the Verilog-A model (model/), compiled by OpenVAF into build/model |
+| `make cards`      | the model's switch cards and drawn wiring of each corner, build/model/CORNER.lib |
+| `make sweep`      | the model from 9.6 to 17.6 GHz at the four corners, design/sweep.csv and design/sweep_check.txt |
+| `make yield`      | a seeded Monte Carlo of RMS phase error on the model, design/yield.txt |
+
+Section 11 of the datasheet shows how a deck uses the model. `make sweep`
+and `make yield` are recorded runs, whose records name the commit that
+made them.
 
 ## 4. Files
 
@@ -112,7 +127,8 @@ state00.s2p to state15.s2p. Neither runs in CI.
 | spice/                  | spiral, the four bits with their leads, the cascade     |
 | benches/                | ngspice testbenches and their Python posts              |
 | badsel/                 | measurement package (numpy, scikit-rf)                  |
+| model/                  | Verilog-A switch and inverter, model cores              |
 | design/                 | sensitivity and noise scripts, crossing corners, records |
 | signoff/                | sign-off configuration, locked limits, pending list     |
 | tests/                  | pytest tests and the planted fault patches              |
-| doc/                    | error budget, design review, design notes, plots        |
+| doc/                    | datasheet, error budget, design review, design notes, plots |
