@@ -105,20 +105,9 @@ def deembed(found: switches.Measured, rg: float, ends: tuple[str, str]) -> dict:
 # Model cores and their cards
 # ============================================================================
 
-def _lines(text: str) -> list[str]:
-    lines = []
-    for raw in text.splitlines():
-        line = raw.strip()
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        elif line and not line.startswith("*"):
-            lines.append(line)
-    return lines
-
-
 def _body(text: str, cell: str) -> list[list[str]]:
     body, inside = [], False
-    for line in _lines(text):
+    for line in switches.joined_lines(text):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             inside = True

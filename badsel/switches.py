@@ -68,8 +68,8 @@ def spice_number(text: str) -> float:
     return value * _SCALE.get(suffix, 1.0)
 
 
-def subcircuit(netlist: str, cell: str) -> list[Device]:
-    """Instances of one subcircuit, continuation lines joined."""
+def joined_lines(netlist: str) -> list[str]:
+    """Netlist lines with continuations joined, comments and blanks dropped."""
     lines = []
     for raw in netlist.splitlines():
         line = raw.strip()
@@ -77,9 +77,13 @@ def subcircuit(netlist: str, cell: str) -> list[Device]:
             lines[-1] += " " + line[1:]
         elif line and not line.startswith("*"):
             lines.append(line)
+    return lines
 
+
+def subcircuit(netlist: str, cell: str) -> list[Device]:
+    """Instances of one subcircuit."""
     body, inside = [], False
-    for line in lines:
+    for line in joined_lines(netlist):
         words = line.split()
         if words[0].lower() == ".subckt" and len(words) > 1 and words[1] == cell:
             inside = True
