@@ -31,6 +31,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import linearity_post  # noqa: E402
 import switching_post  # noqa: E402
 from badsel import measure  # noqa: E402
+from badsel.model import SWEEP_COLUMNS  # noqa: E402
 from badsel.ports import networks, stack  # noqa: E402
 from badsel.rawfile import RawFileError, read_raw  # noqa: E402
 
@@ -47,9 +48,6 @@ DPI        = 100
 LIMIT_B    = 150_000
 BAND_GHZ   = (13.4, 13.8)
 COLOURS    = matplotlib.colormaps["viridis"].resampled(measure.STATES)
-
-SWEEP_COLUMNS = ["corner", "state", "frequency_ghz", "relative_phase_deg",
-                 "phase_error_deg", "loss_db", "s11_db", "s22_db"]
 
 # name, layer, datatype, colour, opacity, from the substrate up
 LAYERS = (
@@ -109,7 +107,7 @@ def read_sweep(path: pathlib.Path) -> dict:
     lines = path.read_text().splitlines()
     body = [line for line in lines if not line.startswith("#")]
     rows = list(csv.reader(body))
-    if not rows or rows[0] != SWEEP_COLUMNS:
+    if not rows or rows[0] != list(SWEEP_COLUMNS):
         raise PlotError(f"{path}: the header row is not {','.join(SWEEP_COLUMNS)}")
 
     points = {}
