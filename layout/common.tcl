@@ -116,3 +116,48 @@ proc pin {name layer x1 y1 x2 y2} {
 # Metal1 from 0.51 to 0.67 um past the finger ends
 proc ring_half  {count} { return [expr {$count * 0.255 + 0.69}] }
 proc plate_half {count} { return [expr {$count * 0.255 + 0.1}] }
+
+# ============================================================================
+# Ringed single-finger units
+# ============================================================================
+
+# Each unit is one finger inside its own substrate ring, so the kit's RF
+# card reads the drawn switch exactly as sign-off simulates it. Neighbours
+# stand one ring pitch apart, so that the side stripes of their rings
+# coincide and every finger has a tap stripe on each side. The fingers run
+# along y. Drain vias sit on the lower half of each finger and source vias
+# on the upper half (viadrn +40, viasrc -40), so one plate over each half
+# joins every unit of the array.
+set unit_pitch 1.53
+
+proc unit_ring_half {width} { return [expr {$width / 2.0 + 0.74}] }
+
+# Places count units of one finger width with the first unit's centre at
+# x and the array's centre at y, and returns the array's extent, the drain
+# and source plates, the y of the gate bars and the ring stripes.
+proc place_units {name x y width count} {
+    set unit [magic::gencell_makecell sg13g2::sg13_lv_nmos w $width l 0.13 \
+        nf 1 guard 1 conn_gates 1 viadrn +40 viasrc -40]
+    load $::cell
+    set units {}
+    for {set index 0} {$index < $count} {incr index} {
+        set centre [expr {$x + $index * $::unit_pitch}]
+        box values 0 0 0 0
+        getcell $unit 0 child 0 0 parent [on_grid $centre] [on_grid $y]
+        identify ${name}_$index
+        lappend units $centre
+    }
+    set last  [expr {$x + ($count - 1) * $::unit_pitch}]
+    set outer [expr {$width / 2.0 - 0.23}]
+    set inner 0.82
+    return [dict create units $units left [expr {$x - 0.765}] \
+        right [expr {$last + 0.765}] \
+        drain  [list [expr {$x - 0.355}] [expr {$y - $outer}] \
+            [expr {$last + 0.355}] [expr {$y - $inner}]] \
+        source [list [expr {$x - 0.355}] [expr {$y + $inner}] \
+            [expr {$last + 0.355}] [expr {$y + $outer}]] \
+        gate_top [expr {$y + $width / 2.0 + 0.22}] \
+        gate_bottom [expr {$y - $width / 2.0 - 0.22}] \
+        ring_top [expr {$y + $width / 2.0 + 0.59}] \
+        ring_bottom [expr {$y - $width / 2.0 - 0.59}]]
+}
