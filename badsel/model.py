@@ -51,6 +51,8 @@ class SwitchModel:
     cgbon:  float
     cgboff: float
     rg:     float
+    rbulkoff: float
+    rbulkon:  float
 
 
 @dataclasses.dataclass
@@ -73,31 +75,56 @@ def gate_network(cg: float, cgb: float, rg: float, omega: float = OMEGA) -> np.n
                      [-half**2 / total, half - half**2 / total]])
 
 
+def junctions(core: np.ndarray) -> tuple[float, float, float, complex]:
+    """Junctions to a shared bulk node and the bulk resistance, from a
+    two-port whose gate network is already removed.
+
+    Drain and source each see their junction to one internal node, which
+    reaches the body through one resistance. The row sums of the two-port
+    then give each junction through that resistance, their ratio splits the
+    capacitance, and what is left across is the channel.
+    """
+    across = (core[0, 1] + core[1, 0]) / 2
+    drain, source = core[0, 0] + across, core[1, 1] + across
+    series = 1 / (drain + source)
+    rbulk = series.real
+    total = -1 / (OMEGA * series.imag)
+    share = (drain / source).real
+    cjd, cjs = total * share / (1 + share), total / (1 + share)
+    if not rbulk > 0:
+        raise MeasurementError(f"the bulk resistance comes out {rbulk:.3g} ohm, not positive")
+    for name, value in (("drain", cjd), ("source", cjs)):
+        if not value > 0:
+            raise MeasurementError(f"the junction at the {name} comes out {value * 1e15:.3g} fF")
+    yd, ys = 1j * OMEGA * cjd, 1j * OMEGA * cjs
+    channel = -across - yd * ys / (yd + ys + 1 / rbulk)
+    return cjd, cjs, rbulk, channel
+
+
 def deembed(found: switches.Measured, rg: float, ends: tuple[str, str]) -> dict:
-    """Ron, Coff and the junction of each end, with the gate network removed.
+    """Ron, Coff, the junction of each end and the bulk resistance, with the
+    gate network removed.
 
     ends names the nets on the driven (first) and the second port.
     """
     if not rg > 0:
         raise MeasurementError(f"gate resistance {rg} ohm is not positive")
-    core_on = found.y_on - gate_network(found.cg_on, found.cgb_on, rg)
-    core_off = found.y_off - gate_network(found.cg_off, found.cgb_off, rg)
-
-    through_on = -(core_on[0, 1] + core_on[1, 0]) / 2
-    through_off = -(core_off[0, 1] + core_off[1, 0]) / 2
-    shunt = core_off.sum(axis=1)
-    shunt_on = core_on.sum(axis=1)
-    values = {
-        "ron":  1 / through_on.real,
-        "coff": through_off.imag / OMEGA,
-        "cj":   {ends[0]: shunt[0].imag / OMEGA, ends[1]: shunt[1].imag / OMEGA},
-        "cjon": {ends[0]: shunt_on[0].imag / OMEGA, ends[1]: shunt_on[1].imag / OMEGA},
-    }
+    values = {}
+    for state, admittance, cg, cgb in (("off", found.y_off, found.cg_off, found.cgb_off),
+                                       ("on", found.y_on, found.cg_on, found.cgb_on)):
+        try:
+            cjd, cjs, rbulk, channel = junctions(admittance - gate_network(cg, cgb, rg))
+        except MeasurementError as error:
+            raise MeasurementError(f"{state} state: {error}") from None
+        key = "cj" if state == "off" else "cjon"
+        values[key] = {ends[0]: cjd, ends[1]: cjs}
+        values["rbulkoff" if state == "off" else "rbulkon"] = rbulk
+        if state == "off":
+            values["coff"] = channel.imag / OMEGA
+        else:
+            values["ron"] = 1 / channel.real
     if not values["ron"] > 0:
-        raise MeasurementError(f"on-state conductance {through_on.real} S is not positive")
-    for net, value in values["cj"].items():
-        if value < 0:
-            raise MeasurementError(f"the junction at {net} comes out negative ({value * 1e15:.3g} fF)")
+        raise MeasurementError(f"on-state conductance {1 / values['ron']} S is not positive")
     return values
 
 
@@ -157,7 +184,8 @@ def core_models(header: str, netlist: str, cell: str, vdd: float,
         rg = switches.resistor_ohm(header, switch, folder)
         values = deembed(found, rg, ends)
         result.append(SwitchModel(instance.card, values["ron"], values["coff"], values["cj"], values["cjon"],
-                                  found.cg_on, found.cg_off, found.cgb_on, found.cgb_off, rg))
+                                  found.cg_on, found.cg_off, found.cgb_on, found.cgb_off, rg,
+                                  values["rbulkoff"], values["rbulkon"]))
     if measured:
         raise MeasurementError(f"{cell}: the model core lacks the switches {', '.join(measured)}")
     return result
@@ -172,7 +200,8 @@ def cards(models: list[SwitchModel], cell: str) -> str:
                      f" cjdoff={switch.cj[drain]:.6g} cjsoff={switch.cj[source]:.6g}"
                      f" cjdon={switch.cjon[drain]:.6g} cjson={switch.cjon[source]:.6g}"
                      f" cgon={switch.cgon:.6g} cgoff={switch.cgoff:.6g}"
-                     f" cgbon={switch.cgbon:.6g} cgboff={switch.cgboff:.6g} rg={switch.rg:.6g}")
+                     f" cgbon={switch.cgbon:.6g} cgboff={switch.cgboff:.6g} rg={switch.rg:.6g}"
+                     f" rbulkoff={switch.rbulkoff:.6g} rbulkon={switch.rbulkon:.6g}")
     return "\n".join(lines)
 
 

@@ -32,7 +32,7 @@ BAND     = (13.4e9, 13.8e9, 9)
 CORNERS  = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 # Switch figures that the global MOS draw moves; rg has its own draw
-MOS      = ("ron", "coff", "cgon", "cgoff", "cgbon", "cgboff")
+MOS      = ("ron", "coff", "cgon", "cgoff", "cgbon", "cgboff", "rbulkoff", "rbulkon")
 JUNCTION = ("cj", "cjon")
 
 

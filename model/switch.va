@@ -8,6 +8,7 @@
 module badsel_switch(d, g, s, b, ctl);
     inout d, g, s, b, ctl;
     electrical d, g, s, b, ctl;
+    electrical bulk;
 
     // channel
     parameter real ron    = 5.0     from (0:inf);
@@ -18,6 +19,10 @@ module badsel_switch(d, g, s, b, ctl);
     parameter real cjsoff = 30e-15  from [0:inf);
     parameter real cjdon  = 30e-15  from [0:inf);
     parameter real cjson  = 30e-15  from [0:inf);
+
+    // substrate under the ring, shared by both junctions
+    parameter real rbulkoff = 40.0  from (0:inf);
+    parameter real rbulkon  = 40.0  from (0:inf);
 
     // gate network
     parameter real cgoff  = 100e-15 from [0:inf);
@@ -30,7 +35,7 @@ module badsel_switch(d, g, s, b, ctl);
     parameter real von    = 0.45;
     parameter real vwidth = 0.04    from (0:inf);
 
-    real on, cg, cgb, cjdrain, cjsource;
+    real on, cg, cgb, cjdrain, cjsource, rbulk;
 
     analog begin
         // The state follows the gate above the body, because the diffusions
@@ -41,15 +46,19 @@ module badsel_switch(d, g, s, b, ctl);
         cgb      = cgboff + on * (cgbon - cgboff);
         cjdrain  = cjdoff + on * (cjdon - cjdoff);
         cjsource = cjsoff + on * (cjson - cjsoff);
+        rbulk    = rbulkoff + on * (rbulkon - rbulkoff);
 
         // Off, drain and source couple mostly through the floating gate, so
         // coff is the residue beside it, near zero and of either sign.
         I(d, s) <+ on * V(d, s) / ron;
         I(d, s) <+ ddt((1 - on) * coff * V(d, s));
 
-        // An on channel adds a few femtofarads a side to the junctions
-        I(d, b) <+ ddt(cjdrain * V(d, b));
-        I(s, b) <+ ddt(cjsource * V(s, b));
+        // Both junctions return through one substrate resistance, because
+        // the RF card puts them on a common bulk node inside the ring. An on
+        // channel adds a few femtofarads a side.
+        I(d, bulk) <+ ddt(cjdrain * V(d, bulk));
+        I(s, bulk) <+ ddt(cjsource * V(s, bulk));
+        I(bulk, b) <+ V(bulk, b) / rbulk;
 
         // gate
         I(g, d)   <+ ddt(0.5 * cg * V(g, d));

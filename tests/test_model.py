@@ -18,20 +18,26 @@ OMEGA = model.OMEGA
 
 # Figures of a made-up switch, unequal on each side
 KNOWN = dict(ron=3.0, coff=0.4e-15, cjdoff=20e-15, cjsoff=24e-15, cjdon=23e-15, cjson=28e-15,
-             cgoff=120e-15, cgon=180e-15, cgboff=9e-15, cgbon=1e-15, rg=12e3)
+             cgoff=120e-15, cgon=180e-15, cgboff=9e-15, cgbon=1e-15, rg=12e3,
+             rbulkoff=45.0, rbulkon=38.0)
 
 
 def two_port(on: bool, figures=KNOWN) -> np.ndarray:
     """Admittance of the switch module by hand, control net at AC ground."""
     if on:
         through = 1 / figures["ron"]
-        shunt = 1j * OMEGA * np.array([figures["cjdon"], figures["cjson"]])
-        cg, cgb = figures["cgon"], figures["cgbon"]
+        drain, source = 1j * OMEGA * figures["cjdon"], 1j * OMEGA * figures["cjson"]
+        cg, cgb, rbulk = figures["cgon"], figures["cgbon"], figures["rbulkon"]
     else:
         through = 1j * OMEGA * figures["coff"]
-        shunt = 1j * OMEGA * np.array([figures["cjdoff"], figures["cjsoff"]])
-        cg, cgb = figures["cgoff"], figures["cgboff"]
-    core = np.array([[through + shunt[0], -through], [-through, through + shunt[1]]])
+        drain, source = 1j * OMEGA * figures["cjdoff"], 1j * OMEGA * figures["cjsoff"]
+        cg, cgb, rbulk = figures["cgoff"], figures["cgboff"], figures["rbulkoff"]
+
+    # both junctions into one bulk node, which has rbulk to the body
+    total = drain + source + 1 / rbulk
+    bulk = np.array([[drain - drain**2 / total, -drain * source / total],
+                     [-drain * source / total, source - source**2 / total]])
+    core = np.array([[through, -through], [-through, through]]) + bulk
     return core + model.gate_network(cg, cgb, figures["rg"])
 
 
@@ -62,6 +68,21 @@ def test_deembed_returns_known_figures():
     assert values["coff"] == pytest.approx(KNOWN["coff"], rel=1e-6)
     assert values["cj"] == pytest.approx({"a": KNOWN["cjdoff"], "b": KNOWN["cjsoff"]}, rel=1e-9)
     assert values["cjon"] == pytest.approx({"a": KNOWN["cjdon"], "b": KNOWN["cjson"]}, rel=1e-9)
+    assert values["rbulkoff"] == pytest.approx(KNOWN["rbulkoff"], rel=1e-9)
+    assert values["rbulkon"] == pytest.approx(KNOWN["rbulkon"], rel=1e-9)
+
+
+def test_deembed_sees_a_shared_bulk_not_two_series_resistors():
+    # The bulk node couples drain to source, so a half-size bulk resistance
+    # is not the same switch
+    low = model.deembed(measured(dict(KNOWN, rbulkoff=KNOWN["rbulkoff"] / 2)), KNOWN["rg"], ("a", "b"))
+    assert low["rbulkoff"] == pytest.approx(KNOWN["rbulkoff"] / 2, rel=1e-9)
+    assert low["coff"] == pytest.approx(KNOWN["coff"], rel=1e-6)
+
+
+def test_deembed_refuses_junctions_that_give_power():
+    with pytest.raises(MeasurementError, match="off state: the bulk resistance"):
+        model.deembed(measured(dict(KNOWN, rbulkoff=-10.0)), KNOWN["rg"], ("a", "b"))
 
 
 def test_deembed_keeps_sides_apart():
@@ -81,7 +102,7 @@ def test_deembed_rejects_bad_input():
     with pytest.raises(MeasurementError, match="not positive"):
         model.deembed(measured(), 0.0, ("a", "b"))
     negative = dict(KNOWN, cjdoff=-30e-15)
-    with pytest.raises(MeasurementError, match="junction at a"):
+    with pytest.raises(MeasurementError, match="junction at the drain"):
         model.deembed(measured(negative), KNOWN["rg"], ("a", "b"))
 
 
