@@ -35,6 +35,13 @@ def main() -> int:
         print(f"bit{bit}_loss_reference_db = {-20 * np.log10(abs(s21[0][mid])):.6g}")
         print(f"bit{bit}_loss_delay_db = {-20 * np.log10(abs(s21[1][mid])):.6g}")
         print(f"bit{bit}_return_loss_db = {match.min():.6g}")
+
+        # Magnitudes of a nearly lossless reciprocal two-port agree whatever
+        # its asymmetry, so the complex difference is printed too
+        for state, name in ((0, "reference"), (1, "delay")):
+            s11, s22 = states[state].s[mid, 0, 0], states[state].s[mid, 1, 1]
+            print(f"bit{bit}_match_difference_{name} = {abs(abs(s11) - abs(s22)):.6g}")
+            print(f"bit{bit}_match_vector_difference_{name} = {abs(s11 - s22):.6g}")
     return 0
 
 
