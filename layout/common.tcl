@@ -134,8 +134,10 @@ proc unit_ring_half {width} { return [expr {$width / 2.0 + 0.74}] }
 
 # Places count units of one finger width with the first unit's centre at
 # x and the array's centre at y, and returns the array's extent, the drain
-# and source plates, the y of the gate bars and the ring stripes.
-proc place_units {name x y width count} {
+# and source plates, the y of the gate bars and the ring stripes. With
+# orient v every unit is turned upside down, so that the row mirrors an
+# upright one about a horizontal axis and the drain plate is the upper one.
+proc place_units {name x y width count {orient 0}} {
     set unit [magic::gencell_makecell sg13g2::sg13_lv_nmos w $width l 0.13 \
         nf 1 guard 1 conn_gates 1 viadrn +40 viasrc -40]
     load $::cell
@@ -143,19 +145,22 @@ proc place_units {name x y width count} {
     for {set index 0} {$index < $count} {incr index} {
         set centre [expr {$x + $index * $::unit_pitch}]
         box values 0 0 0 0
-        getcell $unit 0 child 0 0 parent [on_grid $centre] [on_grid $y]
+        getcell $unit $orient child 0 0 parent [on_grid $centre] [on_grid $y]
         identify ${name}_$index
         lappend units $centre
     }
     set last  [expr {$x + ($count - 1) * $::unit_pitch}]
     set outer [expr {$width / 2.0 - 0.23}]
     set inner 0.82
+    set drain  [list [expr {$x - 0.355}] [expr {$y - $outer}] \
+        [expr {$last + 0.355}] [expr {$y - $inner}]]
+    set source [list [expr {$x - 0.355}] [expr {$y + $inner}] \
+        [expr {$last + 0.355}] [expr {$y + $outer}]]
+    if {$orient eq "v"} {
+        lassign [list $source $drain] drain source
+    }
     return [dict create units $units left [expr {$x - 0.765}] \
-        right [expr {$last + 0.765}] \
-        drain  [list [expr {$x - 0.355}] [expr {$y - $outer}] \
-            [expr {$last + 0.355}] [expr {$y - $inner}]] \
-        source [list [expr {$x - 0.355}] [expr {$y + $inner}] \
-            [expr {$last + 0.355}] [expr {$y + $outer}]] \
+        right [expr {$last + 0.765}] drain $drain source $source \
         gate_top [expr {$y + $width / 2.0 + 0.22}] \
         gate_bottom [expr {$y - $width / 2.0 - 0.22}] \
         ring_top [expr {$y + $width / 2.0 + 0.59}] \
