@@ -10,14 +10,14 @@ load $cell
 # Sizes
 # ============================================================================
 
-set series_width   10      ;# 10 fingers of 10 um, 100 um in all
-set series_count   10
-set shunt_width    8       ;# 2 fingers of 8 um, 16 um in all
+set series_width   10      ;# 8 units of 10 um, 7.5 ohm on, 11 fF off
+set series_count   8
+set shunt_width    8       ;# 2 units of 8 um, 9.2 fF off with the junction
 set shunt_count    2
-set series_gate    3.44    ;# rhigh lengths at w = 0.5 um, no bend
-set shunt_gate     21.5
-set pmos_width     2
+set series_gate    3.42    ;# rhigh at w = 0.5 um, 11.4k for 1.3 ns
+set shunt_gate     17.1    ;# 55.7k for 1.3 ns
+set pmos_width     2       ;# inverter into 0.16 pF of gates
 set nmos_width     1
-set bypass         20      ;# cap_cmim side
+set bypass         20      ;# cap_cmim side, 0.60 pF
 
 source [file join [file dirname [info script]] pi_core.tcl]

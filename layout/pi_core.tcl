@@ -8,109 +8,213 @@
 # Floor plan
 # ============================================================================
 
-set ring_gap       1.0     ;# between the guard rings of the switches
-set bus_low        -0.5    ;# ground bus, up to the rings' lower Metal1 side
-set bus_high       0.26
-set resistor_top   -0.9    ;# pSD of the resistors, clear of the rings' pSD
-set inverter_x     1.6     ;# MP1 at -x, MN1 at +x
-set stack_x        4.5     ;# vdd stack at -x, vss stack at +x
+# The three unit rows are stacked along y with their first units at x = 0.
+# M1 is centred on the core's axis y = 0, M2 lies below it and M3 above it
+# as its mirror image, so in, sha and the lower vss pin mirror out, shb and
+# the upper one. The RF nets leave on the left edge. The gates leave on the
+# right, across the ground spine, to the resistors and the driver.
+set bar            2.0     ;# ground bar beyond a ring, and bridge between rows
+set rf_edge        -1.5    ;# RF pins, just clear of the ring implant
+set spine_width    3.0
+set line_half      0.185   ;# gate and control lines, 0.37 um
+set pad_gap        1.2     ;# inner pads of R2 and R3, off the axis
+
+set series_half [expr {$series_width / 2.0 + 0.67}]
+set shunt_half  [expr {$shunt_width / 2.0 + 0.67}]
+set shunt_y     [expr {$series_half + $bar + $shunt_half}]
+set array_top   [expr {$shunt_y + $shunt_half + $bar}]
 
 # ============================================================================
 # Switches
 # ============================================================================
 
-# M3 mirrors M2 about the axis of M1 (x = 0). The drain halves carry in,
-# sha and shb as in the schematic, so the larger outer source junctions
-# stay off the shunt nodes.
-set shunt_x [expr {($series_width + $shunt_width) / 2.0 + 1.54 + $ring_gap}]
-set m1 [place_switch M1 270  0         0 $series_width $series_count]
-set m2 [place_switch M2 270  -$shunt_x 0 $shunt_width  $shunt_count]
-set m3 [place_switch M3 270h $shunt_x  0 $shunt_width  $shunt_count]
-set top [expr {max([dict get $m1 top], [dict get $m2 top]) + 0.5}]
+set m1 [place_units M1 0 0 $series_width $series_count]
+set m2 [place_units M2 0 [expr {-$shunt_y}] $shunt_width $shunt_count]
+set m3 [place_units M3 0 $shunt_y $shunt_width $shunt_count v]
 
-# RF straps to the top edge
-foreach {net switch side} {in m1 left out m1 right sha m2 left shb m3 right} {
-    lassign [dict get [set $switch] $side] x1 y1 x2 y2
-    rect metal2 $x1 $y1 $x2 $top
-    pin $net metal2 $x1 [expr {$top - 0.5}] $x2 $top
+set ring_end [expr {max([dict get $m1 right], [dict get $m2 right]) + 0.08}]
+set spine_x  [expr {$ring_end + 1.3}]
+set spine_right [expr {$spine_x + $spine_width}]
+
+# Metal2 stays on the via rows and a Metal3 plate joins them. A Metal2
+# plate over the half would also cover the other terminal's contact
+# column, which added 0.12 fF per unit between drain and source.
+proc plate {switch terminal} {
+    lassign [dict get $switch $terminal] x1 y1 x2 y2
+    set column [expr {$terminal eq "drain" ? -0.255 : 0.255}]
+    foreach unit [dict get $switch units] {
+        set x [expr {$unit + $column}]
+        via 2 [expr {$x - 0.1}] [expr {$y1 + 0.05}] [expr {$x + 0.1}] \
+            [expr {$y2 - 0.05}]
+    }
+    rect metal3 $x1 $y1 $x2 $y2
+}
+
+foreach switch {m1 m2 m3} {
+    plate [set $switch] drain
+    plate [set $switch] source
+}
+
+# RF plates run on to the left edge in Metal3 alone, so that no stub
+# covers the contact column of the first unit
+set rf [dict create in [dict get $m1 drain] out [dict get $m1 source] \
+    sha [dict get $m2 source] shb [dict get $m3 source]]
+dict for {net box} $rf {
+    lassign $box x1 y1 x2 y2
+    rect metal3 $rf_edge $y1 $x1 $y2
+}
+
+# The outer plates of the shunts are vss. Metal3 to Metal5 carry them over
+# the gate bar into the ground bar and the pin beyond the ring.
+foreach {switch side} {m2 -1 m3 1} {
+    lassign [dict get [set $switch] drain] x1 y1 x2 y2
+    foreach level {3 4} {
+        via $level [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] \
+            [expr {$y2 - 0.1}]
+    }
+    set ring [expr {$side * ($shunt_y + $shunt_half)}]
+    foreach level {3 4 5} {
+        rect metal$level $x1 [expr {min($y1, $ring)}] $x2 [expr {max($y2, $ring)}]
+    }
 }
 
 # ============================================================================
-# Ground bus
+# Ground bars and spine
 # ============================================================================
 
-set ring_edge [expr {$shunt_x + $shunt_width / 2.0 + 0.67}]
-rect metal1 -$ring_edge $bus_low $ring_edge $bus_high
-foreach {switch side} {m2 right m3 left} {
-    lassign [dict get [set $switch] $side] x1 y1 x2 y2
-    rect metal2 $x1 [expr {$bus_low + 0.05}] $x2 $y2
-    via 1 [expr {$x1 + 0.05}] [expr {$bus_low + 0.1}] [expr {$x2 - 0.05}] \
-        [expr {$bus_high - 0.1}]
+# Band of stacked metals from metal1 up to metal top, a via array between
+# each pair. Metal1 also covers the ring stripes at its ends.
+proc band {x1 y1 x2 y2 top {stripe_low 0} {stripe_high 0}} {
+    rect metal1 $x1 [expr {$y1 - $stripe_low}] $x2 [expr {$y2 + $stripe_high}]
+    for {set level 2} {$level <= $top} {incr level} {
+        rect metal$level $x1 $y1 $x2 $y2
+    }
+    for {set level 1} {$level < $top} {incr level} {
+        via $level [expr {$x1 + 0.1}] [expr {$y1 + 0.1}] [expr {$x2 - 0.1}] \
+            [expr {$y2 - 0.1}]
+    }
+}
+
+set band_left [expr {[dict get $m1 left] - 0.08}]
+set lower_ring [expr {-$shunt_y + $shunt_half}]
+band $band_left [expr {-$array_top}] $spine_right [expr {-$shunt_y - $shunt_half}] \
+    5 0 0.16
+band $band_left $lower_ring $spine_right -$series_half 4 0.16 0.16
+band $band_left $series_half $spine_right [expr {-$lower_ring}] 4 0.16 0.16
+band $band_left [expr {$shunt_y + $shunt_half}] $spine_right $array_top 5 0.16 0
+
+# The spine joins the bars on every metal up to Metal5. Its Metal2 is cut
+# where the gate lines cross.
+set gaps [lsort -real [list [expr {-$shunt_y}] 0 $shunt_y]]
+foreach level {1 3 4 5} {
+    rect metal$level $spine_x [expr {-$array_top}] $spine_right $array_top
+}
+foreach level {3 4} {
+    via $level [expr {$spine_x + 0.1}] [expr {-$array_top + 0.1}] \
+        [expr {$spine_right - 0.1}] [expr {$array_top - 0.1}]
+}
+set low [expr {-$array_top}]
+foreach high [concat $gaps $array_top] {
+    set end [expr {$high == $array_top ? $high : $high - $line_half - 0.3}]
+    foreach level {1 2} {
+        via $level [expr {$spine_x + 0.1}] [expr {$low + 0.1}] \
+            [expr {$spine_right - 0.1}] [expr {$end - 0.1}]
+    }
+    set low [expr {$high + $line_half + 0.3}]
 }
 
 # ============================================================================
-# Gate resistors
+# Gates
 # ============================================================================
 
-# R2 and R3 hang under the outer gate straps, and R1 stands between the
-# bypass cap and R3
-set r2_x [dict get $m2 gate_left]
-set r3_x [dict get $m3 gate_right]
-set r1_x [expr {($bypass / 2.0 + 0.6 + $r3_x - 0.43) / 2.0}]
-set r1 [resistor R1 $r1_x $resistor_top $series_gate]
-set r2 [resistor R2 $r2_x $resistor_top $shunt_gate]
-set r3 [resistor R3 $r3_x $resistor_top $shunt_gate]
-set pad_y [lindex $r1 0]
-
-# Each gate line covers its whole strap, whose edge is notched at the contacts
-foreach {x switch} [list [dict get $m1 gate_left] $m1 \
-        [dict get $m1 gate_right] $m1 $r2_x $m2 $r3_x $m3] {
-    rect metal2 [expr {$x - 0.145}] [expr {$pad_y - 0.185}] \
-        [expr {$x + 0.145}] [expr {2 * [dict get $switch centre] - 0.69}]
-}
-rect metal2 [expr {[dict get $m1 gate_left] - 0.145}] [expr {$pad_y - 0.185}] \
-    [expr {$r1_x + 0.18}] [expr {$pad_y + 0.185}]
-
-# ============================================================================
-# Bypass cap
-# ============================================================================
-
-# Metal5 plate level with the resistor tops, its tab up to the ground bus
-set cap_y      [expr {$resistor_top - $bypass / 2.0 - 0.6}]
-set cap_bottom [expr {$cap_y - $bypass / 2.0 - 0.6}]
-device C1 cap_cmim 0 0 $cap_y w $bypass l $bypass
-foreach level {1 2 3 4} {
-    via $level -0.6 [expr {$bus_low + 0.1}] 0.6 [expr {$bus_high - 0.1}]
-}
-rect metal5 -0.65 [expr {$resistor_top - 1.0}] 0.65 [expr {$bus_high - 0.05}]
-
-# ============================================================================
-# Control bus
-# ============================================================================
-
-set ctl_high [expr {min([lindex $r2 1] + 0.185, $cap_bottom - 1.0)}]
-set ctl_low  [expr {$ctl_high - 0.37}]
-rect metal2 [expr {$r2_x - 0.18}] $ctl_low [expr {$r3_x + 0.18}] $ctl_high
-foreach {x ends} [list $r1_x $r1 $r2_x $r2 $r3_x $r3] {
-    rect metal2 [expr {$x - 0.18}] $ctl_low [expr {$x + 0.18}] \
-        [expr {[lindex $ends 1] + 0.185}]
+# Both gate bars of a row end in a joiner beyond its right ring stripe
+foreach switch {m1 m2 m3} {
+    set joiner [expr {[dict get [set $switch] right] + 0.3}]
+    set first  [lindex [dict get [set $switch] units] 0]
+    foreach end {gate_top gate_bottom} {
+        set y [dict get [set $switch] $end]
+        rect metal2 [expr {$first - 0.255}] [expr {$y - 0.145}] \
+            [expr {$joiner + 0.3}] [expr {$y + 0.145}]
+    }
+    rect metal2 $joiner [expr {[dict get [set $switch] gate_bottom] - 0.145}] \
+        [expr {$joiner + 0.3}] [expr {[dict get [set $switch] gate_top] + 0.145}]
+    dict set $switch joiner $joiner
 }
 
+# R2 and R3 share the first column, each with its gate pad next to the
+# axis, and R1 stands in the second with its gate pad on the axis
+set jog_x     [expr {$spine_right + 0.6}]
+set column1   [expr {$jog_x + 1.2}]
+set column2   [expr {$column1 + 1.6}]
+set ctl_x     [expr {$column2 + 1.2}]
+set r1 [resistor R1 $column2 0.37 $series_gate]
+set r2 [resistor R2 $column1 [expr {-$pad_gap + 0.37}] $shunt_gate]
+set r3 [resistor R3 $column1 [expr {$pad_gap + $shunt_gate + 0.85}] $shunt_gate]
+if {[lindex $r2 1] > [lindex $r1 1] - 0.8} {
+    error "R2 is too short to pass under R1 to the control line"
+}
+
+proc hline {x1 x2 y} {
+    rect metal2 [expr {min($x1, $x2) - 0.18}] [expr {$y - $::line_half}] \
+        [expr {max($x1, $x2) + 0.18}] [expr {$y + $::line_half}]
+}
+proc vline {x y1 y2} {
+    rect metal2 [expr {$x - 0.18}] [expr {min($y1, $y2) - $::line_half}] \
+        [expr {$x + 0.18}] [expr {max($y1, $y2) + $::line_half}]
+}
+
+hline [dict get $m1 joiner] $column2 0
+foreach {switch pad} [list m2 [lindex $r2 0] m3 [lindex $r3 1]] {
+    set y [expr {([dict get [set $switch] gate_top] + \
+        [dict get [set $switch] gate_bottom]) / 2.0}]
+    hline [dict get [set $switch] joiner] $jog_x $y
+    vline $jog_x $y $pad
+    hline $jog_x $column1 $pad
+}
+
 # ============================================================================
-# Inverter
+# Control line
 # ============================================================================
+
+set ctl_ends [list [lindex $r1 1] [lindex $r2 1] [lindex $r3 0]]
+hline $column2 $ctl_x [lindex $r1 1]
+hline $column1 $ctl_x [lindex $r2 1]
+hline $column1 $ctl_x [lindex $r3 0]
+
+# ============================================================================
+# Bypass cap and inverter
+# ============================================================================
+
+# The cap stands in the top right corner over the resistors, and the
+# inverter under it. Both return to the lower vss pin by their own Metal5
+# strap.
+set cap_half   [expr {$bypass / 2.0 + 0.6}]
+set inverter_x [expr {$spine_right + 0.5 + $cap_half}]
+set cap_y      [expr {$array_top - 0.2 - $cap_half}]
+set cap_bottom [expr {$cap_y - $cap_half}]
+device C1 cap_cmim 0 $inverter_x $cap_y w $bypass l $bypass
+
+set ctl_y      [expr {$cap_bottom - 1.0 - $line_half}]
+set ctl_high   [expr {$ctl_y + $line_half}]
+set ctl_low    [expr {$ctl_y - $line_half}]
+set well_half  [expr {$pmos_width / 2.0 + 0.955}]
+set inv_y      [expr {$ctl_low - 0.6 - $well_half}]
+set pmos_x     [expr {$inverter_x - 1.6}]
+set nmos_x     [expr {$inverter_x + 1.6}]
+set stack_x    4.5
+device MP1 sg13_lv_pmos 0 $pmos_x $inv_y w $pmos_width l 0.13 nf 1 guard 1
+device MN1 sg13_lv_nmos 0 $nmos_x $inv_y w $nmos_width l 0.13 nf 1 guard 1
+
+lappend ctl_ends $ctl_y
+hline $ctl_x [expr {$nmos_x - 0.78}] $ctl_y
+vline $ctl_x [tcl::mathfunc::min {*}$ctl_ends] [tcl::mathfunc::max {*}$ctl_ends]
 
 # The drains step out past the upper gate pad, which grows to the Metal2
 # minimum area. Each source ties to its own ring.
-set well_half [expr {$pmos_width / 2.0 + 0.955}]
-set inv_y     [expr {$ctl_low - 0.6 - $well_half}]
-device MP1 sg13_lv_pmos 0 -$inverter_x $inv_y w $pmos_width l 0.13 nf 1 guard 1
-device MN1 sg13_lv_nmos 0  $inverter_x $inv_y w $nmos_width l 0.13 nf 1 guard 1
-
 set bit_high [expr {$inv_y - $well_half - 0.3}]
 set bit_low  [expr {$bit_high - 0.4}]
-rect metal2 [expr {-$inverter_x - 0.1}] $bit_low [expr {$inverter_x + 0.1}] $bit_high
-foreach {x width} [list -$inverter_x $pmos_width $inverter_x $nmos_width] {
+rect metal2 [expr {$pmos_x - 0.1}] $bit_low [expr {$nmos_x + 0.1}] $bit_high
+foreach {x width} [list $pmos_x $pmos_width $nmos_x $nmos_width] {
     set pad [expr {$width / 2.0 + 0.22}]
     rect metal2 [expr {$x - 1.0}] [expr {$inv_y - 0.2}] [expr {$x - 0.155}] \
         [expr {$inv_y + 0.2}]
@@ -123,33 +227,39 @@ foreach {x width} [list -$inverter_x $pmos_width $inverter_x $nmos_width] {
         [expr {$x + 0.845}] [expr {$inv_y + 0.2}]
 }
 
-# ============================================================================
-# Supplies
-# ============================================================================
-
 # vdd from the top plate down to the n-tap ring of MP1
-stack -$stack_x $inv_y 1.0 1 6
-rect metal1 -$stack_x [expr {$inv_y - 0.3}] [expr {-$inverter_x - 0.7}] \
+set vdd_x [expr {$inverter_x - $stack_x}]
+stack $vdd_x $inv_y 1.0 1 6
+rect metal1 $vdd_x [expr {$inv_y - 0.3}] [expr {$pmos_x - 0.7}] \
     [expr {$inv_y + 0.3}]
-rect metal6 [expr {-$stack_x - 0.82}] [expr {$inv_y - 0.82}] \
-    [expr {-$stack_x + 0.82}] [expr {$cap_y - $bypass / 2.0 + 1.5}]
+rect metal6 [expr {$vdd_x - 0.82}] [expr {$inv_y - 0.82}] \
+    [expr {$vdd_x + 0.82}] [expr {$cap_bottom + 1.5}]
 
-# vss from the bottom plate down to the p-tap ring of MN1
-stack $stack_x $inv_y 1.0 1 5
-rect metal1 [expr {$inverter_x + 0.7}] [expr {$inv_y - 0.3}] $stack_x \
+# vss from the p-tap ring of MN1 and the bottom plate down to the far end
+# of the lower pin
+set vss_x [expr {$inverter_x + $stack_x}]
+stack $vss_x $inv_y 1.0 1 5
+rect metal1 [expr {$nmos_x + 0.7}] [expr {$inv_y - 0.3}] $vss_x \
     [expr {$inv_y + 0.3}]
-rect metal5 [expr {$stack_x - 0.5}] [expr {$inv_y - 0.55}] \
-    [expr {$stack_x + 0.5}] [expr {$cap_bottom + 1.0}]
+rect metal5 [expr {$vss_x - 0.5}] [expr {-$array_top}] \
+    [expr {$vss_x + 0.5}] [expr {$cap_bottom + 1.0}]
+rect metal5 $spine_right [expr {-$array_top}] [expr {$vss_x + 0.5}] \
+    [expr {-$array_top + $bar}]
 
 # ============================================================================
 # Pins and output
 # ============================================================================
 
-pin bit metal2 [expr {-$inverter_x - 0.1}] $bit_low [expr {$inverter_x + 0.1}] \
-    $bit_high
-pin vdd metal6 [expr {-$stack_x - 0.82}] [expr {$inv_y - 0.82}] \
-    [expr {-$stack_x + 0.82}] [expr {$inv_y + 0.82}]
-pin vss metal1 -4.0 $bus_low -2.0 [expr {$bus_low + 0.4}]
+dict for {net box} $rf {
+    lassign $box x1 y1 x2 y2
+    pin $net metal3 $rf_edge $y1 [expr {$rf_edge + 0.5}] $y2
+}
+pin bit metal2 [expr {$pmos_x - 0.1}] $bit_low [expr {$nmos_x + 0.1}] $bit_high
+pin vdd metal6 [expr {$vdd_x - 0.82}] [expr {$inv_y - 0.82}] \
+    [expr {$vdd_x + 0.82}] [expr {$inv_y + 0.82}]
+pin vss metal5 $band_left [expr {-$array_top}] [expr {$vss_x + 0.5}] \
+    [expr {-$array_top + $bar}]
+pin vss metal5 $band_left [expr {$array_top - $bar}] $spine_right $array_top
 
 select top cell
 gds write $cell
