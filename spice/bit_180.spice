@@ -7,13 +7,13 @@ xcore  in out m1 m2 sh1 sh2 bit vdd vss  core_180
 
 * Two T sections share the middle arm. Each shunt spiral runs from its
 * switch's source to vss and resonates the merged node when the switch is on.
-xlsa   in  m1   spiral  l=0.4676n
-xlsm   m1  m2   spiral  l=0.8322n
-xlsb   m2  out  spiral  l=0.4676n
-xlp1   sh1 vss  spiral  l=0.7031n
-xlp2   sh2 vss  spiral  l=0.7031n
-xlfa   in  vss  spiral  l=3.178n
-xlfb   out vss  spiral  l=3.178n
+xlsa   in  m1   spiral  l=0.723n
+xlsm   m1  m2   spiral  l=0.836n
+xlsb   m2  out  spiral  l=0.723n
+xlp1   sh1 vss  spiral  l=0.525n
+xlp2   sh2 vss  spiral  l=0.525n
+xlfa   in  vss  spiral  l=2.29n
+xlfb   out vss  spiral  l=2.29n
 
 * spiral leads and wires to the next bit
 clin   in  vss  10.5f
