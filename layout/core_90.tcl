@@ -67,7 +67,7 @@ set driver_left [expr {$west + $column_width + 0.3}]
 source [file join [file dirname [info script]] t_driver.tcl]
 
 # vss: bottom plate of C1 down a stack on the axis onto the driver strap
-stack $cap_x $driver_ground 1.0 3 5
+stack $cap_x $driver_ground 2.0 3 5
 
 # ============================================================================
 # Pins and output
@@ -80,7 +80,7 @@ pin shm metal3 {*}[dict get $m3 source]
 pin bit metal2 [expr {$pmos_x - 0.2}] $bit_low [expr {$nmos_x + 0.2}] $bit_high
 pin vdd metal6 [expr {$stack_x - 0.82}] [expr {$inv_y - 0.82}] \
     [expr {$stack_x + 0.82}] [expr {$inv_y + 0.82}]
-vss_columns $frame [expr {$driver_ground - 0.3}]
+vss_columns $frame [expr {$driver_ground - 0.5}]
 
 select top cell
 gds write $cell

@@ -70,20 +70,21 @@ rect metal1 $stack_x [expr {$inv_y - 0.3}] \
 rect metal6 [expr {$stack_x - 0.82}] [expr {$inv_y - 0.82}] \
     [expr {$cap_x - $bypass / 2.0 + 1.5}] [expr {$inv_y + 0.82}]
 
-# vss: MN1 source and p-tap ring into the driver strap, a Metal3 bar that
+# vss: MN1 source and p-tap ring onto the driver strap, a Metal3 bar that
 # runs over the inverter and clear of the vdd stack to the left vss column.
 # It carries no RF current, which returns along the ground bars.
-set strap_x       [expr {$nmos_x + 1.65}]
+set strap_x       [expr {$nmos_x + 1.9}]
 set source_low    [expr {$inv_y + $nmos_inner}]
 set driver_ground [expr {$inv_y + 1.5}]
 rect metal2 [expr {$nmos_x + 0.155}] [expr {$source_low - 0.05}] \
-    [expr {$strap_x + 0.25}] [expr {$source_low + 0.45}]
+    [expr {$strap_x}] [expr {$source_low + 0.45}]
 via 1 [expr {$nmos_x + 0.85}] $source_low [expr {$nmos_x + 1.3}] \
     [expr {$source_low + 0.4}]
 rect metal1 [expr {$nmos_x + 0.8}] [expr {$source_low - 0.05}] \
-    [expr {$strap_x + 0.3}] [expr {$source_low + 0.45}]
-stack $strap_x [expr {$source_low + 0.2}] 0.4 1 3
-rect metal3 [expr {$strap_x - 0.3}] [expr {$source_low - 0.05}] \
-    [expr {$strap_x + 0.3}] [expr {$driver_ground + 0.3}]
-rect metal3 [expr {$west + 0.05}] [expr {$driver_ground - 0.3}] \
-    [expr {$cap_x + 0.55}] [expr {$driver_ground + 0.3}]
+    [expr {$nmos_x + 1.35}] [expr {$source_low + 0.45}]
+via 2 [expr {$nmos_x + 0.3}] $source_low [expr {$strap_x - 0.05}] \
+    [expr {$source_low + 0.4}]
+rect metal3 [expr {$nmos_x + 0.25}] [expr {$source_low - 0.05}] $strap_x \
+    [expr {$driver_ground + 0.5}]
+rect metal3 [expr {$west + 0.05}] [expr {$driver_ground - 0.5}] \
+    [expr {$cap_x + 1.05}] [expr {$driver_ground + 0.5}]
