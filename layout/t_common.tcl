@@ -8,8 +8,8 @@ source [file join [file dirname [info script]] common.tcl]
 # Clearances
 # ============================================================================
 
-set strap_inner   0.16     ;# gate strap edge inside an end ring stripe
-set strap_outer   0.2      ;# and outside it
+set strap_inner   0.16     ;# gate strap over an end ring stripe, inward
+set strap_outer   0.2      ;# and outward, 0.25 um clear of the plates (Mn.e)
 set strap_space   0.3      ;# wide ground metal to a gate strap (Mn.e, 0.24)
 set row_gap       2.4      ;# end ring stripe to end ring stripe of two rows
 set bar_width     2.0      ;# ground bars, Metal2 to Metal5

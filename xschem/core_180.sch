@@ -22,8 +22,8 @@ C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=m1}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch, input arm
 11 x 10 um units, 5.4 ohm on,
-15 fF off, and 20 fF of plate
-metal drain to source once drawn} 40 -330 0 0 0.25 0.25 {}
+15 fF off, and 20 fF of
+drain-source metal once drawn} 40 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2[10:0]
 l=0.13u
 w=10u

@@ -22,8 +22,8 @@ C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=mid}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch, input arm
 14 x 10 um units, 4.3 ohm on,
-19 fF off, and 25 fF of plate
-metal drain to source once drawn} 40 -330 0 0 0.25 0.25 {}
+19 fF off, and 25 fF of
+drain-source metal once drawn} 40 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2[13:0]
 l=0.13u
 w=10u
