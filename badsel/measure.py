@@ -16,6 +16,9 @@ BOLTZMANN = 1.380649e-23
 
 _IDEAL_DEG = STEP_DEG * np.arange(STATES)
 
+# Gray order of the codes, which wraps from 8 to 0 with one bit changing
+GRAY = tuple(code ^ (code >> 1) for code in range(STATES))
+
 
 class MeasurementError(ValueError):
     """Input from which a figure cannot be measured."""
@@ -114,11 +117,16 @@ def step_deg(reference, delayed) -> np.ndarray:
     return _wrap_360(np.degrees(np.angle(reference) - np.angle(delayed)))
 
 
-def max_state_error_deg(phase_deg) -> float:
-    """Largest |phase error| from 16 absolute output phases in degrees."""
+def state_error_deg(phase_deg) -> tuple[np.ndarray, np.ndarray]:
+    """Relative phase and its error for 16 absolute output phases in degrees."""
     phase = _states(phase_deg, "phase_deg", dtype=np.float64, ndims=(1,))
     relative = _wrap_360(phase[0] - phase)
-    return float(np.max(np.abs(wrap_180(relative - _IDEAL_DEG))))
+    return relative, wrap_180(relative - _IDEAL_DEG)
+
+
+def max_state_error_deg(phase_deg) -> float:
+    """Largest |phase error| from 16 absolute output phases in degrees."""
+    return float(np.max(np.abs(state_error_deg(phase_deg)[1])))
 
 
 # ============================================================================
@@ -240,6 +248,52 @@ def tone_amplitude(t, v, f0, t_start, t_stop) -> float:
     f0 = _positive(f0, "f0")
     periods = _check_window(t, f0, float(t_start), float(t_stop))
     return _fit_tone(t, v, f0, float(t_start), periods)[0]
+
+
+# ============================================================================
+# Code holds of the transient benches
+# ============================================================================
+
+def holds(t, pins, high, rest=0.01) -> list[tuple[int, float, float]]:
+    """(word, start, stop) of each stretch in which every pin rests at a rail.
+
+    pins holds one row a pin, b0 first, and high is the upper rail.
+    """
+    t = _array(t, "t", np.float64)
+    pins = _array(pins, "pins", np.float64)
+    high = _positive(high, "high")
+    if t.ndim != 1 or pins.ndim != 2 or pins.shape[1] != t.size:
+        raise MeasurementError(f"pins of shape {pins.shape} do not fit {t.size} time points")
+
+    level = pins / high
+    resting = np.all((level < rest) | (level > 1 - rest), axis=0)
+    word = ((level > 0.5).astype(int) << np.arange(len(pins))[:, np.newaxis]).sum(axis=0)
+    key = np.where(resting, word, -1)
+
+    edges = np.flatnonzero(np.diff(key)) + 1
+    starts = np.concatenate(([0], edges))
+    stops = np.concatenate((edges, [key.size])) - 1
+    return [(int(key[first]), float(t[first]), float(t[last]))
+            for first, last in zip(starts, stops) if key[first] >= 0]
+
+
+def check_words(found, expected) -> None:
+    """Fail unless the holds carry exactly the expected words, in order."""
+    words = [word for word, _, _ in found]
+    if words != list(expected):
+        raise MeasurementError(f"the pins held the codes {words}, expected {list(expected)}")
+
+
+def hold_phase_deg(t, v, f0, start, stop, periods) -> float:
+    """Tone phase over the last whole periods of one hold."""
+    f0 = _positive(f0, "f0")
+    periods = _whole(periods, "periods")
+    window = periods / f0
+    if stop - start < window:
+        raise MeasurementError(
+            f"the hold from {start * 1e9:.3f} ns lasts {(stop - start) * 1e9:.3f} ns,"
+            f" shorter than {periods} periods")
+    return tone_phase_deg(t, v, f0, stop - window, stop)
 
 
 # ============================================================================
