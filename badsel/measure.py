@@ -352,6 +352,36 @@ def noise_figure_db(added_input_noise_v2_per_hz, rs=50.0, t0=290.0):
     return figure
 
 
+def available_loss(s21, s22):
+    """Available-power loss from a 50-ohm source into port 1, as a ratio."""
+    s21 = _array(s21, "s21", np.complex128)
+    s22 = _array(s22, "s22", np.complex128)
+    if s21.shape != s22.shape:
+        raise MeasurementError(f"s21 has shape {s21.shape} but s22 has {s22.shape}")
+    if np.any(s21 == 0):
+        raise MeasurementError("s21: zero transmission, the loss is infinite")
+    if np.any(np.abs(s22) >= 1):
+        raise MeasurementError("s22: |S22| of 1 or more, not a passive port")
+    loss = (1 - np.abs(s22) ** 2) / np.abs(s21) ** 2
+    # A reciprocal passive network keeps |S21|^2 + |S22|^2 at or below 1
+    if np.any(loss < 1 - 1e-9):
+        raise MeasurementError(f"available gain {1 / loss.min():.6g} above 1, not a passive network")
+    return loss
+
+
+def passive_noise_figure_db(s21, s22, temperature_k, t0=290.0):
+    """Noise figure of a passive network at one temperature from a 50-ohm source.
+
+    F = 1 + (T / T0) (L - 1), with L the available-power loss.
+    """
+    temperature_k = _positive(temperature_k, "temperature_k")
+    t0 = _positive(t0, "t0")
+    figure = 10.0 * np.log10(1.0 + temperature_k / t0 * (available_loss(s21, s22) - 1.0))
+    if figure.ndim == 0:
+        return float(figure)
+    return figure
+
+
 def input_p1db_dbm(pin_dbm, pout_dbm) -> float:
     """Input power at which gain has dropped 1 dB below small-signal gain."""
     pin = _array(pin_dbm, "pin_dbm", np.float64)
