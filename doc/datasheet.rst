@@ -104,11 +104,20 @@ runs the model bench at each corner. Phase error is taken against ideal
 steps relative to state 0, amplitude error about the mean loss of the 16
 states, and every error is untrimmed.
 
+The transient row comes from ``signoff sim signoff/badsel.toml function``
+at each corner on commit 2d571aa. The function bench runs the Gray sequence
+as four decks of four codes, and every code, state 0 included, is entered
+from the code before it and held 8 ns. The phase of each code is taken over
+the last 13 periods of its hold. At ss_cold the phase of state 0, entered
+from state 8, still moves 1.0 degree in the last nanosecond of its hold, so
+the figure there is 2.40 degrees, where the earlier single deck, which held
+state 0 from its operating point, gave 1.48 degrees.
+
 ==================================  ===========  ==========  ================  =========  =========
 Parameter                           Limit        Typical     Worst corner      Source     Bench
 ==================================  ===========  ==========  ================  =========  =========
 RMS phase error, 13.4 to 13.8 GHz   ≤ 8°         4.26°       4.26° (tt)        extracted  sparams
-Worst state error, transient        ≤ 11.25°     1.68°       1.68° (tt)        extracted  function
+Worst state error, transient        ≤ 11.25°     1.37°       2.40° ss_cold     extracted  function
 RMS amplitude error, 13.6 GHz       ≤ 1.2 dB     0.313 dB    0.553 dB ss_hot   extracted  sparams
 Noise figure, worst state, 85 °C    ≤ 12.5 dB    5.86 dB     6.70 dB ss_hot    extracted  noise
 Return loss, every state, band      ≥ 9 dB       14.0 dB     11.0 dB ss_hot    extracted  sparams

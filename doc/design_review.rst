@@ -107,10 +107,14 @@ below.
        take minutes per corner.
      - risks CI time
      - Fingers of 10 µm (8 µm in the small shunt switches of core_22),
-       codes held at most 8 ns in the function bench, an AC mismatch bench.
+       codes held at most 8 ns in the function bench, which runs as four
+       decks of four codes in parallel, an AC mismatch bench.
      - Single runs on the extracted cores (``time signoff sim``, one
        corner each): function 279 s at tt, linearity 188 s, switching 82 s
        at ss_cold, idle 26 s, mismatch 17 s for 30 samples, noise 16 s.
+       On commit 2d571aa the function bench took 90 s at tt (291 CPU
+       seconds in four processes), against 265 s for the single deck on
+       the same machine.
        The whole ``signoff run signoff/badsel.toml`` took 5 min 14 s on
        8 cores and 29.5 CPU-minutes, and each core configuration 5 to
        11 s. .ci/run prints its wall times.

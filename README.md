@@ -46,11 +46,14 @@ comes from the extracted cores (one device per finger, Magic's wiring
 capacitance) with the spirals, their leads and the wires between bits as
 SPICE models, except model_agreement, which compares the Verilog-A model
 with those transistors. The worst corner is given with the typical one.
+The function rows come from `signoff sim signoff/badsel.toml function` at
+each corner on commit 2d571aa, where the bench became four decks run in
+parallel.
 
 | Row                         | Limit       | tt        | Worst            | Bench     | Source    | Status  |
 |-----------------------------|-------------|-----------|------------------|-----------|-----------|---------|
-| function_typical            | ≤ 11.25°    | 1.68°     | tt only          | function  | extracted | met     |
-| function                    | ≤ 11.25°    | 1.68°     | 1.68° tt         | function  | extracted | met     |
+| function_typical            | ≤ 11.25°    | 1.37°     | tt only          | function  | extracted | met     |
+| function                    | ≤ 11.25°    | 1.37°     | 2.40° ss_cold    | function  | extracted | met     |
 | rms_phase_error             | ≤ 8°        | 4.26°     | 4.26° tt         | sparams   | extracted | met     |
 | rms_amplitude_error         | ≤ 1.2 dB    | 0.313 dB  | 0.553 dB ss_hot  | sparams   | extracted | met     |
 | noise_figure (85 C)         | ≤ 12.5 dB   | 5.86 dB   | 6.70 dB ss_hot   | noise     | extracted | met     |
