@@ -11,10 +11,10 @@ load $cell
 # ============================================================================
 
 set unit_width     10      ;# finger of every switch unit
-set series_count   14      ;# M1, M2: on resistance of the arms
-set shunt_count    13      ;# M3: off-capacitance, the T's shunt capacitor
-set series_gate    3.76    ;# rhigh at w = 0.5 um, tau 2.5 ns on 14 units
-set shunt_gate     4.05    ;# tau 2.5 ns on 13 units
+set series_count   12      ;# M1, M2: on resistance of the arms
+set shunt_count    9       ;# M3: off-capacitance, the T's shunt capacitor
+set series_gate    4.4     ;# rhigh at w = 0.5 um, tau 2.5 ns on 12 units
+set shunt_gate     5.9     ;# tau 2.5 ns on 9 units
 set pmos_width     4       ;# 2 fingers, 8 um in all
 set pmos_count     2
 set nmos_width     4

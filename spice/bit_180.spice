@@ -7,13 +7,13 @@ xcore  in out m1 m2 sh1 sh2 bit vdd vss  core_180
 
 * Two T sections share the middle arm. Each shunt spiral runs from its
 * switch's source to vss and resonates the merged node when the switch is on.
-xlsa   in  m1   spiral  l=0.723n
-xlsm   m1  m2   spiral  l=0.836n
-xlsb   m2  out  spiral  l=0.723n
-xlp1   sh1 vss  spiral  l=0.525n
-xlp2   sh2 vss  spiral  l=0.525n
-xlfa   in  vss  spiral  l=2.29n
-xlfb   out vss  spiral  l=2.29n
+xlsa   in  m1   spiral  l=0.5964n
+xlsm   m1  m2   spiral  l=1.023n
+xlsb   m2  out  spiral  l=0.5964n
+xlp1   sh1 vss  spiral  l=0.6443n
+xlp2   sh2 vss  spiral  l=0.6443n
+xlfa   in  vss  spiral  l=1.646n
+xlfb   out vss  spiral  l=1.646n
 
 * spiral leads and wires to the next bit
 clin   in  vss  10.5f

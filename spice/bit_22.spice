@@ -6,9 +6,9 @@
 xcore  in out sha shb bit vdd vss  core_22
 
 * pi arm and end spirals
-xls    in  out  spiral  l=0.203n
-xlpa   in  sha  spiral  l=4.2n
-xlpb   out shb  spiral  l=4.2n
+xls    in  out  spiral  l=0.2142n
+xlpa   in  sha  spiral  l=4.333n
+xlpb   out shb  spiral  l=4.333n
 
 * spiral leads and wires to the next bit
 clin   in  vss  10.5f

@@ -6,9 +6,9 @@
 xcore  in out sha shb bit vdd vss  core_45
 
 * pi arm and end spirals
-xls    in  out  spiral  l=0.429n
-xlpa   in  sha  spiral  l=3.15n
-xlpb   out shb  spiral  l=3.15n
+xls    in  out  spiral  l=0.303n
+xlpa   in  sha  spiral  l=2.331n
+xlpb   out shb  spiral  l=2.331n
 
 * spiral leads and wires to the next bit
 clin   in  vss  10.5f

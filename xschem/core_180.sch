@@ -7,7 +7,7 @@ E {}
 T {core_180   180-degree bit switches, gate resistors and driver} 0 -520 0 0 0.5 0.5 {}
 T {Each switch repeats a 10 um single-finger unit on the RF card, as drawn
 in its own substrate ring, so that the kit reads it as sign-off does} 0 -440 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1[10:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1[9:0]
 l=0.13u
 w=10u
 ng=1
@@ -21,10 +21,10 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=m1}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch, input arm
-11 x 10 um units, 5.4 ohm on,
-15 fF off, and 20 fF of
+10 x 10 um units, 6.0 ohm on,
+13 fF off, and 18 fF of
 drain-source metal once drawn} 40 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2[10:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2[8:0]
 l=0.13u
 w=10u
 ng=1
@@ -38,8 +38,10 @@ C {devices/lab_pin.sym} 440 -200 0 0 {name=l6 lab=g2}
 C {devices/lab_pin.sym} 480 -170 0 0 {name=l7 lab=m2}
 C {devices/lab_pin.sym} 480 -200 0 0 {name=l8 lab=vss}
 T {series switch, middle arm
-same units as M1} 400 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=M3[10:0]
+9 x 10 um units, 6.6 ohm on,
+12 fF off: its arm is nearest
+to parallel resonance} 400 -330 0 0 0.25 0.25 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 820 -200 0 0 {name=M3[9:0]
 l=0.13u
 w=10u
 ng=1
@@ -54,7 +56,7 @@ C {devices/lab_pin.sym} 840 -170 0 0 {name=l11 lab=out}
 C {devices/lab_pin.sym} 840 -200 0 0 {name=l12 lab=vss}
 T {series switch, output arm
 same as M1} 760 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 0 {name=M4[9:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1180 -200 0 0 {name=M4[8:0]
 l=0.13u
 w=10u
 ng=1
@@ -68,11 +70,11 @@ C {devices/lab_pin.sym} 1160 -200 0 0 {name=l14 lab=g4}
 C {devices/lab_pin.sym} 1200 -170 0 0 {name=l15 lab=sh1}
 C {devices/lab_pin.sym} 1200 -200 0 0 {name=l16 lab=vss}
 T {shunt switch, first T
-10 x 10 um units, 6.0 ohm on, 13 fF off
+9 x 10 um units, 6.6 ohm on, 12 fF off
 drain on m1, spiral from sh1 to vss:
 its two junctions pull the step
 opposite ways across the corners} 1120 -330 0 0 0.25 0.25 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -200 0 0 {name=M5[9:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 1540 -200 0 0 {name=M5[8:0]
 l=0.13u
 w=10u
 ng=1
@@ -91,7 +93,7 @@ T {gate resistors, tau = Rg Cg of 3.4 ns each on the extracted devices
 longer than the small bits to cut the gate-path loss} 0 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 80 0 0 {name=R1
 w=0.5e-6
-l=6.58e-6
+l=7.24e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -100,10 +102,10 @@ m=1
 }
 C {devices/lab_pin.sym} 100 50 0 0 {name=l21 lab=ctl}
 C {devices/lab_pin.sym} 100 110 0 0 {name=l22 lab=g1}
-T {21.6k for 158 fF} 120 120 0 0 0.25 0.25 {}
+T {23.8k for 144 fF} 120 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 460 80 0 0 {name=R2
 w=0.5e-6
-l=6.58e-6
+l=8.06e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -112,10 +114,10 @@ m=1
 }
 C {devices/lab_pin.sym} 460 50 0 0 {name=l23 lab=ctl}
 C {devices/lab_pin.sym} 460 110 0 0 {name=l24 lab=g2}
-T {21.6k for 158 fF} 480 120 0 0 0.25 0.25 {}
+T {26.4k for 129 fF} 480 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 820 80 0 0 {name=R3
 w=0.5e-6
-l=6.58e-6
+l=7.24e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -124,10 +126,10 @@ m=1
 }
 C {devices/lab_pin.sym} 820 50 0 0 {name=l25 lab=ctl}
 C {devices/lab_pin.sym} 820 110 0 0 {name=l26 lab=g3}
-T {21.6k for 158 fF} 840 120 0 0 0.25 0.25 {}
+T {23.8k for 144 fF} 840 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1180 80 0 0 {name=R4
 w=0.5e-6
-l=7.24e-6
+l=8.06e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -136,10 +138,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1180 50 0 0 {name=l27 lab=ctl}
 C {devices/lab_pin.sym} 1180 110 0 0 {name=l28 lab=g4}
-T {23.8k for 144 fF} 1200 120 0 0 0.25 0.25 {}
+T {26.4k for 129 fF} 1200 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1540 80 0 0 {name=R5
 w=0.5e-6
-l=7.24e-6
+l=8.06e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -148,7 +150,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1540 50 0 0 {name=l29 lab=ctl}
 C {devices/lab_pin.sym} 1540 110 0 0 {name=l30 lab=g5}
-T {23.8k for 144 fF} 1560 120 0 0 0.25 0.25 {}
+T {26.4k for 129 fF} 1560 120 0 0 0.25 0.25 {}
 T {driver and bypass} 1920 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -260 0 0 {name=MP1
 l=0.13u
@@ -174,7 +176,7 @@ C {devices/lab_pin.sym} 1980 -170 0 0 {name=l35 lab=ctl}
 C {devices/lab_pin.sym} 1940 -140 0 0 {name=l36 lab=bit}
 C {devices/lab_pin.sym} 1980 -110 0 0 {name=l37 lab=vss}
 C {devices/lab_pin.sym} 1980 -140 0 0 {name=l38 lab=vss}
-T {6/12 um: 0.76 pF of gates
+T {6/12 um: 0.68 pF of gates
 behind 4.5k of rhigh} 2020 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 2220 -200 0 0 {name=C1
 model=cap_cmim

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {core_22   22.5-degree bit switches, gate resistors and driver} 0 -520 0 0 0.5 0.5 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1[7:0]
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 -200 0 0 {name=M1[1:0]
 l=0.13u
 w=10u
 ng=1
@@ -19,8 +19,10 @@ C {devices/lab_pin.sym} 80 -200 0 0 {name=l2 lab=g1}
 C {devices/lab_pin.sym} 120 -170 0 0 {name=l3 lab=out}
 C {devices/lab_pin.sym} 120 -200 0 0 {name=l4 lab=vss}
 T {series switch across the pi arm
-8 x 10 um units, 7.5 ohm on, 11 fF off
-junctions set the pi shunt C} 40 -330 0 0 0.25 0.25 {}
+2 x 10 um units, 30 ohm on, 2.5 fF off:
+the arm spiral carries the step, and
+a wider switch adds junction that
+overshoots the pi shunt C} 40 -330 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 460 -200 0 0 {name=M2[1:0]
 l=0.13u
 w=8u
@@ -56,7 +58,7 @@ T {switch figures: switches_22 bench at tt, extracted} 0 -420 0 0 0.25 0.25 {}
 T {gate resistors, tau = Rg Cg of 1.3 ns each} 0 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 80 0 0 {name=R1
 w=0.5e-6
-l=3.42e-6
+l=13.95e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -65,7 +67,7 @@ m=1
 }
 C {devices/lab_pin.sym} 100 50 0 0 {name=l13 lab=ctl}
 C {devices/lab_pin.sym} 100 110 0 0 {name=l14 lab=g1}
-T {11.4k for 115 fF} 120 120 0 0 0.25 0.25 {}
+T {45.5k for 29 fF} 120 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 460 80 0 0 {name=R2
 w=0.5e-6
 l=17.1e-6
@@ -115,7 +117,7 @@ C {devices/lab_pin.sym} 1260 -170 0 0 {name=l23 lab=ctl}
 C {devices/lab_pin.sym} 1220 -140 0 0 {name=l24 lab=bit}
 C {devices/lab_pin.sym} 1260 -110 0 0 {name=l25 lab=vss}
 C {devices/lab_pin.sym} 1260 -140 0 0 {name=l26 lab=vss}
-T {1/2 um: 0.16 pF of gates
+T {1/2 um: 0.08 pF of gates
 behind 8.1k of rhigh} 1300 -200 0 0 0.25 0.25 {}
 C {sg13g2_pr/cap_cmim.sym} 1500 -200 0 0 {name=C1
 model=cap_cmim
