@@ -5,7 +5,9 @@
 * State 15 alone, the worst of the 16 at tt in the make compression record
 * (2.21 dBm against 11.85 for state 0); state 11 lies 0.16 dB above.
 .param code=15
-.param start_dbm=-10 step_db=1 steps=31 hold=3n ramp=100p
+* The staircase stops at +8 dBm, well past the compression point, because
+* on the RF card each step near compression costs about a minute.
+.param start_dbm=-10 step_db=1 steps=19 hold=3n ramp=100p
 .csparam tstop={steps*hold}
 
 * pins through 100 ohm, code 0 to 15 on b3 b2 b1 b0

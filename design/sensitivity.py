@@ -6,6 +6,7 @@
 
     sensitivity.py width [CORNER [CONFIG]]   every switch of one core 10 % wider
     sensitivity.py node [CORNER [CONFIG]]    1 fF more at one node of a bit
+    sensitivity.py ground [CORNER [CONFIG]]  drawn ground resistance in the bit
 
 Needs a finished `signoff sim signoff/CONFIG.toml bits --corner CORNER`
 (CONFIG badsel by default; design/schematic.toml for the schematic cores),
@@ -24,6 +25,10 @@ CORES  = ("22", "45", "90", "180")
 SCALE  = 1.10
 PROBE  = "1f"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
+
+# Worst ground path of each drawn core, squares times sheet resistance:
+# shunt plate to pin in the pi cores, pin to pin in the T cores
+GROUND_OHM = {"22": 0.38, "45": 0.31, "90": 0.32, "180": 0.43}
 
 # nodes of each bit, from its subcircuit line
 NODES = {
@@ -58,6 +63,27 @@ def load(deck: str, bit: str, node: str) -> str:
     if end not in deck:
         sys.exit(f"the bits deck has no subcircuit bit_{bit}")
     return deck.replace(end, f"cprobe {node} vss {PROBE}\n{end}", 1)
+
+
+def grounded(deck: str, bit: str, shared: bool) -> str:
+    """The bit with its ground resistance at each shunt spiral's foot, or
+    (shared) with the core and every spiral returning through it together."""
+    start, end = deck.find(f".subckt bit_{bit} "), deck.find(f".ends bit_{bit}")
+    if start < 0 or end < 0:
+        sys.exit(f"the bits deck has no subcircuit bit_{bit}")
+    lines, added = [], []
+    for line in deck[start:end].splitlines():
+        words = line.split()
+        if words and (words[0] == "xcore" and shared or "spiral" in words) and "vss" in words:
+            node = "ground" if shared else f"foot_{words[0]}"
+            if node not in added:
+                added.append(node)
+            line = " ".join(node if word == "vss" else word for word in words)
+        lines.append(line)
+    if not added:
+        sys.exit(f"bit_{bit} has no spiral to vss")
+    resistors = [f"r{node} {node} vss {GROUND_OHM[bit]}" for node in added]
+    return deck[:start] + "\n".join(lines + resistors) + "\n" + deck[end:]
 
 
 def figures(folder: pathlib.Path) -> dict:
@@ -107,9 +133,23 @@ def node_report(base: pathlib.Path, nominal: dict, corner: str) -> None:
             print(f"{bit:>4}  {node:<5}  {reference:13.3f}  {delay:9.3f}  {delay - reference:8.3f}")
 
 
+def ground_report(base: pathlib.Path, nominal: dict, corner: str) -> None:
+    print(f"drawn ground resistance in each bit at {corner}")
+    print("bit   ohm   return          reference_db  delay_db  step_deg")
+    for bit in CORES:
+        for shared, name in ((False, "spiral feet"), (True, "shared")):
+            if bit in ("22", "45") and not shared:
+                continue
+            changed = variant(base, f"ground{bit}{shared}", "run.sp", lambda text: grounded(text, bit, shared))
+            change = [changed[f"bit{bit}_{key}"] - nominal[f"bit{bit}_{key}"]
+                      for key in ("loss_reference_db", "loss_delay_db", "step_mid_deg")]
+            print(f"{bit:>4}  {GROUND_OHM[bit]:4.2f}  {name:<14}  {change[0]:12.3f}  {change[1]:8.3f}"
+                  f"  {change[2]:8.2f}")
+
+
 def main() -> int:
-    if len(sys.argv) < 2 or sys.argv[1] not in ("width", "node"):
-        sys.exit("usage: sensitivity.py width|node [CORNER [CONFIG]]")
+    if len(sys.argv) < 2 or sys.argv[1] not in ("width", "node", "ground"):
+        sys.exit("usage: sensitivity.py width|node|ground [CORNER [CONFIG]]")
     corner = sys.argv[2] if len(sys.argv) > 2 else "tt"
     config = sys.argv[3] if len(sys.argv) > 3 else "badsel"
     source = pathlib.Path(f"build/signoff/{config}.sim.bits/spec/bits/{corner}")
@@ -122,10 +162,8 @@ def main() -> int:
         shutil.copytree(source, base)
         shutil.copy(source.parent.parent.parent / "spice" / ".spiceinit", base)
         nominal = figures(base)
-        if sys.argv[1] == "width":
-            width_report(base, nominal, corner)
-        else:
-            node_report(base, nominal, corner)
+        reports = {"width": width_report, "node": node_report, "ground": ground_report}
+        reports[sys.argv[1]](base, nominal, corner)
     return 0
 
 
