@@ -14,9 +14,9 @@ set unit_width     10      ;# finger of every switch unit
 set series_count   10      ;# M1, M3: on resistance of the outer arms
 set middle_count   9       ;# M2: the middle arm, nearest to resonance
 set shunt_count    9       ;# M4, M5: off-capacitance, the shunt capacitors
-set series_gate    7.24    ;# rhigh at w = 0.5 um, tau 3.4 ns on 10 units
-set middle_gate    8.06    ;# tau 3.4 ns on 9 units
-set shunt_gate     8.06    ;# tau 3.4 ns on 9 units
+set series_gate    5.28    ;# rhigh at w = 0.5 um, tau 2.5 ns on 10 units
+set middle_gate    5.88    ;# tau 2.5 ns on 9 units
+set shunt_gate     5.88    ;# tau 2.5 ns on 9 units
 set pmos_width     4       ;# 3 fingers, 12 um in all
 set pmos_count     3
 set nmos_width     6

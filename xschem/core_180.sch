@@ -89,11 +89,11 @@ C {devices/lab_pin.sym} 1560 -170 0 0 {name=l19 lab=sh2}
 C {devices/lab_pin.sym} 1560 -200 0 0 {name=l20 lab=vss}
 T {shunt switch, second T
 same as M4} 1480 -330 0 0 0.25 0.25 {}
-T {gate resistors, tau = Rg Cg of 3.4 ns each on the extracted devices
-longer than the small bits to cut the gate-path loss} 0 -20 0 0 0.25 0.25 {}
+T {gate resistors, tau = Rg Cg of 2.5 ns each on the extracted devices
+as in core_90, so the 180-degree bit settles in the function bench holds} 0 -20 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 100 80 0 0 {name=R1
 w=0.5e-6
-l=7.24e-6
+l=5.28e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -102,10 +102,10 @@ m=1
 }
 C {devices/lab_pin.sym} 100 50 0 0 {name=l21 lab=ctl}
 C {devices/lab_pin.sym} 100 110 0 0 {name=l22 lab=g1}
-T {23.8k for 144 fF} 120 120 0 0 0.25 0.25 {}
+T {17.4k for 144 fF} 120 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 460 80 0 0 {name=R2
 w=0.5e-6
-l=8.06e-6
+l=5.88e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -114,10 +114,10 @@ m=1
 }
 C {devices/lab_pin.sym} 460 50 0 0 {name=l23 lab=ctl}
 C {devices/lab_pin.sym} 460 110 0 0 {name=l24 lab=g2}
-T {26.4k for 129 fF} 480 120 0 0 0.25 0.25 {}
+T {19.3k for 129 fF} 480 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 820 80 0 0 {name=R3
 w=0.5e-6
-l=7.24e-6
+l=5.28e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -126,10 +126,10 @@ m=1
 }
 C {devices/lab_pin.sym} 820 50 0 0 {name=l25 lab=ctl}
 C {devices/lab_pin.sym} 820 110 0 0 {name=l26 lab=g3}
-T {23.8k for 144 fF} 840 120 0 0 0.25 0.25 {}
+T {17.4k for 144 fF} 840 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1180 80 0 0 {name=R4
 w=0.5e-6
-l=8.06e-6
+l=5.88e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -138,10 +138,10 @@ m=1
 }
 C {devices/lab_pin.sym} 1180 50 0 0 {name=l27 lab=ctl}
 C {devices/lab_pin.sym} 1180 110 0 0 {name=l28 lab=g4}
-T {26.4k for 129 fF} 1200 120 0 0 0.25 0.25 {}
+T {19.3k for 129 fF} 1200 120 0 0 0.25 0.25 {}
 C {sg13g2_pr/rhigh.sym} 1540 80 0 0 {name=R5
 w=0.5e-6
-l=8.06e-6
+l=5.88e-6
 model=rhigh
 body=vss
 spiceprefix=X
@@ -150,7 +150,7 @@ m=1
 }
 C {devices/lab_pin.sym} 1540 50 0 0 {name=l29 lab=ctl}
 C {devices/lab_pin.sym} 1540 110 0 0 {name=l30 lab=g5}
-T {26.4k for 129 fF} 1560 120 0 0 0.25 0.25 {}
+T {19.3k for 129 fF} 1560 120 0 0 0.25 0.25 {}
 T {driver and bypass} 1920 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1960 -260 0 0 {name=MP1
 l=0.13u
