@@ -173,6 +173,12 @@ On the extracted cores the 180-degree step then lies between 179.76 and
 loss of the 180-degree bit at tt is 2.07 dB extracted, against 1.86 dB on
 the schematic before the cores were drawn.
 
+Every figure of this section came from the standard card read finger by
+finger, which gives each extracted finger a whole device's fringe. That
+reading is an artefact (section 14), and the sizes of this section were
+replaced once the switches moved to the RF card (section 16). The figures
+are kept as the record of that step.
+
 10. Layout slips met while drawing
 ==================================
 
@@ -259,3 +265,236 @@ capacitor one via too far, down onto the bus, and ties the bus to vss in
 the schematic alike. The block bench still sees every switch as before,
 while the 90-degree bit stays in its delay state, and the model bench at
 tt gives 90.19 degrees (``signoff sim`` of model on a patched copy).
+
+14. Switches on the kit's RF card
+=================================
+
+The kit's sg13_lv_nmos has a standard card and an RF card
+(sg13g2_lv_nmos_psp_rf, taken with rfmode = 1). The RF card was fitted on
+the kit's RF device, one device of ng fingers inside one substrate ring.
+Every RF switch is therefore drawn as single-finger units, each inside its
+own ring, and every simulation reads each unit as one RF-card device with
+ng = 1. The kit's reading of the drawn switch and sign-off's reading of the
+extracted fingers are then the same. The inverters stay on the standard
+card. The terms that the RF card changes, read in the kit's
+sg13g2_moslv_parm.lib, and what each does to these units (ng = 1,
+pre_layout = 0, 10 µm fingers) are listed below.
+
+=============  ===============================  ===========================================
+Term           RF card                          Effect on the units
+=============  ===============================  ===========================================
+dwq            −10 nm + 481 nm                  The charge model sees each finger 0.47 µm
+                                                wider, so Cg per micrometre grows as the
+                                                finger narrows (1.53 fF/µm at 4 µm, 1.42 at
+                                                10 µm).
+dlq            −15 nm, +40 nm for ng under 3    A unit's gate charge comes from a channel
+                                                25 nm longer than a merged device's, so
+                                                120 µm of units has 171 fF of gate on
+                                                against 96 fF as one ng = 12 device.
+cfrw           (1e−18 + pre_layout·3.9e−17)/ng  With pre_layout = 0 the outer fringe is all
+                                                but gone. Coff is 0.133 fF/µm, against
+                                                0.227 fF/µm per finger on the standard card.
+rshg, rgo      3 Ω/sq, 40 Ω                     Gate resistance inside each unit, a few tens
+                                                of ohms next to the rhigh resistor of tens
+                                                of kilohms, so no network effect.
+rbulko, rwello 0.002·ng/w                       200 Ω each for one 10 µm unit. Parallel
+                                                units give 0.002/W, whatever the finger.
+rjunso, rjundo 5000·l/w                         65 Ω in series with each junction of a 10 µm
+                                                unit.
+swnqs          5                                Non-quasi-static charge with five points. It
+                                                adds internal nodes to every unit and makes
+                                                each transient point about four times as
+                                                costly.
+=============  ===============================  ===========================================
+
+Together the junction and bulk terms make the junction the lossiest element
+of the circuit. A unit has its own source and drain diffusion (0.34 µm by
+the finger, the least that holds a contact), so its junction is
+0.43 fF/µm a side, against 0.25 fF/µm for the shared diffusions of the
+earlier multi-finger switches, and it returns through the substrate network
+with a Q of 5.6 at tt and 5.0 at ss_hot. The finger width was chosen from
+the table of error budget section 3. Ron, Coff, the junction and its Q barely
+move between 4 and 10 µm, and 10 µm fingers give the fewest devices, the
+least gate capacitance and the least area, so every switch uses them
+except the small shunt switches of core_22 (two 8 µm units).
+
+The model switch follows the card. Its two junctions sit on one internal
+bulk node with one resistance to the body, and the model bench solves
+junctions and resistance exactly from the block bench's two-port in each
+state. With a series resistance for each junction instead, the off switch
+with one end grounded would come out 80 % too lossy.
+
+15. Ringed units cost loss
+==========================
+
+The representation change alone, on a scratch copy of the cores of 7bdb82f
+with every finger on the RF card and given a unit's own diffusions, gave
+9.8 dB of worst loss, 5.9 dB of return loss and 7.3 degrees RMS at tt
+(sparams post on the copy). The first drawing of the units with the review's
+starting sizes (commits 89059e0 and bf95793) lost 10.4 dB in state 0 at tt
+(model bench, transistors), and the steps came out long (180-degree bit
+203 degrees).
+
+The cause is the reference state of the T bits. With the switches on, each
+inner node of the 180-degree bit holds about 370 fF, most of it junction,
+and its shunt spiral resonates that through the on-resistance of the shunt
+switch. That branch has a Q of about 5, so the bit lost 5.1 dB at tt even
+with its spirals retuned. The port spirals of the T bits can take over most
+of the resonance, because they have no switch in series and keep the
+spiral's Q of 15. On the same first-cut cores, spirals retuned with the port
+spirals free cut the 180-degree reference loss from 5.10 to 4.18 dB and its
+loss difference at ss_hot from 3.8 to 1.5 dB. The switches were then
+resized on a nodal model built from one unit's block-bench admittance and
+the extracted wiring per micrometre (a scratch script, not kept), and the
+spirals were retuned on the Y-matrices of the extracted cores at the four
+corners, which reproduce the bits bench exactly.
+
+16. Resize on the extracted cores
+=================================
+
+The sizes before and after the resize are listed below.
+
+==========  ===============================  ===============================
+Item        First drawing                    Now
+==========  ===============================  ===============================
+core_22     M1 8 × 10 µm, M2 and M3          M1 2 × 10 µm, M2 and M3
+            2 × 8 µm                         2 × 8 µm
+core_45     M1 10 × 10 µm, M2 and M3         unchanged
+            3 × 10 µm
+core_90     M1, M2 14 units, M3 13 units     M1, M2 12 units, M3 9 units
+core_180    M1, M2, M3 11 units, M4, M5 10   M1, M3 10 units, M2, M4, M5 9
+bit_22      arm 0.203, ends 4.2 nH           arm 0.2142, ends 4.333 nH
+bit_45      arm 0.429, ends 3.15 nH          arm 0.303, ends 2.331 nH
+bit_90      arms 0.483, shunt 0.488,         arms 0.5217, shunt 0.5872,
+            ports 50 nH                      ports 0.9889 nH
+bit_180     arms 0.723, middle 0.836,        arms 0.5964, middle 1.023,
+            shunts 0.525, ports 2.29 nH      shunts 0.6443, ports 1.646 nH
+==========  ===============================  ===============================
+
+The series switch of core_22 shrank to 20 µm, because its junctions are
+most of the π's shunt capacitance and the larger switch overshot it. Its
+30 Ω no longer shorts the 0.214 nH arm in the reference state, so the arm
+and switch carry the step together, and the step moves by 0.7 degrees
+over the corners. The gate time constant of core_180 was cut from 3.4 to
+2.5 ns on commit b42f0c1. The bound on the gate path, Z0·ΣCg/τ under 0.06,
+leaves room (0.020 for the 180-degree bit at ss_hot), and the 15 to 0 step at ss_cold
+had taken 7.35 ns, which left the function bench's 8 ns holds only 0.6 ns
+of window after settling. The cascade figures are in error budget section 7.
+
+17. Drawing the units
+=====================
+
+The problems below were met while drawing the unit rows. Each was found by
+DRC, LVS or extraction, and each fix is in the scripts.
+
+* Ground bars painted only by the via procedure stopped 50 nm inside their
+  edge, which left notches against the shunt plates (M3.b, M4.b), pin boxes
+  outside their Metal5 and the vss plate of M2 open in LVS. Every metal of
+  a bar is now painted over the whole bar, with the vias inset.
+* Metal2 plates over the whole half of each unit covered the other
+  terminal's contact column and added 0.12 fF per unit between drain and
+  source. Metal2 stays on the via rows and only the Metal3 plate spans the
+  half.
+* A true mirror of a row needed units placed upside down, so place_units
+  takes an optional orientation.
+* About 90 % of the drain-source wiring of a row is the generator's own
+  Metal1 strips (6.54 fF for four units with no plates, 7.20 fF with both
+  plates), so the plates were not narrowed further.
+* A 0.05 µm step where a ground bar met a via's grown Metal2 broke M2.b at
+  the inverter, and the 6 µm MN1 of core_180 left a Metal3 notch (M3.b).
+  The bar is drawn as tall as the via's Metal2, and one Metal3 block runs
+  from the via to the strap.
+* The 3.95 µm plates are wide metal and need 0.24 µm to other Metal2
+  (Mn.e), so the gate straps and ground metal keep that spacing.
+* The old schematic comment gave the 26 × 26 µm cap_cmim as 1.5 pF. It
+  simulates to 1.02 pF at tt.
+
+18. Ground paths
+================
+
+Sign-off extracts capacitance only, so each ground path of the drawn cores
+was estimated by hand as squares times the sheet resistance of Magic's
+typical extraction (Metal1 0.110, Metal2 to Metal5 0.088 Ω/sq, 9 Ω a via
+cut). The estimates were made on the first drawing of the units, and every
+row has since kept its length or shortened, so they bound the present cores
+from above. They are listed below.
+
+=========  ===============================================  ==========
+Core       Path                                             Resistance
+=========  ===============================================  ==========
+core_22    shunt vss plate to its pin                       0.38 Ω
+core_22    shunt rings to their pin, via1 to via4           1.5 Ω
+core_22    series rings to either pin, bridge and spine     0.19 Ω
+core_22    one vss pin to the other                         0.28 Ω
+core_45    shunt vss plate to its pin                       0.19 Ω
+core_45    shunt rings to their pin, via1 to via4           1.05 Ω
+core_45    series rings to either pin                       0.23 Ω
+core_45    one vss pin to the other                         0.31 Ω
+core_90    rings of M1, M2 to the nearest pin               0.18 Ω
+core_90    rings of M3 to both pins                         0.22 Ω
+core_90    one vss pin to the other                         0.32 Ω
+core_180   rings of M4, M5 to the nearest pin               0.22 Ω
+core_180   rings of M2 to both pins                         0.27 Ω
+core_180   one vss pin to the other                         0.43 Ω
+=========  ===============================================  ==========
+
+The bypass capacitor and the inverter return on their own straps (4 to
+10 Ω), which carry no RF current. The via arrays of the bars add under
+0.05 Ω. The worst path of each core (0.38, 0.31, 0.32 and 0.43 Ω) was put
+into its bit in two ways by ``python3 design/sensitivity.py ground tt``: at
+the foot of each shunt spiral, and on a node that the core's vss and every
+spiral of the bit share. The cost is at most 0.062 dB in a reference state
+(180-degree bit, spiral feet) and 0.143 dB in a delay state (180-degree
+bit, shared node), with steps moving by 0.21 degrees at most. The shared
+return costs the delay state more, because there the junction and spiral
+currents no longer cancel in the strap.
+
+19. Stretch RMS phase error
+===========================
+
+The stretch row of 5 degrees is met at tt and ss_cold (3.9 degrees) and
+missed at ss_hot and ff_cold (5.6 and 6.0 degrees, sparams, commit
+b42f0c1). Three attempts are recorded.
+
+===  ==============================================  ==============================
+#    Change                                          Result
+===  ==============================================  ==============================
+1    spirals of all bits tuned on the extracted      5.6° ss_hot, 6.0° ff_cold,
+     cores with the four corners' RMS, amplitude,    every locked row met (the
+     match and loss together                         present design)
+2    as 1, with the RMS held under 4.9 degrees       5.15° and 5.17°, but return
+                                                     loss 9.97 dB, amplitude error
+                                                     1.10 dB and worst loss
+                                                     11.15 dB at ss_hot
+3    switch widths of the 90 and 180-degree bits     4.7° at every corner, but
+     chosen for the least step spread over the       amplitude error 1.35 dB at
+     corners (nodal model of the units)              ss_hot, which fails its row
+===  ==============================================  ==============================
+
+Attempts 2 and 3 ran on the Y-matrices of the extracted cores and on the
+nodal model of section 15, not through sign-off. The corner spread of the
+steps comes from the junctions, which move about 11 % between ss_hot and
+ff_cold and carry most of every node's capacitance on the RF card. Widths
+that cancel that spread leave the reference states of the T bits up to
+2.4 dB lossier than their delay states at ss_hot, and the amplitude row
+then fails. The stretch row stays listed as missed at those two corners.
+
+20. Benches on the RF card
+==========================
+
+Three benches failed once the switches moved to the RF card, and each was
+mended.
+
+* The linearity bench ran its 31 steps for 30 minutes at tt and was cut off
+  by the sign-off time-out. The RF card costs about 9 s of CPU per
+  nanosecond at small signal and 19 s near compression (scratch runs of
+  six and seven steps). The staircase now stops at +8 dBm, well past the
+  compression point, with its steps and accuracy as before.
+* The function bench gave 6.0 degrees at ss_cold against 2.6 at tt, because
+  the 180-degree bit's 15 to 0 settling (7.35 ns) ran into the measuring
+  window at the end of its 8 ns hold. The gate time constant of core_180
+  was cut to 2.5 ns (section 16) rather than lengthening every hold.
+* The half-finger patch stopped applying once core_180 was resized. It was
+  drawn again for 5 of the 9 units of M4, and on a patched copy
+  rms_phase_error reads 6.50 to 9.89 degrees over the corners (sparams,
+  commit c1d586b), which fails the row at ff_cold.

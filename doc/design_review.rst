@@ -16,6 +16,12 @@ was reviewed again before it was built, from the specification and the
 changed plan alone. That review simulated the two changed bits in ngspice
 on the kit's models with its own decks, and gave R13 to R16.
 
+The move of every RF switch to ringed single-finger units on the kit's RF
+card (section 5) was reviewed before it was built, from the specification
+and the changed plan alone. That review rebuilt the four bits in ngspice on
+the kit's RF card with its own decks and gave R17 to R23. The measurements
+on the earlier cores that led to the change are kept as R24 to R28.
+
 Each finding is kept below with the test or run that now covers it and what
 that run gave. Unless a row says otherwise, figures are from the whole
 circuit with the four cores drawn and extracted (``signoff run
@@ -44,17 +50,17 @@ below.
      - Gate resistors sized for τ = Rg·Cg of about 1.3 ns at tt in the two
        small bits and 2.5 ns in the two large ones (R13). The gate path is
        part of every bit's loss.
-     - noise bench at ss_hot (85 C, rhigh bcs): 6.70 dB. switching bench
-       at ss_cold: 4.56 ns against 10.
+     - noise bench at ss_hot (85 C, rhigh bcs): 11.78 dB. switching bench
+       at ss_cold: 3.38 ns against 10.
    * - R2
      - With a line as the reference state each step grows with frequency.
        The 180-degree bit reaches −6.6 and +6.4 degrees at the band edges
        and extreme corners, and the cascade 8.4 to 10.6 degrees RMS.
      - risks rms_phase_error
-     - Band dispersion is its own budget line. Each step is centred on the
-       midpoint of ss_hot and ff_cold at 13.6 GHz.
-     - sparams at every corner, 41 points: 4.04 to 4.26 degrees, worst at
-       the band edges. The 180-degree bit alone spans 176.0 to 184.3
+     - Band dispersion is its own budget line. The spirals are tuned on
+       the cascade figures of the four corners together.
+     - sparams at every corner, 41 points: 3.90 to 6.02 degrees, worst at
+       the band edges. The 180-degree bit alone spans 176.1 to 182.5
        degrees over the band at tt (bits).
    * - R3
      - In state 0 the bit reflections add almost in phase. Bits of 15 dB
@@ -62,7 +68,7 @@ below.
      - blocks return_loss
      - Port spirals resonate the junctions at the T ports of bit_90 and
        bit_180. The cascade is judged directly at every corner (R15).
-     - sparams return_loss_db: 11.0 dB worst (ss_hot), met.
+     - sparams return_loss_db: 10.49 dB worst (ss_cold), met.
    * - R4
      - Extraction simulates pre_layout = 0, which cuts the off-capacitance
        from 0.23 to 0.16 fF/µm and would move the 180-degree step by −23
@@ -80,28 +86,30 @@ below.
      - In the T bits the shunt switch now sits at the inner node and its
        spiral runs from its source to vss (R12), so no spiral stands
        between the node and a switch junction.
-     - Node load sensitivity per bit and corner (error budget, section 5).
+     - Node load sensitivity per bit (error budget, section 6).
    * - R6
      - Reference loss follows Ron while the delay loss follows fixed-Q
        spirals, so RMS amplitude error reaches 1.0 to 1.3 dB at ss_hot.
      - risks rms_amplitude_error
      - Loss differences tracked per bit and corner.
-     - sparams rms_amplitude_error_db: 0.553 dB at ss_hot, met.
+     - sparams rms_amplitude_error_db: 1.003 dB at ss_hot, met.
    * - R7
      - A model of Ron, Coff and lossless Cj misses the gate path and differs
        by up to 4.2 degrees at ss_hot.
      - risks model_agreement
      - The model switch carries its gate network (Cg to drain and source,
-       Cgb to the body, Rg to the control net) and an off and an on
-       junction on each side (design notes, section 12).
-     - model bench, every corner: phase_agreement_deg 0.10 to 0.15, met.
+       Cgb to the body, Rg to the control net), an off and an on junction
+       on each side (design notes, section 12) and their shared bulk
+       resistance (R22).
+     - model bench, every corner: phase_agreement_deg 0.54 to 0.86, met.
    * - R8
      - An off shunt switch conducts once its drain swings below −Vth, near
        0 dBm input.
      - stretch row only
      - Transient benches use a −10 dBm tone. No switch is stacked.
-     - linearity bench (stretch row, tt, state 15): +2.21 dBm extracted,
-       missed. ``make compression`` runs all 16 states.
+     - linearity bench (stretch row, tt, state 15): +1.26 dBm extracted,
+       missed. ``make compression`` runs all 16 states (its record is from
+       the earlier standard-card cores).
    * - R9
      - One device per finger after extraction makes the function transient
        take minutes per corner.
@@ -144,10 +152,11 @@ below.
        180-degree step moved ±5.4 degrees from ss_hot to ff_cold and
        rms_phase_error failed at both.
      - blocked rms_phase_error
-     - Inner-node T (section 3 of the error budget).
-     - bits at every corner: the 180-degree step lies within +0.18 and
-       −0.24 degrees of 180 from ss_hot to ff_cold. sparams: 4.04 to 4.26
-       degrees at the four corners. Crossing runs (error budget, section 8).
+     - Inner-node T (section 4 of the error budget).
+     - bits at every corner: the 180-degree step lies within +0.79 and
+       −2.72 degrees of 180 from ss_hot to ff_cold on the RF card. sparams:
+       3.90 to 6.02 degrees at the four corners. Crossing runs (error
+       budget, section 11).
 
 3. Findings on the inner-node T
 ===============================
@@ -173,17 +182,17 @@ below.
      - noise figure margin
      - τ of the 90 and 180-degree bits doubled to 2.5 ns at tt. Settling
        is taken from the switching bench in both directions.
-     - switching at ss_cold: 4.56 ns (0 to 15) and 6.47 ns (15 to 0).
-       Crossing ff_passive_wcs (slowest gates): see error budget,
-       section 8. function at ss_cold meets its row.
+     - switching at ss_cold: 3.38 ns (0 to 15) and 6.18 ns (15 to 0).
+       Crossings: error budget, section 11. function at ss_cold: 3.96
+       degrees, met.
    * - R14
      - The changed bits compress by 1.5 dB at +5 dBm in state 15, while the
        stacking rule (1.5 V) stacks nothing. The off gate floats at half of
        Vds, so conduction starts near 0.9 V of Vds.
      - stretch row only
      - None in this work. The stretch row stays listed as missed.
-     - ``make compression``: state 15 is the worst of the 16 at tt. The
-       linearity bench gives +2.21 dBm extracted.
+     - ``make compression``: state 15 was the worst of the 16 at tt on the
+       earlier cores. The linearity bench gives +1.26 dBm extracted.
    * - R15
      - The return-loss budget (four bits of 20 dB giving 11 dB) is wrong.
        Four in-phase reflections of 0.1 give 8.0 dB. The changed bits are
@@ -192,16 +201,16 @@ below.
      - The cascade is judged directly by the sparams bench at every corner.
        The spirals of the changed bits were tuned on the worst return loss
        of tt, ss_hot and ff_cold together.
-     - sparams return_loss_db: 14.0 (tt), 12.9 (ss_cold), 11.0 (ss_hot),
-       12.8 dB (ff_cold).
+     - sparams return_loss_db: 10.5 (tt), 10.5 (ss_cold), 10.6 (ss_hot),
+       10.5 dB (ff_cold).
    * - R16
      - Switch widths of 276, 212 and 204 µm cannot be drawn in 8 or 10 µm
        fingers, and an odd finger count moves the drain junction by 2 to
        3 %.
      - low
-     - Every switch is a whole number of 10 µm fingers, with the schematic
-       carrying the same count, and the steps were centred on the drawn
-       cores.
+     - Every switch is a whole number of 10 µm units (8 µm in the shunt
+       switches of core_22), with the schematic repeating the same unit,
+       and the spirals were tuned on the drawn cores.
      - LVS of each core configuration.
 
 4. Noise of rhigh and the spirals
@@ -212,17 +221,160 @@ thermal noise to it and to the spirals. The output noise of the state with
 the worst noise figure (state 0) and of state 15 was split by device kind
 (``signoff sim signoff/badsel.toml noise --corner tt --out build/noise_tt``,
 then ``python3 design/noise_contributions.py tt STATE``, tt at 85 C,
-extracted cores). The devices add up to the whole output noise.
+extracted cores of commit b42f0c1). The devices add up to the whole output
+noise.
 
 ==========  ============  ===============  ============
 State       Transistors   Gate resistors   Spirals
 ==========  ============  ===============  ============
-0           70.1 %        3.4 %            26.5 %
-15          0.3 %         3.9 %            95.8 %
+0           83.5 %        1.0 %            15.5 %
+15          45.3 %        1.1 %            53.6 %
 ==========  ============  ===============  ============
 
-In state 0 the on switches carry most of the noise, and the largest single
-source is the shunt spiral of the 90-degree bit (7.1 %). In state 15 the
-series spirals of the 180 and 90-degree bits lead (the middle arm of the
-180-degree bit alone gives 18.0 %). The noise bench gives 5.86 dB for
-state 0 at tt and 85 C.
+On the RF card the transistors carry noise in both states, because their
+junction and bulk resistances make thermal noise. In state 0 the largest
+single source is the shunt spiral of the 90-degree bit (3.3 %), since the
+noise of the on switches is spread over 106 units. In state 15 the series
+spirals of the 90-degree bit lead (8.3 and 7.2 %). The noise bench gives
+10.46 dB for state 0 at tt and 85 C.
+
+5. Findings on the ringed RF units
+==================================
+
+The findings on the change to ringed single-finger units on the RF card,
+and the measurements on the earlier cores that led to it, are listed below.
+Figures of this section come from the extracted cores of commit b42f0c1
+unless a row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - R17
+     - By hand from the plan's own timings, four decks of five 8 ns holds
+       at four corners cost 91 to 100 CPU-minutes on the RF card, and the
+       whole sign-off 127 to 140 CPU-minutes before the faults.
+     - blocks the CI budget
+     - Each function deck starts from the operating point of the code
+       before it, so its lead-in only has to let the 13.6 GHz network
+       start (2 ns, against 1.1 ns measured). The cores hold 106 units
+       against 166 fingers before. The linearity staircase stops at
+       +8 dBm.
+     - Time budget in R9.
+   * - R18
+     - A unit with its own diffusions has a junction Q of about 5. One
+       series switch with its junctions resonated costs at least 0.91 dB at
+       tt and 1.18 dB at ss_hot, and the cascade at the starting sizes
+       loses 11.6 dB in state 0 at ss_hot. The loss budget did not hold.
+     - risks noise_figure
+     - The loss budget was rewritten with the unit's junction (error
+       budget, section 2). The port spirals of the T bits now carry most of
+       the reference-state resonance, because they have no switch in series,
+       and every switch was resized. Drain-sharing pairs were not taken: a
+       pair in one ring is one ng = 2 device to the kit but two ng = 1
+       devices to sign-off, whose bulk resistances differ by a factor of
+       two, and that split is what this change removes. Fewer series
+       switches would change the topology of the bits.
+     - noise at ss_hot and 85 C: 11.8 dB against 12.5. sparams worst loss
+       10.9 dB at ss_hot.
+   * - R19
+     - The three readings give 180-degree steps of 142, 108 and 152 degrees
+       at the starting sizes. A spread of 30 to 40 degrees on one step
+       cannot sit inside an 8-degree RMS budget.
+     - risks rms_phase_error budget
+     - The spread is reported beside the allocation as the model
+       uncertainty of the IP (error budget, section 9), not inside it. The
+       merged reading sums the units' drawn areas and perimeters into one
+       device of their total ng.
+     - ``python3 design/readings.py`` at tt and ss_hot.
+   * - R20
+     - A ground resistance of 1 Ω at the shunt spiral feet alone costs the
+       180-degree bit 0.19 dB in the reference state and 0.01 dB in the
+       delay state. Shared by the feet and the unit rings, it costs 0.02
+       and 0.33 dB, because junction and spiral currents cancel in a shared
+       strap in the reference state only.
+     - risks rms_amplitude_error
+     - The ground estimate is run both ways. Each core's drawn worst path
+       goes at the spiral feet, and then on a node that the core and its
+       spirals share.
+     - ``python3 design/sensitivity.py ground tt``: at most 0.062 dB in the
+       reference state and 0.143 dB in the delay state (180-degree bit).
+   * - R21
+     - A nearly lossless reciprocal two-port has equal |S11| and |S22|
+       whatever its asymmetry. 60 fF at one port of the 45-degree bit left
+       the magnitudes within 0.012.
+     - minor
+     - The bits post prints the magnitude difference and the complex
+       difference |S11 − S22| in both states, and the mirrored nets of the
+       extraction are compared.
+     - bits at tt: magnitude differences under 0.001 and |S11 − S22| at
+       most 0.0008 in the delay state. Mirrored nets agree within 0.1 %.
+   * - R22
+     - A series resistance per junction, fitted with both ends driven,
+       predicts the off switch with one end grounded 80 % high, because the
+       RF card returns both junctions through one bulk node.
+     - risks the model's loss
+     - The model switch puts both junctions on one internal bulk node with
+       one resistance to the body, solved exactly from the measured
+       two-port in each state (design notes, section 14).
+     - tests/test_model.py, a known two-port with a shared bulk. model at
+       every corner: 0.55 to 0.87 degrees against 1.5.
+   * - R23
+     - A noise source set by temp rather than dtemp sits at 317 K at 85 C.
+       State 0 leaves 0.072 dB between the noise bench and the formula,
+       which is the on devices' excess noise.
+     - minor
+     - No fix to the bench. Its source and load are noiseless, and the post
+       refers the added noise to 4kTR at 290 K, so no source temperature
+       enters. The check keeps its 0.1 dB limit and prints each state.
+     - ``python3 design/noise_check.py ss_hot``: 0.079 dB in state 0 and
+       0.0001 dB in state 15.
+   * - R24
+     - Representation artefact. The standard card gives every extracted
+       finger a whole device's fringe (Coff 0.23 against 0.13 fF/µm), and
+       the earlier cores were sized on it. The RF card on the same
+       netlists gave 24.5 degrees RMS at tt (extracted cores of 7bdb82f).
+     - blocked every phase row on silicon
+     - Every switch is ringed single-finger units on the RF card, in the
+       schematic and in sign-off.
+     - sparams at every corner: 3.9 to 6.0 degrees. The standard card on
+       the final cores gives 23.6 degrees at tt (error budget, section 9).
+   * - R25
+     - The RF card's bulk resistance, 0.002·ng/w a device, does not fall
+       with ng. A switch drawn as one multi-finger device in one ring
+       returns its junctions through about 200 Ω.
+     - blocks noise_figure if drawn in one ring
+     - Each unit sits in its own ring, so the kit and sign-off both read
+       one ng = 1 device a unit.
+     - merged reading at tt: 14.8 dB worst loss and 15.9 dB noise figure,
+       against 8.9 and 10.4 dB for the drawn units.
+   * - R26
+     - The RF card's dlq has a branch for ng under 3, so a multi-finger
+       schematic instance and its extracted fingers differ (Cg 111 against
+       215 fF for 150 µm, commit 7bdb82f).
+     - risked every row after drawing
+     - The schematic repeats the unit as an instance vector, never m=.
+     - LVS of each core. Schematic and extraction both read ng = 1.
+   * - R27
+     - The earlier T cores joined their rings by 0.16 µm Metal1 bridges to
+       one 0.6 µm vss pin shared with the inverter and the bypass. With
+       wiring resistance extracted the 180-degree reference loss rose from
+       2.07 to 3.20 dB (commit 7bdb82f).
+     - risked loss rows
+     - Ground bars of 2 µm on Metal1 to Metal4 or Metal5 with via arrays
+       outside every row, vss pins on Metal5 at both ends of each core,
+       the inverter and bypass returned on their own strap.
+     - Estimated paths 0.18 to 0.43 Ω (design notes, section 18);
+       sensitivity ground mode as in R20.
+   * - R28
+     - The RF card costs 3.9 to 4.3 times the time of the standard card
+       per transient point, so the single function deck would take 18 to
+       22 minutes a corner.
+     - risked the CI budget
+     - As R17.
+     - Time budget in R9.
