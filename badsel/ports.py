@@ -25,6 +25,18 @@ def run_folder() -> pathlib.Path:
     return pathlib.Path(folder)
 
 
+def finished_run(runs: pathlib.Path, bench: str, corner: str) -> pathlib.Path:
+    """The folder of a finished `signoff sim signoff/badsel.toml BENCH --corner
+    CORNER` under runs, the tool's build/signoff."""
+    # The noise row runs at its own temperature, so its folder carries a suffix
+    found = sorted((runs / f"badsel.sim.{bench}" / "spec" / bench).glob(f"{corner}*"))
+    found = [folder for folder in found if (folder / "run.sp").is_file()]
+    if len(found) != 1:
+        raise MeasurementError(f"no single {bench} run at {corner} under {runs}; run"
+                               f" signoff sim signoff/badsel.toml {bench} --corner {corner}")
+    return found[0]
+
+
 def run_plots(filename: str, count: int) -> list:
     """The analyses that a bench wrote to one raw file of its run folder."""
     plots = read_raw(run_folder() / filename)

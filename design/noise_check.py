@@ -21,6 +21,8 @@ import numpy as np
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from badsel import measure  # noqa: E402
+from badsel.measure import MeasurementError  # noqa: E402
+from badsel.ports import finished_run  # noqa: E402
 from badsel.rawfile import read_raw  # noqa: E402
 from badsel.touchstone import read_s2p  # noqa: E402
 
@@ -31,13 +33,10 @@ KELVIN   = 273.15
 
 
 def run_folder(bench: str, corner: str) -> pathlib.Path:
-    # The noise row runs at its own temperature, so its folder carries a suffix
-    found = sorted((RUNS / f"badsel.sim.{bench}" / "spec" / bench).glob(f"{corner}*"))
-    found = [folder for folder in found if (folder / "run.sp").is_file()]
-    if len(found) != 1:
-        sys.exit(f"noise_check: no single {bench} run at {corner} under {RUNS}; run"
-                 f" signoff sim signoff/badsel.toml {bench} --corner {corner}")
-    return found[0]
+    try:
+        return finished_run(RUNS, bench, corner)
+    except MeasurementError as error:
+        sys.exit(f"noise_check: {error}")
 
 
 def temperature_c(folder: pathlib.Path) -> float:

@@ -28,6 +28,7 @@ sys.path.insert(0, str(ROOT))
 from badsel import measure, switches  # noqa: E402
 from badsel.function import trouble  # noqa: E402
 from badsel.measure import MeasurementError  # noqa: E402
+from badsel.ports import finished_run  # noqa: E402
 from badsel.touchstone import read_s2p  # noqa: E402
 
 RUNS    = ROOT / "build" / "signoff"
@@ -116,13 +117,10 @@ READINGS = {
 # ============================================================================
 
 def run_folder(bench: str, corner: str) -> pathlib.Path:
-    # The noise row runs at its own temperature, so its folder carries a suffix
-    found = sorted((RUNS / f"badsel.sim.{bench}" / "spec" / bench).glob(f"{corner}*"))
-    found = [folder for folder in found if (folder / "cells.spice").is_file()]
-    if len(found) != 1:
-        sys.exit(f"readings: no single {bench} run at {corner} under {RUNS}; run"
-                 f" signoff sim signoff/badsel.toml {bench} --corner {corner}")
-    return found[0]
+    try:
+        return finished_run(RUNS, bench, corner)
+    except MeasurementError as error:
+        sys.exit(f"readings: {error}")
 
 
 def posts() -> dict[str, str]:

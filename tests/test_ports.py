@@ -9,7 +9,7 @@ import numpy as np
 import pytest
 
 from badsel.measure import MeasurementError
-from badsel.ports import networks, stack
+from badsel.ports import finished_run, networks, stack
 from badsel.rawfile import read_raw
 
 F0    = 13.6e9
@@ -98,3 +98,21 @@ def test_stack_orders_states(states):
 def test_wrong_state_count_fails(raw):
     with pytest.raises(MeasurementError, match="expected 32"):
         networks(read_raw(raw))
+
+
+def test_finished_run_takes_the_one_run_of_a_corner(tmp_path):
+    spec = tmp_path / "badsel.sim.noise" / "spec" / "noise"
+    (spec / "ss_hot_temp_85").mkdir(parents=True)
+    (spec / "ss_hot_temp_85" / "run.sp").write_text("* deck\n")
+    (spec / "tt_temp_85").mkdir()
+    (spec / "tt_temp_85" / "run.sp").write_text("* deck\n")
+    assert finished_run(tmp_path, "noise", "ss_hot") == spec / "ss_hot_temp_85"
+
+    # a folder without its deck is no finished run, and two runs are ambiguous
+    (spec / "ss_cold").mkdir()
+    with pytest.raises(MeasurementError, match="no single noise run at ss_cold"):
+        finished_run(tmp_path, "noise", "ss_cold")
+    (spec / "ss_hot_again").mkdir()
+    (spec / "ss_hot_again" / "run.sp").write_text("* deck\n")
+    with pytest.raises(MeasurementError, match="no single noise run at ss_hot"):
+        finished_run(tmp_path, "noise", "ss_hot")
