@@ -19,13 +19,15 @@ low-pass section that delays the signal by the bit's step. The 22.5 and
 bit two T sections, in which each shunt switch sits at the inner node with
 its spiral to vss, so that the steps hold over the corners. One CMOS
 inverter a bit drives every switch gate of that bit through its own rhigh
-resistor.
+resistor. Every switch is a row of single-finger units, each inside its own
+substrate ring, so that the PDK's RF transistor model reads the drawn
+switch exactly as sign-off simulates it.
 
 The switch, resistor and inverter core of each bit is drawn by a Magic Tcl
 script and extracted. The spirals stay outside the cores as lumped models
 with a Q of 15, so every figure in this datasheet marked "extracted" comes
-from the extracted cores with the spirals, their leads and the wires
-between bits as SPICE models.
+from the extracted cores, one RF-card device a unit, with the spirals,
+their leads and the wires between bits as SPICE models.
 
 2. Block diagram
 ================
@@ -96,86 +98,90 @@ ff_cold    ff       1.32 V  −40 °C   bcs, bcs
 =============================
 
 The table below gives every row of the specification with its limit, its
-typical figure (tt) and its worst corner. Rows from the extracted cores
-come from ``signoff run signoff/badsel.toml`` in .ci/run on commit d48bf8e.
-No netlist, deck or model card of the circuit has changed since that
-commit. The model rows come from ``make cards`` on commit 704b367, which
-runs the model bench at each corner. Phase error is taken against ideal
-steps relative to state 0, amplitude error about the mean loss of the 16
-states, and every error is untrimmed.
-
-The transient row comes from ``signoff sim signoff/badsel.toml function``
-at each corner on commit 2d571aa. The function bench runs the Gray sequence
-as four decks of four codes, and every code, state 0 included, is entered
-from the code before it and held 8 ns. The phase of each code is taken over
-the last 13 periods of its hold. At ss_cold the phase of state 0, entered
-from state 8, still moves 1.0 degree in the last nanosecond of its hold, so
-the figure there is 2.40 degrees, where the earlier single deck, which held
-state 0 from its operating point, gave 1.48 degrees.
+typical figure (tt) and its worst corner. Every figure comes from
+``signoff sim signoff/badsel.toml BENCH --corner CORNER`` on commit b42f0c1,
+the last commit that changed a netlist, deck or model of the circuit, and
+.ci/run on the final commit gave the same figures (design review, R9).
+Phase error is taken against ideal steps relative to state 0, amplitude
+error about the mean loss of the 16 states, and every error is untrimmed.
+The function bench runs the Gray sequence as four decks of four codes.
+Every code, state 0 included, is entered from the code before it and held
+8 ns, and its phase is taken over the last 13 periods of its hold.
 
 ==================================  ===========  ==========  ================  =========  =========
 Parameter                           Limit        Typical     Worst corner      Source     Bench
 ==================================  ===========  ==========  ================  =========  =========
-RMS phase error, 13.4 to 13.8 GHz   ≤ 8°         4.26°       4.26° (tt)        extracted  sparams
-Worst state error, transient        ≤ 11.25°     1.37°       2.40° ss_cold     extracted  function
-RMS amplitude error, 13.6 GHz       ≤ 1.2 dB     0.313 dB    0.553 dB ss_hot   extracted  sparams
-Noise figure, worst state, 85 °C    ≤ 12.5 dB    5.86 dB     6.70 dB ss_hot    extracted  noise
-Return loss, every state, band      ≥ 9 dB       14.0 dB     11.0 dB ss_hot    extracted  sparams
-Settling, word 0 to 15, 5°          ≤ 10 ns      4.56 ns     4.56 ns (tt)      extracted  switching
-Sigma of state 8, 30 samples        ≤ 2°         0.016°      tt only           extracted  mismatch
-Static supply current               ≤ 1 µA       0.060 µA    tt only           extracted  idle
-Model against transistors, phase    ≤ 1.5°       0.118°      0.149° ss_cold    model      model
-Input P1dB (stretch)                ≥ +5 dBm     +2.21 dBm   tt only           extracted  linearity
-RMS phase error (stretch)           ≤ 5°         4.26°       4.26° (tt)        extracted  sparams
+RMS phase error, 13.4 to 13.8 GHz   ≤ 8°         3.90°       6.02° ff_cold     extracted  sparams
+Worst state error, transient        ≤ 11.25°     2.24°       5.81° ff_cold     extracted  function
+RMS amplitude error, 13.6 GHz       ≤ 1.2 dB     0.614 dB    1.003 dB ss_hot   extracted  sparams
+Noise figure, worst state, 85 °C    ≤ 12.5 dB    10.46 dB    11.78 dB ss_hot   extracted  noise
+Return loss, every state, band      ≥ 9 dB       10.5 dB     10.49 dB ss_cold  extracted  sparams
+Settling, word 0 to 15, 5°          ≤ 10 ns      3.38 ns     3.38 ns tt        extracted  switching
+Sigma of state 8, 30 samples        ≤ 2°         0.013°      tt only           extracted  mismatch
+Static supply current               ≤ 1 µA       0.037 µA    tt only           extracted  idle
+Model against transistors, phase    ≤ 1.5°       0.65°       0.86° ss_hot      model      model
+Input P1dB (stretch)                ≥ +5 dBm     +1.26 dBm   tt only           extracted  linearity
+RMS phase error (stretch)           ≤ 5°         3.90°       6.02° ff_cold     extracted  sparams
 ==================================  ===========  ==========  ================  =========  =========
 
-The input P1dB stretch row is missed (section 12). Further figures without
-a limit are listed below.
+The two stretch rows are missed (section 12). Further figures without a
+limit are listed below.
 
-==================================  ================  ================  =========  ====================
-Parameter                           Typical (tt)      Other corners     Source     Run
-==================================  ================  ================  =========  ====================
-Insertion loss, 13.6 GHz            3.70 to 4.75 dB   5.97 dB ss_hot    extracted  sparams, 704b367
-Settling, word 15 to 0              3.38 ns                             extracted  switching, make plots
-Model RMS phase error, band         4.32°             4.05° to 4.13°    model      model, make cards
-Model loss against transistors      0.013 dB          0.023 dB ss_hot   model      model, make cards
-==================================  ================  ================  =========  ====================
+==================================  ================  ==================  =========  =========
+Parameter                           Typical (tt)      Other corners       Source     Bench
+==================================  ================  ==================  =========  =========
+Insertion loss, 13.6 GHz            6.66 to 8.91 dB   10.92 dB ss_hot     extracted  sparams
+Settling, word 15 to 0              3.38 ns           6.18 ns ss_cold     extracted  switching
+Noise figure, best state, 85 °C     7.59 dB           8.09 dB ss_hot      extracted  noise
+==================================  ================  ==================  =========  =========
 
-The worst insertion loss of the 16 states at 13.6 GHz is 4.75 dB at tt,
-5.06 dB at ss_cold, 5.97 dB at ss_hot and 4.39 dB at ff_cold
-(``signoff sim signoff/badsel.toml sparams --corner CORNER`` on commit
-704b367).
+The worst insertion loss of the 16 states at 13.6 GHz is always that of
+state 0: 8.91 dB at tt, 9.48 dB at ss_cold, 10.92 dB at ss_hot and 7.79 dB
+at ff_cold. The noise figure follows the loss, because the circuit is
+passive, and at ss_hot it agrees with the available loss at 85 C within
+0.08 dB (error budget, section 10).
+
+The figures depend on how the PDK's models read the drawn switches. Read
+with the RF card one device a unit, as signed off, the circuit gives the
+figures above. If the units of each switch were read as one merged RF
+device, as the PDK would read a switch inside one ring, the loss would
+rise by 5 to 6 dB and the RMS phase error to 12.7 to 15.2 degrees, and the
+standard card read unit by unit gives 23.6 to 25.1 degrees with 2 to 3 dB
+less loss (error budget, section 9). That spread between the PDK's own
+cards is the model uncertainty of this IP. The signed-off reading is the
+one that the PDK's RF device was fitted on, one finger inside one ring, so
+it is the reading to design with, and the other two bound how far a
+different model of the same drawing would move the figures.
 
 6. States at 13.6 GHz
 =====================
 
-The 16 states at tt and 13.6 GHz are listed below (``make plots`` on commit
-704b367, sparams bench, extracted cores).
+The 16 states at tt and 13.6 GHz are listed below (sparams bench, commit
+b42f0c1, extracted cores).
 
 =====  ==========  ==========  ========  ========  ========
 State  Phase (°)   Error (°)   IL (dB)   S11 (dB)  S22 (dB)
 =====  ==========  ==========  ========  ========  ========
-0        0.00        0.00      4.725     −35.3     −33.0
-1       22.86        0.36      4.247     −19.0     −23.7
-2       45.40        0.40      4.541     −25.4     −15.7
-3       67.81        0.31      4.082     −16.4     −15.2
-4       90.06        0.06      4.381     −26.5     −27.5
-5      113.13        0.63      3.920     −17.8     −28.7
-6      135.30        0.30      4.178     −19.9     −16.6
-7      158.85        1.35      3.696     −17.2     −16.5
-8      179.91       −0.09      4.746     −26.4     −26.5
-9      202.29       −0.21      4.260     −17.6     −20.7
-10     225.04        0.04      4.575     −19.5     −15.5
-11     246.98       −0.52      4.109     −14.5     −14.6
-12     270.10        0.10      4.413     −30.9     −30.2
-13     292.70        0.20      3.943     −17.8     −24.5
-14     315.63        0.63      4.196     −27.8     −16.7
-15     338.71        1.21      3.705     −19.9     −16.0
+0          0.00       0.00      8.913     −20.1     −19.7
+1         21.38      −1.12      8.396     −14.5     −16.9
+2         44.62      −0.38      8.620     −18.8     −16.6
+3         65.52      −1.98      8.067     −13.6     −15.4
+4         89.98      −0.02      8.351     −18.4     −20.7
+5        111.89      −0.61      7.784     −16.4     −20.3
+6        135.86      +0.86      8.034     −18.7     −21.2
+7        158.31      +0.81      7.510     −17.3     −18.4
+8        179.04      −0.96      8.152     −12.3     −20.6
+9        202.75      +0.25      7.323     −30.7     −18.7
+10       224.85      −0.15      7.831     −12.3     −21.3
+11       247.98      +0.48      6.956     −23.3     −21.7
+12       268.48      −1.52      7.788     −11.1     −19.7
+13       292.84      +0.34      6.898     −25.1     −25.6
+14       313.03      −1.97      7.503     −10.9     −16.2
+15       338.04      +0.54      6.662     −22.9     −16.8
 =====  ==========  ==========  ========  ========  ========
 
-The noise figure of each state at 85 °C ranges from 4.33 dB (state 15) to
-6.70 dB (state 0) at ss_hot and from 4.21 to 5.86 dB at tt. It follows the
-loss, because the circuit is passive.
+The noise figure of each state at 85 °C ranges from 8.09 dB (state 15) to
+11.78 dB (state 0) at ss_hot and from 7.59 to 10.46 dB at tt.
 
 7. Typical curves
 =================
@@ -209,11 +215,12 @@ Every plot below was drawn by ``make plots`` on commit 704b367
 =============
 
 The model carries the sweep from 9.6 to 17.6 GHz in 0.2 GHz steps for all
-16 states at the four corners (``make sweep`` on commit 10d1253, recorded
-in design/sweep.csv with relative phase, phase error, loss and return loss
-of each state and frequency). Outside the band the steps drift far from
-22.5 degrees, as a filter shifter's do, and the RMS phase error reaches 113
-to 118 degrees at the ends of the sweep.
+16 states at the four corners (``make sweep`` on commit a4af41b, whose
+circuit is that of b42f0c1, recorded in design/sweep.csv with relative
+phase, phase error, loss and return loss of each state and frequency).
+Outside the band the steps drift far from 22.5 degrees, as a filter
+shifter's do, and the RMS phase error reaches 109 to 111 degrees at the
+ends of the sweep.
 
 .. figure:: plots/sweep.png
 
@@ -228,35 +235,41 @@ margin.
 =========  ==========  ===========
 Corner     9.6 GHz     17.6 GHz
 =========  ==========  ===========
-tt         0.17°       0.39°
-ss_cold    0.15°       0.37°
-ss_hot     0.26°       0.83°
-ff_cold    0.17°       0.29°
+tt         0.54°       6.18°
+ss_cold    0.55°       6.80°
+ss_hot     0.70°       7.81°
+ff_cold    0.48°       4.47°
 =========  ==========  ===========
+
+The model is fitted at 13.6 GHz, and its lumped junction and bulk network
+follows the RF card's distributed one well below the band but not above
+it, so the upper part of the sweep is good to about 8 degrees only.
 
 9. Yield
 ========
 
 A Monte Carlo of 1000 samples on the model gives the RMS phase error over
-13.4 to 13.8 GHz (``make yield`` on commit 10d1253, recorded in
-design/yield.txt, seed 20261223). Each switch figure is drawn from two
-spreads that the project measured. A global draw a sample moves every MOS
-figure along the corner spread, with ss_hot and ff_cold taken as ±3σ, and a
-second global draw moves every gate resistor, with ss_cold (rhigh wcs) and
-ss_hot (bcs) taken as ±3σ. Each switch then gets its own mismatch draw,
-whose σ is that of 30 seeded mismatch samples of the block benches at tt.
-The spirals, their leads and the drawn wiring stay at their typical values,
-because the project has measured no spread for them. The spreads are
-listed below as shares of the typical figure, as medians over the switches.
+13.4 to 13.8 GHz (``make yield`` on commit a4af41b, whose circuit is that
+of b42f0c1, recorded in design/yield.txt, seed 20261223). Each switch
+figure is drawn from two spreads that the project measured. A global draw a
+sample moves every MOS figure, the bulk resistances among them, along the
+corner spread, with ss_hot and ff_cold taken as ±3σ, and a second global
+draw moves every gate resistor, with ss_cold (rhigh wcs) and ss_hot (bcs)
+taken as ±3σ. Each switch then gets its own mismatch draw, whose σ is that
+of 30 seeded mismatch samples of the block benches at tt. The spirals,
+their leads and the drawn wiring stay at their typical values, because the
+project has measured no spread for them. The spreads are listed below as
+shares of the typical figure, as medians over the switches.
 
 =======================  ============  ==============
 Figure                   Corner σ      Mismatch σ
 =======================  ============  ==============
-On-resistance            9.25 %        0.237 %
-Junction, off            3.91 %        0.219 %
-Junction, on             3.44 %        0.149 %
-Gate capacitance, on     1.40 %        0.388 %
-Gate resistor            13.15 %       3.287 %
+On-resistance            9.25 %        0.383 %
+Junction, off            4.09 %        0.182 %
+Junction, on             3.60 %        0.155 %
+Bulk resistance, off     0.75 %        0.324 %
+Gate capacitance, on     1.96 %        0.579 %
+Gate resistor            13.18 %       3.011 %
 =======================  ============  ==============
 
 The results are listed below.
@@ -264,10 +277,10 @@ The results are listed below.
 ==================  ==========
 Figure              Value
 ==================  ==========
-Nominal sample      4.320°
-Mean                4.280°
-σ                   0.078°
-Worst sample        4.482°
+Nominal sample      4.012°
+Mean                4.383°
+σ                   0.460°
+Worst sample        6.339°
 Yield against 8°    1000 of 1000 (100.0 %)
 ==================  ==========
 
@@ -277,34 +290,38 @@ Yield against 8°    1000 of 1000 (100.0 %)
 Each core is drawn by its script in layout/ (``make layout``) and signed
 off in its own configuration (signoff/core_NN.toml): no DRC error, an LVS
 match and the step error of its bit alone on the extracted core at every
-corner. The areas come from those configurations in .ci/run on commit
-d48bf8e, and the plots from ``make plots`` on commit 704b367.
+corner. Every switch is a row of 10 µm single-finger units (8 µm in the
+shunt switches of core_22), each in its own substrate ring, with ground
+bars on Metal1 to Metal5 outside the rows and vss pins on Metal5 at both
+ends of the core. The areas and wiring come from ``signoff run
+signoff/core_NN.toml`` on commit b42f0c1.
 
 =========  ==========  ===========  ====================
 Core       Area        Wiring       Step error, worst
 =========  ==========  ===========  ====================
-core_22    1163 µm²    56 fF        0.57° ff_cold
-core_45    1566 µm²    87 fF        0.58° ss_hot
-core_90    1335 µm²    172 fF       0.46° ff_cold
-core_180   2007 µm²    228 fF       0.24° ff_cold
+core_22    1144 µm²    64 fF        1.14° ff_cold
+core_45    1770 µm²    125 fF       0.61° ff_cold
+core_90    2660 µm²    274 fF       1.76° ff_cold
+core_180   3801 µm²    394 fF       2.72° ff_cold
 =========  ==========  ===========  ====================
 
 .. figure:: plots/layout_core_22.png
 
-   core_22: series switch of 100 µm, two shunt switches of 16 µm.
+   core_22: series switch of two 10 µm units, two shunt switches of two
+   8 µm units.
 
 .. figure:: plots/layout_core_45.png
 
-   core_45: series switch of 200 µm, two shunt switches of 40 µm.
+   core_45: series switch of ten units, two shunt switches of three units.
 
 .. figure:: plots/layout_core_90.png
 
-   core_90: series switches of 210 µm, shunt switch of 120 µm.
+   core_90: series switches of twelve units, shunt switch of nine units.
 
 .. figure:: plots/layout_core_180.png
 
-   core_180: series switches of 140, 120 and 140 µm, shunt switches of
-   150 µm.
+   core_180: series switches of ten, nine and ten units, shunt switches of
+   nine units.
 
 11. Model
 =========
@@ -320,10 +337,11 @@ The switch is Ron between drain and source when on. When off, drain and
 source couple mostly through the floating gate, so the gate network carries
 most of the off-capacitance (Cg to drain and source, Cgb to the body, Rg to
 the control net), and coff holds only the small residue beside it. Each
-side has a junction to the body in the off and in the on state, because an
-on channel adds 2 to 4 fF a side, which moves the steps by degrees. The
-state follows the gate voltage through a tanh, since OpenVAF has no event
-functions.
+side has a junction in the off and in the on state, because an on channel
+adds a few femtofarads a side, which moves the steps by degrees. Both
+junctions reach the body through one shared bulk resistance, as on the
+PDK's RF card. The state follows the gate voltage through a tanh, since
+OpenVAF has no event functions.
 
 Every figure of a switch is taken at the corner from the block bench on
 the same netlist that sign-off simulates. The switch is simulated alone
@@ -364,8 +382,9 @@ below.
     .endc
     .end
 
-The model is fitted at 13.6 GHz and holds within 0.83 degrees of the
-transistors from 9.6 to 17.6 GHz (section 8). It has no temperature or
+The model is fitted at 13.6 GHz. It holds within 0.86 degrees of the
+transistors at 13.6 GHz and 0.70 degrees at 9.6 GHz, and drifts to 4.5 to
+7.8 degrees at 17.6 GHz (section 8). It has no temperature or
 supply dependence of its own, so a card set is valid only at its corner,
 and it has no noise or large-signal behaviour beyond the smooth state
 function. The 16 states at tt are also written as Touchstone files by
@@ -375,10 +394,16 @@ transistor sparams bench on the extracted cores.
 12. Open items
 ==============
 
-One item is open, and it stands in signoff/pending with its reason. Input
-P1dB (a stretch row, which gates nothing) is +2.21 dBm at tt against
-+5 dBm, for state 15. Off switches conduct once their drain-source swing
-nears twice the threshold, and no switch is stacked.
+Two items are open, and they stand in signoff/pending with their reasons.
+Both are stretch rows, which gate nothing.
+
+* Input P1dB is +1.26 dBm at tt against +5 dBm, for state 15. Off switches
+  conduct once their drain-source swing nears twice the threshold, and no
+  switch is stacked.
+* The RMS phase error of 5 degrees is met at tt and ss_cold (3.90 and
+  3.92 degrees) and missed at ss_hot and ff_cold (5.58 and 6.02 degrees),
+  because the junctions of the RF units move the T bits' steps over the
+  corners.
 
 Note that the spirals are lumped models with a Q of 15 outside the drawn
 cores. Their layout and its extraction are not part of this IP, and the

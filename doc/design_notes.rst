@@ -482,8 +482,9 @@ then fails. The stretch row stays listed as missed at those two corners.
 20. Benches on the RF card
 ==========================
 
-Three benches failed once the switches moved to the RF card, and each was
-mended.
+The problems below were met once the switches moved to the RF card. The
+first three were mended, and the last is a limit of the model that is
+stated in the datasheet.
 
 * The linearity bench ran its 31 steps for 30 minutes at tt and was cut off
   by the sign-off time-out. The RF card costs about 9 s of CPU per
@@ -498,3 +499,11 @@ mended.
   drawn again for 5 of the 9 units of M4, and on a patched copy
   rms_phase_error reads 6.50 to 9.89 degrees over the corners (sparams,
   commit c1d586b), which fails the row at ff_cold.
+* The model's sweep check at 17.6 GHz grew from 0.83 degrees on the
+  standard-card cores to 4.5 to 7.8 degrees (``make sweep`` on commit
+  a4af41b), while it stays under 0.9 degrees at 9.6 and 13.6 GHz. The
+  model fits each switch's junctions and shared bulk resistance as lumped
+  elements at 13.6 GHz, and the RF card's junction, bulk and well network
+  and its non-quasi-static channel change their weight above the band. No
+  row reads the sweep, so the fit was left at 13.6 GHz and the datasheet
+  gives the margin.

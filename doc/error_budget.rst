@@ -229,7 +229,7 @@ Corner     RMS phase   RMS ampl.   Return loss  Worst loss   Noise figure  Funct
 tt         3.90°       0.614 dB    10.5 dB      8.91 dB      10.46 dB      2.24°
 ss_cold    3.92°       0.733 dB    10.5 dB      9.48 dB      11.73 dB      3.96°
 ss_hot     5.58°       1.003 dB    10.6 dB      10.92 dB     11.78 dB      3.85°
-ff_cold    6.02°       0.493 dB    10.5 dB      7.79 dB      9.84 dB       FUNCTION_FF
+ff_cold    6.02°       0.493 dB    10.5 dB      7.79 dB      9.84 dB       5.81°
 =========  ==========  ==========  ===========  ===========  ============  ============
 
 The RMS phase error is worst at the band edges at every corner. At ss_hot

@@ -40,42 +40,44 @@ behind state 0.
 
 ## 2. Results
 
-The figures below are from `signoff run signoff/badsel.toml` in `make check`
-(run by .ci/run). The four cores are drawn and extracted, so every figure
-comes from the extracted cores (one device per finger, Magic's wiring
-capacitance) with the spirals, their leads and the wires between bits as
+The figures below are from `signoff sim signoff/badsel.toml BENCH --corner
+CORNER` on commit b42f0c1, the last commit that changed the circuit, and
+.ci/run (`signoff run signoff/badsel.toml` in `make check`) gave the same
+on the final commit. The four cores are drawn and extracted, so every
+figure comes from the extracted cores, one device of the PDK's RF
+transistor model for each ringed single-finger unit with Magic's wiring
+capacitance, and the spirals, their leads and the wires between bits as
 SPICE models, except model_agreement, which compares the Verilog-A model
 with those transistors. The worst corner is given with the typical one.
-The function rows come from `signoff sim signoff/badsel.toml function` at
-each corner on commit 2d571aa, where the bench became four decks run in
-parallel.
 
 | Row                         | Limit       | tt        | Worst            | Bench     | Source    | Status  |
 |-----------------------------|-------------|-----------|------------------|-----------|-----------|---------|
-| function_typical            | ≤ 11.25°    | 1.37°     | tt only          | function  | extracted | met     |
-| function                    | ≤ 11.25°    | 1.37°     | 2.40° ss_cold    | function  | extracted | met     |
-| rms_phase_error             | ≤ 8°        | 4.26°     | 4.26° tt         | sparams   | extracted | met     |
-| rms_amplitude_error         | ≤ 1.2 dB    | 0.313 dB  | 0.553 dB ss_hot  | sparams   | extracted | met     |
-| noise_figure (85 C)         | ≤ 12.5 dB   | 5.86 dB   | 6.70 dB ss_hot   | noise     | extracted | met     |
-| return_loss                 | ≥ 9 dB      | 14.0 dB   | 11.0 dB ss_hot   | sparams   | extracted | met     |
-| settling, 0 to 15           | ≤ 10 ns     | 4.56 ns   | 4.56 ns tt       | switching | extracted | met     |
-| phase_sigma_180, 30 samples | ≤ 2°        | 0.016°    | tt only          | mismatch  | extracted | met     |
-| supply_current              | ≤ 1 µA      | 0.060 µA  | tt only          | idle      | extracted | met     |
-| model_agreement             | ≤ 1.5°      | 0.118°    | 0.149° ss_cold   | model     | model     | met     |
-| input_p1db (stretch)        | ≥ +5 dBm    | +2.21 dBm | tt only          | linearity | extracted | missed  |
-| rms_phase_error (stretch)   | ≤ 5°        | 4.26°     | 4.26° tt         | sparams   | extracted | met     |
+| function_typical            | ≤ 11.25°    | 2.24°     | tt only          | function  | extracted | met     |
+| function                    | ≤ 11.25°    | 2.24°     | 5.81° ff_cold    | function  | extracted | met     |
+| rms_phase_error             | ≤ 8°        | 3.90°     | 6.02° ff_cold    | sparams   | extracted | met     |
+| rms_amplitude_error         | ≤ 1.2 dB    | 0.614 dB  | 1.003 dB ss_hot  | sparams   | extracted | met     |
+| noise_figure (85 C)         | ≤ 12.5 dB   | 10.46 dB  | 11.78 dB ss_hot  | noise     | extracted | met     |
+| return_loss                 | ≥ 9 dB      | 10.5 dB   | 10.49 dB ss_cold | sparams   | extracted | met     |
+| settling, 0 to 15           | ≤ 10 ns     | 3.38 ns   | 3.38 ns tt       | switching | extracted | met     |
+| phase_sigma_180, 30 samples | ≤ 2°        | 0.013°    | tt only          | mismatch  | extracted | met     |
+| supply_current              | ≤ 1 µA      | 0.037 µA  | tt only          | idle      | extracted | met     |
+| model_agreement             | ≤ 1.5°      | 0.65°     | 0.86° ss_hot     | model     | model     | met     |
+| input_p1db (stretch)        | ≥ +5 dBm    | +1.26 dBm | tt only          | linearity | extracted | missed  |
+| rms_phase_error (stretch)   | ≤ 5°        | 3.90°     | 6.02° ff_cold    | sparams   | extracted | missed at ss_hot and ff_cold |
 
-The insertion loss at 13.6 GHz and tt is 3.7 to 4.7 dB over the 16 states
-(sparams). Each drawn core has its own configuration, in which DRC, LVS and
-the step error of its bit alone (bench bit) are judged on the extracted
-core at every corner.
+The insertion loss at 13.6 GHz and tt is 6.7 to 8.9 dB over the 16 states
+(sparams). The datasheet gives the spread of these figures between the
+PDK's own readings of the drawn switches. Each drawn core has its own
+configuration, in which DRC, LVS and the step error of its bit alone (bench
+bit) are judged on the extracted core at every corner (`signoff run
+signoff/core_NN.toml` on commit b42f0c1).
 
 | Core     | Area        | Wiring   | Step error, worst  | Sign-off |
 |----------|-------------|----------|--------------------|----------|
-| core_22  | 1163 µm²    | 56 fF    | 0.57° ff_cold      | PASS     |
-| core_45  | 1566 µm²    | 87 fF    | 0.58° ss_hot       | PASS     |
-| core_90  | 1335 µm²    | 172 fF   | 0.46° ff_cold      | PASS     |
-| core_180 | 2007 µm²    | 228 fF   | 0.24° ff_cold      | PASS     |
+| core_22  | 1144 µm²    | 64 fF    | 1.14° ff_cold      | PASS     |
+| core_45  | 1770 µm²    | 125 fF   | 0.61° ff_cold      | PASS     |
+| core_90  | 2660 µm²    | 274 fF   | 1.76° ff_cold      | PASS     |
+| core_180 | 3801 µm²    | 394 fF   | 2.72° ff_cold      | PASS     |
 
 Everything not met, and every part not built yet, is listed in
 signoff/pending with its reason.
@@ -104,7 +106,13 @@ and `make crossings` are recorded runs outside CI, whose results are
 committed in design/ with the command and commit that made them.
 `make plots` runs the benches that the datasheet plots need and draws them
 into doc/plots (design/plots.py), and its sweep plot reads design/sweep.csv.
-Neither it nor the targets below runs in CI.
+Neither it nor the targets below runs in CI. Three scripts in design/ read
+finished sign-off runs for the error budget, also outside CI:
+`python3 design/readings.py CORNER` reruns the sparams and noise benches
+with the drawn switches read merged or on the standard card,
+`python3 design/noise_check.py CORNER` holds the noise bench against the
+noise factor of a passive network, and `signoff sim design/records.toml
+fingers --corner CORNER` gives the unit switch against finger width.
 
 The datasheet is doc/datasheet.rst. A user of the IP will mostly need the
 targets below.
