@@ -186,8 +186,8 @@ The noise figure of each state at 85 °C ranges from 8.09 dB (state 15) to
 7. Typical curves
 =================
 
-Every plot below was drawn by ``make plots`` on commit 704b367
-(design/plots.py) from the extracted cores.
+Every plot below was drawn by ``make plots`` on commit a4af41b, whose
+circuit is that of b42f0c1 (design/plots.py), from the extracted cores.
 
 .. figure:: plots/phase.png
 
@@ -208,8 +208,9 @@ Every plot below was drawn by ``make plots`` on commit 704b367
 .. figure:: plots/compression.png
 
    Output power and gain of state 15 against input power at 13.6 GHz, tt.
-   ``make compression`` found state 15 the worst of the 16
-   (design/compression_tt.txt).
+   ``make compression`` found state 15 the worst of the 16 on the earlier
+   standard-card cores (design/compression_tt.txt, commit 85cf861). It has
+   not been run on the RF card, where one state takes about 14 minutes.
 
 8. Wide sweep
 =============
