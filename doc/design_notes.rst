@@ -278,7 +278,10 @@ ng = 1. The kit's reading of the drawn switch and sign-off's reading of the
 extracted fingers are then the same. The inverters stay on the standard
 card. The terms that the RF card changes, read in the kit's
 sg13g2_moslv_parm.lib, and what each does to these units (ng = 1,
-pre_layout = 0, 10 µm fingers) are listed below.
+pre_layout = 0, 10 µm fingers) are listed below. The figures come from the
+finger-width table (error budget, section 3) and, for the merged device and
+the standard card, from the block bench's deck run on a trial switch of
+twelve 10 µm units at tt.
 
 =============  ===============================  ===========================================
 Term           RF card                          Effect on the units
