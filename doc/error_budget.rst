@@ -298,9 +298,9 @@ channels show a little more than thermal noise.
 
 The shortest bench of each block was run once at the crossings that the
 specification's ranges allow (``make crossings``, which records its
-commands and figures in design/crossings.txt, commit cac38ac, extracted
-cores). Slow and cold is the sign-off corner ss_cold itself. The crossing
-corners are listed below.
+commands and figures in design/crossings.txt, commit 5da4e20, whose circuit
+is that of b42f0c1, extracted cores). Slow and cold is the sign-off corner
+ss_cold itself. The crossing corners are listed below.
 
 ==============  =======  =======  ======  ==========  ==========
 Corner          Process  Supply   Temp.   rhigh       MIM
@@ -310,21 +310,21 @@ ss_passive_bcs  ss       1.08 V   85 C    bcs         bcs
 ff_passive_wcs  ff       1.32 V   −40 C   wcs         wcs
 ==============  =======  =======  ======  ==========  ==========
 
-Their figures are given below, with ss_cold from ``signoff run``.
+Their figures are given below, with ss_cold from its own runs.
 
 ==============  ============  ============  ===========  ===========  ==========
 Corner          180-degree    90-degree     RMS phase    Return loss  Settling,
                 step          step          error                     0 to 15
 ==============  ============  ============  ===========  ===========  ==========
-ss_cold         179.95°       90.11°        4.05°        12.9 dB      4.56 ns
-ff_hot_low      179.68°       89.65°        4.29°        14.8 dB      3.82 ns
-ss_passive_bcs  180.18°       90.37°        4.04°        11.0 dB      2.79 ns
-ff_passive_wcs  179.78°       89.55°        4.05°        12.7 dB      7.35 ns
+ss_cold         179.45°       89.92°        3.92°        10.5 dB      3.38 ns
+ff_hot_low      177.48°       88.81°        6.08°        10.1 dB      2.65 ns
+ss_passive_bcs  180.79°       90.65°        5.58°        10.6 dB      1.91 ns
+ff_passive_wcs  177.27°       88.24°        6.01°        10.5 dB      5.59 ns
 ==============  ============  ============  ===========  ===========  ==========
 
 Every block works and every row holds at the crossings. The longest
 settling comes with fast switches and slow gate resistors (ff_passive_wcs),
 where the low threshold and the longest gate time constant meet, and it
-leaves 2.6 ns against the limit. No crossing was added as a row. The
+leaves 4.4 ns against the limit. No crossing was added as a row. The
 ss_passive_bcs case differs from ss_hot only in the MIM corner, which
 touches the supply bypass alone, and gives the same AC figures.
