@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
-# function.py   Function bench: Gray sweep in four parallel decks
+# function.py   Function bench: Gray sweep in four decks
 # ----------------------------------------------------------------------------
-"""Phase of the 16 codes in transient, run as four decks in parallel.
+"""Phase of the 16 codes in transient, run as four decks.
 
 Each deck takes four consecutive codes of the Gray sequence. Its operating
 point is solved with the pins at the code before them, and a lead-in hold
@@ -140,19 +140,23 @@ def trouble(text: str) -> list[str]:
 
 
 def run_decks(texts: dict[str, str], folder: pathlib.Path) -> dict[str, float]:
-    """Run every deck as its own ngspice process, all at once; wall time of each."""
-    started, running, seconds = {}, {}, {}
+    """Run every deck as its own ngspice process; wall time of each.
+
+    The decks run one after another. Sign-off already runs the four corners
+    side by side, and four processes a corner on top of that cost half as
+    much CPU time again (128 CPU-minutes for .ci/run on 0e6e65a).
+    """
+    running, seconds = {}, {}
     try:
         for name, text in texts.items():
             (folder / f"{name}.sp").write_text(text)
             (folder / f"{name}.raw").unlink(missing_ok=True)
+            started = time.monotonic()
             with open(folder / f"{name}.out", "w") as out, open(folder / f"{name}.err", "w") as err:
                 running[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
                                                  stdout=out, stderr=err, stdin=subprocess.DEVNULL)
-            started[name] = time.monotonic()
-        for name, process in running.items():
-            process.wait()
-            seconds[name] = time.monotonic() - started[name]
+                running[name].wait()
+            seconds[name] = time.monotonic() - started
     finally:
         for process in running.values():
             if process.poll() is None:

@@ -112,20 +112,16 @@ below.
        the earlier standard-card cores).
    * - R9
      - One device per finger after extraction makes the function transient
-       take minutes per corner.
+       take minutes per corner, and the RF card makes every transient point
+       about four times as costly (R28).
      - risks CI time
-     - Fingers of 10 µm (8 µm in the small shunt switches of core_22),
-       codes held at most 8 ns in the function bench, which runs as four
-       decks of four codes in parallel, an AC mismatch bench.
-     - Single runs on the extracted cores (``time signoff sim``, one
-       corner each): function 279 s at tt, linearity 188 s, switching 82 s
-       at ss_cold, idle 26 s, mismatch 17 s for 30 samples, noise 16 s.
-       On commit 2d571aa the function bench took 90 s at tt (291 CPU
-       seconds in four processes), against 265 s for the single deck on
-       the same machine.
-       The whole ``signoff run signoff/badsel.toml`` took 5 min 14 s on
-       8 cores and 29.5 CPU-minutes, and each core configuration 5 to
-       11 s. .ci/run prints its wall times.
+     - Units of 10 µm (8 µm in the small shunt switches of core_22), codes
+       held 8 ns in the function bench, which runs as four decks of four
+       codes one after another, an AC mismatch bench, and a time budget for
+       each stage of .ci/run (section 6).
+     - .ci/run in a clean clone with an empty HOME: CI_FINAL. The first run,
+       on 0e6e65a with the four decks in parallel, passed in 28 min 41 s but
+       took 128.5 CPU-minutes (section 6).
    * - R10
      - The plan gave X_N = tan(Δφ/2) for a π too, and said ff has the lowest
        off-capacitance.
@@ -378,3 +374,39 @@ unless a row says otherwise.
      - risked the CI budget
      - As R17.
      - Time budget in R9.
+
+6. Time budget of .ci/run
+=========================
+
+.ci/run must finish within 30 minutes on 8 cores and 120 CPU-minutes in
+all. The budget of each stage and what .ci/run on commit CI_COMMIT took in a
+clean clone with an empty HOME are listed below. The CPU time is the user
+and system time of .ci/run and its children (``/usr/bin/time -v``).
+
+==============================  ===========  ===========
+Stage                           Budget       CI_COMMIT
+==============================  ===========  ===========
+install, netlists, layout,      1 min        CI_BUILD
+model
+make blocks (bits and switch    4 min        CI_BLOCKS
+benches, four corners)
+pytest                          1 min        CI_PYTEST
+signoff/badsel.toml, spec       20 min       CI_SPEC
+signoff/badsel.toml, faults     2 min        CI_FAULTS
+four core configurations        2 min        CI_CORES
+whole run, wall                 30 min       CI_WALL
+whole run, CPU                  120 min      CI_CPU
+==============================  ===========  ===========
+
+Sign-off starts the benches in the order of the rows of the locked limits,
+so the linearity bench (the last row, about 12 minutes of CPU on the RF
+card) starts only when a slot frees. The single runs that set the budget,
+each one corner on commit b42f0c1 with the machine lightly loaded, were:
+function 150 to 160 s a deck, switching 205 to 223 s, linearity 815 s at
+tt, idle 39 s, mismatch 12 s for 30 samples, model 25 to 40 s, sparams
+about 20 s and noise about 10 s a corner. The first .ci/run on 0e6e65a ran
+the four function decks of each corner in parallel. With four corners that
+put twenty ngspice processes on eight cores, every deck took about 780 s
+and the run took 128.5 CPU-minutes against 89 for the same runs one at a
+time. The function decks now run one after another inside their bench,
+and sign-off still runs the corners side by side.
