@@ -407,6 +407,6 @@ tt, idle 39 s, mismatch 12 s for 30 samples, model 25 to 40 s, sparams
 about 20 s and noise about 10 s a corner. The first .ci/run on 0e6e65a ran
 the four function decks of each corner in parallel. With four corners that
 put twenty ngspice processes on eight cores, every deck took about 780 s
-and the run took 128.5 CPU-minutes against 89 for the same runs one at a
-time. The function decks now run one after another inside their bench,
-and sign-off still runs the corners side by side.
+and the run took 128.5 CPU-minutes, where the single runs add up to about
+89. The function decks now run one after another inside their bench, and
+sign-off still runs the corners side by side.
