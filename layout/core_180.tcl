@@ -20,7 +20,7 @@ set shunt_gate     5.88    ;# tau 2.5 ns on 9 units
 set pmos_width     4       ;# 3 fingers, 12 um in all
 set pmos_count     3
 set nmos_width     6
-set bypass         26      ;# cap_cmim side, about 1.0 pF
+set bypass         26      ;# cap_cmim side, 1.01 pF
 
 # ============================================================================
 # Switches

@@ -18,7 +18,7 @@ set shunt_gate     5.9     ;# tau 2.5 ns on 9 units
 set pmos_width     4       ;# 2 fingers, 8 um in all
 set pmos_count     2
 set nmos_width     4
-set bypass         26      ;# cap_cmim side, about 1.0 pF
+set bypass         26      ;# cap_cmim side, 1.01 pF
 
 # ============================================================================
 # Switches

@@ -187,7 +187,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 2220 -230 0 0 {name=l39 lab=vdd}
 C {devices/lab_pin.sym} 2220 -170 0 0 {name=l40 lab=vss}
-T {1.0 pF supply bypass} 2260 -200 0 0 0.25 0.25 {}
+T {26 x 26 um, 1.01 pF bypass} 2260 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 2660 -320 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} 2660 -290 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} 2660 -260 0 0 {name=p3 lab=m1}

@@ -131,7 +131,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1500 -230 0 0 {name=l27 lab=vdd}
 C {devices/lab_pin.sym} 1500 -170 0 0 {name=l28 lab=vss}
-T {1.0 pF supply bypass} 1540 -200 0 0 0.25 0.25 {}
+T {26 x 26 um, 1.01 pF bypass} 1540 -200 0 0 0.25 0.25 {}
 C {devices/iopin.sym} 1940 -320 0 0 {name=p1 lab=in}
 C {devices/iopin.sym} 1940 -290 0 0 {name=p2 lab=out}
 C {devices/iopin.sym} 1940 -260 0 0 {name=p3 lab=mid}
