@@ -117,7 +117,7 @@ RMS amplitude error, 13.6 GHz       ≤ 1.2 dB     0.614 dB    1.003 dB ss_hot  
 Noise figure, worst state, 85 °C    ≤ 12.5 dB    10.46 dB    11.78 dB ss_hot   extracted  noise
 Return loss, every state, band      ≥ 9 dB       10.5 dB     10.49 dB ss_cold  extracted  sparams
 Settling, word 0 to 15, 5°          ≤ 10 ns      3.38 ns     3.38 ns tt        extracted  switching
-Sigma of state 8, 30 samples        ≤ 2°         0.013°      tt only           extracted  mismatch
+Sigma of state 8, 30 samples        ≤ 2°         0.015°      tt only           extracted  mismatch
 Static supply current               ≤ 1 µA       0.037 µA    tt only           extracted  idle
 Model against transistors, phase    ≤ 1.5°       0.65°       0.86° ss_hot      model      model
 Input P1dB (stretch)                ≥ +5 dBm     +1.26 dBm   tt only           extracted  linearity

@@ -59,7 +59,7 @@ with those transistors. The worst corner is given with the typical one.
 | noise_figure (85 C)         | ≤ 12.5 dB   | 10.46 dB  | 11.78 dB ss_hot  | noise     | extracted | met     |
 | return_loss                 | ≥ 9 dB      | 10.5 dB   | 10.49 dB ss_cold | sparams   | extracted | met     |
 | settling, 0 to 15           | ≤ 10 ns     | 3.38 ns   | 3.38 ns tt       | switching | extracted | met     |
-| phase_sigma_180, 30 samples | ≤ 2°        | 0.013°    | tt only          | mismatch  | extracted | met     |
+| phase_sigma_180, 30 samples | ≤ 2°        | 0.015°    | tt only          | mismatch  | extracted | met     |
 | supply_current              | ≤ 1 µA      | 0.037 µA  | tt only          | idle      | extracted | met     |
 | model_agreement             | ≤ 1.5°      | 0.65°     | 0.86° ss_hot     | model     | model     | met     |
 | input_p1db (stretch)        | ≥ +5 dBm    | +1.26 dBm | tt only          | linearity | extracted | missed  |
