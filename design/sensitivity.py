@@ -26,8 +26,9 @@ SCALE  = 1.10
 PROBE  = "1f"
 FIGURE = re.compile(r"^(\w+) = (\S+)$", re.MULTILINE)
 
-# Worst ground path of each drawn core, squares times sheet resistance:
-# shunt plate to pin in the pi cores, pin to pin in the T cores
+# Ground path of each drawn core that carries the shunt-spiral current,
+# squares times sheet resistance: shunt plate to pin in the pi cores, pin
+# to pin in the T cores
 GROUND_OHM = {"22": 0.38, "45": 0.31, "90": 0.32, "180": 0.43}
 
 # nodes of each bit, from its subcircuit line

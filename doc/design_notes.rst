@@ -443,8 +443,9 @@ core_180   one vss pin to the other                         0.43 Ω
 
 The bypass capacitor and the inverter return on their own straps (4 to
 10 Ω), which carry no RF current. The via arrays of the bars add under
-0.05 Ω. The worst path of each core (0.38, 0.31, 0.32 and 0.43 Ω) was put
-into its bit in two ways by ``python3 design/sensitivity.py ground tt``: at
+0.05 Ω. The path of each core that carries its shunt-spiral current
+(0.38, 0.31, 0.32 and 0.43 Ω) was put into its bit in two ways by
+``python3 design/sensitivity.py ground tt``: at
 the foot of each shunt spiral, and on a node that the core's vss and every
 spiral of the bit share. The cost is at most 0.062 dB in a reference state
 (180-degree bit, spiral feet) and 0.143 dB in a delay state (180-degree

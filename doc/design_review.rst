@@ -296,9 +296,9 @@ unless a row says otherwise.
        and 0.33 dB, because junction and spiral currents cancel in a shared
        strap in the reference state only.
      - risks rms_amplitude_error
-     - The ground estimate is run both ways. Each core's drawn worst path
-       goes at the spiral feet, and then on a node that the core and its
-       spirals share.
+     - The ground estimate is run both ways. Each core's drawn path for
+       the shunt-spiral current goes at the spiral feet, and then on a node
+       that the core and its spirals share.
      - ``python3 design/sensitivity.py ground tt``: at most 0.062 dB in the
        reference state and 0.143 dB in the delay state (180-degree bit).
    * - R21
