@@ -451,7 +451,9 @@ spiral of the bit share. The cost is at most 0.062 dB in a reference state
 (180-degree bit, spiral feet) and 0.143 dB in a delay state (180-degree
 bit, shared node), with steps moving by 0.21 degrees at most. The shared
 return costs the delay state more, because there the junction and spiral
-currents no longer cancel in the strap.
+currents no longer cancel in the strap. The via paths under the shunt rows
+of the π cores (1.5 and 1.05 Ω) carry only the junction current of the 16
+and 30 µm shunt switches and were not put into the bench.
 
 19. Stretch RMS phase error
 ===========================
