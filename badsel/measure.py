@@ -106,6 +106,17 @@ def rms_phase_error_deg(s21) -> tuple[float, int]:
     return float(rms[worst]), worst
 
 
+def centre_index(frequency_hz) -> int:
+    """Index of 13.6 GHz on a frequency grid, which must hold it within 1 MHz."""
+    frequency = _array(frequency_hz, "frequency_hz", np.float64)
+    if frequency.ndim != 1 or frequency.size == 0:
+        raise MeasurementError(f"frequency_hz must be a 1-D grid, got shape {frequency.shape}")
+    centre = int(np.argmin(np.abs(frequency - CENTRE_HZ)))
+    if abs(frequency[centre] - CENTRE_HZ) > 1e6:
+        raise MeasurementError("13.6 GHz is not on the frequency grid")
+    return centre
+
+
 def step_deg(reference, delayed) -> np.ndarray:
     """Lag of the delayed S21 behind the reference S21, in [0, 360)."""
     reference = _array(reference, "reference", np.complex128)

@@ -15,9 +15,7 @@ def main() -> int:
     folder = run_folder()
     states = networks(run_plots("sparams.raw", 2 * measure.STATES))
     frequency = states[0].f
-    centre = int(np.argmin(abs(frequency - measure.CENTRE_HZ)))
-    if abs(frequency[centre] - measure.CENTRE_HZ) > 1e6:
-        raise measure.MeasurementError("13.6 GHz is not on the frequency grid")
+    centre = measure.centre_index(frequency)
 
     s11 = stack(states, 0, 0)
     s21 = stack(states, 1, 0)

@@ -62,9 +62,10 @@ def bench_figures(folder: pathlib.Path) -> np.ndarray:
 
 def formula_figure(folder: pathlib.Path, state: int, kelvin: float) -> float:
     network = read_s2p(folder / f"state{state:02d}.s2p")
-    centre = int(np.argmin(abs(network.f - measure.CENTRE_HZ)))
-    if abs(network.f[centre] - measure.CENTRE_HZ) > 1e6:
-        sys.exit(f"noise_check: state{state:02d}.s2p has no point at 13.6 GHz")
+    try:
+        centre = measure.centre_index(network.f)
+    except MeasurementError as error:
+        sys.exit(f"noise_check: state{state:02d}.s2p: {error}")
     s21, s22 = network.s[centre, 1, 0], network.s[centre, 1, 1]
     return measure.passive_noise_figure_db(s21, s22, kelvin)
 

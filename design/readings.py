@@ -157,7 +157,7 @@ def rerun(source: pathlib.Path, folder: pathlib.Path, cells: str, post: str) -> 
 
 def bit_steps(folder: pathlib.Path) -> np.ndarray:
     networks = [read_s2p(folder / f"state{state:02d}.s2p") for state in range(measure.STATES)]
-    centre = int(np.argmin(abs(networks[0].f - measure.CENTRE_HZ)))
+    centre = measure.centre_index(networks[0].f)
     s21 = np.array([network.s[centre, 1, 0] for network in networks])
     return measure.relative_phase_deg(s21)[list(BITS)]
 

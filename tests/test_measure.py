@@ -14,6 +14,7 @@ from badsel.measure import (
     STEP_DEG,
     MeasurementError,
     amplitude_error_db,
+    centre_index,
     input_p1db_dbm,
     max_state_error_deg,
     noise_figure_db,
@@ -475,3 +476,13 @@ def test_bad_waveforms_refused():
         tone_amplitude(t, v_bad, F0, 0.1e-9, 0.9e-9)
     with pytest.raises(MeasurementError, match="f0"):
         tone_phase_deg(t, v, 0.0, 0.1e-9, 0.9e-9)
+
+
+def test_centre_index_finds_13g6_and_refuses_a_grid_without_it():
+    grid = np.linspace(13.4e9, 13.8e9, 41)
+    assert centre_index(grid) == 20
+    assert centre_index(grid[::-1]) == 20
+    with pytest.raises(MeasurementError, match="not on the frequency grid"):
+        centre_index(grid + 2e6)
+    with pytest.raises(MeasurementError, match="1-D grid"):
+        centre_index(np.zeros((2, 2)))
