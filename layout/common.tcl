@@ -52,42 +52,6 @@ proc device {name type orient x y args} {
     identify $name
 }
 
-# Switch turned so that its fingers run along x, with the bottom of its
-# guard ring at y. Orientation 270 puts the drain half on the left, and
-# 270h mirrors it. Each half of the fingers carries its own source or
-# drain vias (viasrc -40, viadrn +40), so a plate over each half joins
-# them. Returns the centre, the top of the ring, the two plates and the
-# x of the two gate straps.
-#
-# Contacts cover 70 % of each finger (diffcov 70), because the Metal1
-# between neighbouring source and drain fingers is most of the wiring
-# capacitance, and full contacts raise the drain-source part by a third.
-# The generator then leaves the vias past the contacts on bare Metal1
-# (V1.c), so each via half gets Metal1 of contact width.
-proc place_switch {name orient x y width count} {
-    set across [expr {$count * 0.255}]
-    set centre [expr {$y + $across + 0.69}]
-    device $name sg13_lv_nmos $orient $x $centre w $width l 0.13 nf $count \
-        guard 1 conn_gates 1 viadrn +40 viasrc -40 diffcov 70
-    set outer [expr {$width / 2.0 - 0.235}]
-    set inner [expr {0.1 * $width + 0.18}]
-    set low   [expr {$centre - $across - 0.1}]
-    set high  [expr {$centre + $across + 0.1}]
-    set gate  [expr {$width / 2.0 + 0.22}]
-
-    for {set finger 0} {$finger <= $count} {incr finger} {
-        set row  [expr {$centre + ($finger - $count / 2.0) * 0.51}]
-        set side [expr {(($finger % 2 == 1) == ($orient eq "270")) ? -1 : 1}]
-        rect metal1 [expr {$x + $side * $outer}] [expr {$row - 0.13}] \
-            [expr {$x + $side * $inner}] [expr {$row + 0.13}]
-    }
-
-    return [dict create centre $centre top [expr {$centre + $across + 0.69}] \
-        left  [list [expr {$x - $outer}] $low [expr {$x - $inner}] $high] \
-        right [list [expr {$x + $inner}] $low [expr {$x + $outer}] $high] \
-        gate_left [expr {$x - $gate}] gate_right [expr {$x + $gate}]]
-}
-
 # Straight rhigh with the top of its pSD at y. Returns the y of the
 # centres of its upper and lower end pads.
 proc resistor {name x y length} {
@@ -108,16 +72,6 @@ proc pin {name layer x1 y1 x2 y2} {
 }
 
 # ============================================================================
-# Generated switch outline
-# ============================================================================
-
-# Generated switches: fingers at a 0.51 um pitch, guard ring pSD 0.69 um
-# past the outer contact columns and 0.77 um past the finger ends, ring
-# Metal1 from 0.51 to 0.67 um past the finger ends
-proc ring_half  {count} { return [expr {$count * 0.255 + 0.69}] }
-proc plate_half {count} { return [expr {$count * 0.255 + 0.1}] }
-
-# ============================================================================
 # Ringed single-finger units
 # ============================================================================
 
@@ -129,8 +83,6 @@ proc plate_half {count} { return [expr {$count * 0.255 + 0.1}] }
 # on the upper half (viadrn +40, viasrc -40), so one plate over each half
 # joins every unit of the array.
 set unit_pitch 1.53
-
-proc unit_ring_half {width} { return [expr {$width / 2.0 + 0.74}] }
 
 # Places count units of one finger width with the first unit's centre at
 # x and the array's centre at y, and returns the array's extent, the drain
