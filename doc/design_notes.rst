@@ -488,9 +488,9 @@ then fails. The stretch row stays listed as missed at those two corners.
 20. Benches on the RF card
 ==========================
 
-The problems below were met once the switches moved to the RF card. The
-first three were mended, and the last is a limit of the model that is
-stated in the datasheet.
+The problems below were met once the switches moved to the RF card. All
+were mended except the model's drift at 17.6 GHz, which is a limit of the
+model and is stated in the datasheet.
 
 * The linearity bench ran its 31 steps for 30 minutes at tt and was cut off
   by the sign-off time-out. The RF card costs about 9 s of CPU per
@@ -513,3 +513,14 @@ stated in the datasheet.
   and its non-quasi-static channel change their weight above the band. No
   row reads the sweep, so the fit was left at 13.6 GHz and the datasheet
   gives the margin.
+* The first .ci/run on the RF card (commit 0e6e65a) passed in 28 min 41 s
+  but took 128.5 CPU-minutes against 120. Sign-off ran the four corners of
+  the function bench side by side, each with its four decks in parallel,
+  so twenty ngspice processes shared eight cores and every deck ran five
+  times as long as alone. The decks now run one after another inside
+  their bench (design review, R9 and section 6).
+* After the resize the control-bus patch of core_90 still applied, but
+  only with a fuzz of two lines, because the gate resistor comments beside
+  its hunks had changed. It was drawn again against the present schematic
+  and layout, and on a patched copy the model bench reads 90.6 degrees at
+  tt against 1.5.
