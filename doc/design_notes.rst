@@ -524,3 +524,8 @@ model and is stated in the datasheet.
   its hunks had changed. It was drawn again against the present schematic
   and layout, and on a patched copy the model bench reads 90.6 degrees at
   tt against 1.5.
+* The first redrawn control-bus patch lost its opening lines, because the
+  shell truncated the file before the header was copied from it. Sign-off
+  refused the patch ("must say in its first lines that it is a deliberate
+  test bug") in .ci/run on 91f3a94. The header was put back from the
+  previous version.
