@@ -119,8 +119,8 @@ below.
        held 8 ns in the function bench, which runs as four decks of four
        codes one after another, an AC mismatch bench, and a time budget for
        each stage of .ci/run (section 6).
-     - .ci/run in a clean clone with an empty HOME on a485877: 19 min 57 s
-       and 89.1 CPU-minutes, every configuration SIGNOFF PASS. The first
+     - .ci/run in a clean clone with an empty HOME on 9caa2d1: 18 min 4 s
+       and 81.0 CPU-minutes, every configuration SIGNOFF PASS. The first
        run, on 0e6e65a with the four decks in parallel, passed in 28 min
        41 s but took 128.5 CPU-minutes (section 6).
    * - R10
@@ -380,29 +380,29 @@ unless a row says otherwise.
 =========================
 
 .ci/run must finish within 30 minutes on 8 cores and 120 CPU-minutes in
-all. The budget of each stage and what .ci/run on commit a485877 took in a
+all. The budget of each stage and what .ci/run on commit 9caa2d1 took in a
 clean clone with an empty HOME are listed below. The CPU time is the user
 and system time of .ci/run and its children (``/usr/bin/time -v``).
 
 ==============================  ===========  ===========
-Stage                           Budget       a485877
+Stage                           Budget       9caa2d1
 ==============================  ===========  ===========
-install, netlists, layout,      1 min        5 s
+install, netlists, layout,      1 min        6 s
 model
-make blocks (bits and switch    4 min        119 s
+make blocks (bits and switch    4 min        135 s
 benches, four corners)
 pytest                          1 min        3 s
-signoff/badsel.toml, spec       20 min       1000 s
-signoff/badsel.toml, faults     2 min        39 s
+signoff/badsel.toml, spec       20 min       875 s
+signoff/badsel.toml, faults     2 min        32 s
 four core configurations        2 min        about 35 s
-whole run, wall                 30 min       19 min 57 s
-whole run, CPU                  120 min      89.1 min
+whole run, wall                 30 min       18 min 4 s
+whole run, CPU                  120 min      81.0 min
 ==============================  ===========  ===========
 
 Sign-off starts the benches in the order of the rows of the locked limits,
 so the linearity bench (the last row, about 14 minutes on the RF card)
-starts only when a slot frees. On a485877 it started about four minutes
-into the spec group and set its length. The single runs that set the budget,
+starts only when a slot frees. On 9caa2d1 it started a few minutes into
+the spec group and set its length. The single runs that set the budget,
 each one corner on commit b42f0c1 with the machine lightly loaded, were:
 function 150 to 160 s a deck, switching 205 to 223 s, linearity 815 s at
 tt, idle 39 s, mismatch 12 s for 30 samples, model 25 to 40 s, sparams
