@@ -401,7 +401,7 @@ whole run, CPU                  120 min      81.0 min
 
 Sign-off starts the benches in the order of the rows of the locked limits,
 so the linearity bench (the last row, about 14 minutes on the RF card)
-starts only when a slot frees. On 9caa2d1 it started a few minutes into
+starts only when a slot frees. On 9caa2d1 it started about four minutes into
 the spec group and set its length. The single runs that set the budget,
 each one corner on commit b42f0c1 with the machine lightly loaded, were:
 function 150 to 160 s a deck, switching 205 to 223 s, linearity 815 s at
