@@ -4,24 +4,20 @@
 
 import sys
 
-import numpy as np
-
 from badsel import measure
 from badsel.ports import run_plots
+from badsel.posts import state_noise_figures_db, worst_state
 
 
 def main() -> int:
     plots = run_plots("noise.raw", measure.STATES)
 
-    # ngspice gives noise spectra in V/sqrt(Hz)
-    figures = []
-    for state, plot in enumerate(plots):
-        density = abs(plot.vector("inoise_spectrum")) ** 2
-        figure = float(np.max(measure.noise_figure_db(density)))
-        figures.append(figure)
+    figures = state_noise_figures_db([plot.vector("inoise_spectrum") for plot in plots])
+    for state, figure in enumerate(figures):
         print(f"state {state:2d}  NF {figure:7.3f} dB")
 
-    print(f"noise_figure_db = {max(figures):.6g}")
+    _, worst = worst_state(figures)
+    print(f"noise_figure_db = {worst:.6g}")
     return 0
 
 
