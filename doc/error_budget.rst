@@ -298,33 +298,38 @@ channels show a little more than thermal noise.
 
 The shortest bench of each block was run once at the crossings that the
 specification's ranges allow (``make crossings``, which records its
-commands and figures in design/crossings.txt, commit 5da4e20, whose circuit
-is that of b42f0c1, extracted cores). Slow and cold is the sign-off corner
-ss_cold itself. The crossing corners are listed below.
+commands and figures in design/crossings.txt, commit 0d65fa8, extracted
+cores on the RF card). Slow and cold is the sign-off corner ss_cold itself.
+The crossing corners are listed below.
 
-==============  =======  =======  ======  ==========  ==========
-Corner          Process  Supply   Temp.   rhigh       MIM
-==============  =======  =======  ======  ==========  ==========
-ff_hot_low      ff       1.08 V   85 C    bcs         bcs
-ss_passive_bcs  ss       1.08 V   85 C    bcs         bcs
-ff_passive_wcs  ff       1.32 V   −40 C   wcs         wcs
-==============  =======  =======  ======  ==========  ==========
+===================  =======  =======  ======  ==========  ==========
+Corner               Process  Supply   Temp.   rhigh       MIM
+===================  =======  =======  ======  ==========  ==========
+ff_hot_low           ff       1.08 V   85 C    bcs         bcs
+ss_cold_passive_bcs  ss       1.08 V   −40 C   bcs         bcs
+ff_passive_wcs       ff       1.32 V   −40 C   wcs         wcs
+===================  =======  =======  ======  ==========  ==========
 
-Their figures are given below, with ss_cold from its own runs.
+An earlier passive crossing (ss at 85 C with rhigh and MIM at bcs) differed
+from ss_hot only in the MIM corner, which touches the supply bypass alone,
+and repeated its AC figures, so the slow passive crossing is now taken cold.
+Its figures are given below with those of ss_cold, whose settling comes
+from ``make corners-record`` (design/corners.txt, commit 0d65fa8).
 
-==============  ============  ============  ===========  ===========  ==========
-Corner          180-degree    90-degree     RMS phase    Return loss  Settling,
-                step          step          error                     0 to 15
-==============  ============  ============  ===========  ===========  ==========
-ss_cold         179.45°       89.92°        3.92°        10.5 dB      3.38 ns
-ff_hot_low      177.48°       88.81°        6.08°        10.1 dB      2.65 ns
-ss_passive_bcs  180.79°       90.65°        5.58°        10.6 dB      1.91 ns
-ff_passive_wcs  177.27°       88.24°        6.01°        10.5 dB      5.59 ns
-==============  ============  ============  ===========  ===========  ==========
+===================  ============  ============  ===========  ===========  ==========  ==========
+Corner               180-degree    90-degree     RMS phase    Return loss  Settling,   Settling,
+                     step          step          error                     0 to 15     15 to 0
+===================  ============  ============  ===========  ===========  ==========  ==========
+ss_cold              179.45°       89.92°        3.92°        10.5 dB      3.38 ns     6.18 ns
+ff_hot_low           177.48°       88.81°        6.08°        10.1 dB      2.65 ns     2.50 ns
+ss_cold_passive_bcs  179.47°       89.92°        3.94°        10.5 dB      2.21 ns     3.97 ns
+ff_passive_wcs       177.27°       88.24°        6.01°        10.5 dB      5.59 ns     3.68 ns
+===================  ============  ============  ===========  ===========  ==========  ==========
 
-Every block works and every row holds at the crossings. The longest
-settling comes with fast switches and slow gate resistors (ff_passive_wcs),
-where the low threshold and the longest gate time constant meet, and it
-leaves 4.4 ns against the limit. No crossing was added as a row. The
-ss_passive_bcs case differs from ss_hot only in the MIM corner, which
-touches the supply bypass alone, and gives the same AC figures.
+Every block works and every row holds at the crossings. The slowest step
+from 0 to 15 comes with fast switches and slow gate resistors
+(ff_passive_wcs), where the low threshold and the longest gate time
+constant meet, and it leaves 4.4 ns against the limit. The slowest step
+back from 15 to 0 is at ss_cold (6.18 ns), where the highest threshold and
+the slowest gate resistors meet. The limit applies to the step from 0 to
+15 alone. No crossing was added as a row.
