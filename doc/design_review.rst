@@ -13,13 +13,16 @@ R11, and the first cut itself showed R12.
 
 The change of the 90 and 180-degree bits to the inner-node T (section 3)
 was reviewed again before it was built, from the specification and the
-changed plan alone. That review simulated the two changed bits in ngspice
-on the kit's models with its own decks, and gave R13 to R16.
+changed plan alone, and gave R13 to R16. It reported ngspice runs of the
+two changed bits on the kit's models in decks of its own, which are not kept
+in the project, so its figures below are as it reported them, and the last
+column of each row gives what the project itself ran.
 
 The move of every RF switch to ringed single-finger units on the kit's RF
 card (section 5) was reviewed before it was built, from the specification
-and the changed plan alone. That review rebuilt the four bits in ngspice on
-the kit's RF card with its own decks and gave R17 to R23. The measurements
+and the changed plan alone, and gave R17 to R23. It reported rebuilding the
+four bits in ngspice on the kit's RF card in decks of its own, which are not
+kept in the project either, so its figures are as it reported them. The measurements
 on the earlier cores that led to the change are kept as R24 to R28.
 
 Each finding is kept below with the test or run that now covers it and what
@@ -174,8 +177,8 @@ below.
      - At τ = 1.3 ns the gate path of the two changed bits gives Z0·ΣCg/τ
        of 0.077 and 0.111 at tt, above the 0.06 bound. Raising τ to 4 ns
        cut the 180-degree reference loss at ss_hot from 2.77 to 2.42 dB in
-       the review's own decks. The 4.2τ settling rule was five times too
-       pessimistic (1.68 ns simulated at ss_cold).
+       the review's own decks, as it reported. The 4.2τ settling rule was
+       five times too pessimistic (1.68 ns at ss_cold in its report).
      - noise figure margin
      - τ of the 90 and 180-degree bits doubled to 2.5 ns at tt. Settling
        is taken from the switching bench in both directions.
