@@ -3,8 +3,11 @@ Badsel design notes
 ====================
 
 Each failure met while designing is kept here with its cause and its fix.
-Sections 1 to 7 hold figures from the schematic netlists of the first cut,
-and later sections name their netlist.
+Sections 1 to 7 hold figures from ``signoff sim signoff/badsel.toml BENCH
+--corner CORNER`` on the schematic netlists of the first cut. They were run
+on working copies while the first cut was sized and recorded in commits
+7ec1ecc and d02eab8, and those working copies were not kept. Later sections
+name their netlist, command and commit, or say that a run was not kept.
 
 1. Pi bit with too much shunt capacitance
 =========================================
@@ -124,7 +127,8 @@ cascade row.
 ==============================
 
 Drawn and extracted with the schematic's sizes and spirals, the steps came
-out far from their targets (bench ``bit`` of each core configuration, tt).
+out far from their targets (``signoff sim signoff/core_NN.toml bit --corner
+tt`` on the first drawing, a working copy recorded in commit cac38ac).
 
 =====  ==========  ==========
 Bit    Schematic   Extracted
@@ -138,7 +142,8 @@ Bit    Schematic   Extracted
 Two effects add. The extracted netlist holds one device per finger, and the
 kit's model gives each single-finger device the fringe capacitance of a
 whole device, so Coff per micrometre rises from 0.13 to 0.23 fF and Cg from
-1.09 to 1.48 fF (switches_180 on both netlists). The Metal1 over the source
+1.09 to 1.48 fF (``signoff sim signoff/badsel.toml switches_180 --corner
+tt``, with and without ``--schematic``, same working copy). The Metal1 over the source
 and drain fingers of the generated switches adds 0.164 fF per micrometre
 between the terminals, 41 fF across a 250 µm switch. The schematic's wire
 estimate of 2 to 3 fF a node had neither. The two together roughly doubled
@@ -169,7 +174,8 @@ bit_180     arms 0.625, middle 0.959,    arms 0.468, middle 0.832,
 
 On the extracted cores the 180-degree step then lies between 179.76 and
 180.18 degrees at the four corners and the cascade RMS phase error between
-4.04 and 4.26 degrees (error budget, sections 4 and 7). The reference
+4.04 and 4.26 degrees (error budget, sections 4 and 7, from .ci/run on
+d48bf8e). The reference
 loss of the 180-degree bit at tt is 2.07 dB extracted, against 1.86 dB on
 the schematic before the cores were drawn.
 
@@ -220,7 +226,9 @@ no longer moved any figure, because the sign-off simulates the layout, and
 LVS would then have reported it instead. The patch now draws M4 with 7 of
 its 15 fingers in the schematic and the layout script together, so LVS
 still matches, and rms_phase_error rises to 13.4 to 14.2 degrees at the
-four corners (``signoff sim`` of sparams on a patched copy, extracted).
+four corners (the fault run of ``signoff run signoff/badsel.toml`` in
+.ci/run on af9b313, extracted cores on the standard card). On the RF-card
+cores the redrawn patch reads 6.49 to 9.89 degrees (section 20).
 
 12. Model switch fits, first two tries
 ======================================
@@ -243,7 +251,9 @@ the floating gate (for example 47.7 fF of a 210 µm switch), so the module
 keeps coff only as that residue and lets it take either sign.
 
 The second used the off-state junction in both states and gave a
-phase_agreement_deg of 7.58 degrees at tt (model bench). The model's steps
+phase_agreement_deg of 7.58 degrees at tt (``signoff sim
+signoff/badsel.toml model --corner tt`` on a working copy before commit
+8f0e2cf, standard card). Neither failed fit was kept. The model's steps
 came out long in every bit (22.5-degree +0.77, 45 +1.38, 90 +2.44, 180
 +3.54 degrees). An on channel adds its own charge to the body, 2 to
 4 fF a side (in and mid of core_90 48.3 fF off and 52.5 fF on), so the
@@ -252,7 +262,7 @@ that also matched the small susceptance of the on channel (−17 fF across a
 210 µm switch) moved the agreement only from 0.118 to 0.051 degrees. The
 module therefore carries an off and an on junction on each side and no on
 capacitance. The agreement is then 0.10 to 0.15 degrees at the four
-corners.
+corners (.ci/run on af9b313).
 
 13. Control-bus fault, first draft
 ==================================
@@ -264,7 +274,8 @@ sits on the bus itself. The patch now draws the ground strap of the bypass
 capacitor one via too far, down onto the bus, and ties the bus to vss in
 the schematic alike. The block bench still sees every switch as before,
 while the 90-degree bit stays in its delay state, and the model bench at
-tt gives 90.19 degrees (``signoff sim`` of model on a patched copy).
+tt gives 90.19 degrees (``signoff sim signoff/badsel.toml model --corner
+tt`` on a copy of 8f0e2cf with the patch applied).
 
 14. Switches on the kit's RF card
 =================================
@@ -279,9 +290,10 @@ extracted fingers are then the same. The inverters stay on the standard
 card. The terms that the RF card changes, read in the kit's
 sg13g2_moslv_parm.lib, and what each does to these units (ng = 1,
 pre_layout = 0, 10 µm fingers) are listed below. The figures come from the
-finger-width table (error budget, section 3) and, for the merged device and
-the standard card, from the block bench's deck run on a trial switch of
-twelve 10 µm units at tt.
+finger-width table (error budget, section 3, ``signoff sim
+design/records.toml fingers --corner tt`` on b42f0c1) and, for the merged
+device and the standard card, from the block bench's deck run on a trial
+switch of twelve 10 µm units at tt, a scratch copy that was not kept.
 
 =============  ===============================  ===========================================
 Term           RF card                          Effect on the units
@@ -333,7 +345,7 @@ with one end grounded would come out 80 % too lossy.
 The representation change alone, on a scratch copy of the cores of 7bdb82f
 with every finger on the RF card and given a unit's own diffusions, gave
 9.8 dB of worst loss, 5.9 dB of return loss and 7.3 degrees RMS at tt
-(sparams post on the copy). The first drawing of the units with the review's
+(the sparams bench and post rerun on that copy, which was not kept). The first drawing of the units with the review's
 starting sizes (commits 89059e0 and bf95793) lost 10.4 dB in state 0 at tt
 (model bench, transistors), and the steps came out long (180-degree bit
 203 degrees).
@@ -410,7 +422,7 @@ DRC, LVS or extraction, and each fix is in the scripts.
 * The 3.95 µm plates are wide metal and need 0.24 µm to other Metal2
   (Mn.e), so the gate straps and ground metal keep that spacing.
 * The old schematic comment gave the 26 × 26 µm cap_cmim as 1.5 pF. It
-  simulates to 1.02 pF at tt.
+  reads 1.02 pF at tt in a scratch AC deck, which was not kept.
 
 18. Ground paths
 ================
@@ -445,7 +457,7 @@ The bypass capacitor and the inverter return on their own straps (4 to
 10 Ω), which carry no RF current. The via arrays of the bars add under
 0.05 Ω. The path of each core that carries its shunt-spiral current
 (0.38, 0.31, 0.32 and 0.43 Ω) was put into its bit in two ways by
-``python3 design/sensitivity.py ground tt``: at
+``python3 design/sensitivity.py ground tt`` on b42f0c1: at
 the foot of each shunt spiral, and on a node that the core's vss and every
 spiral of the bit share. The cost is at most 0.062 dB in a reference state
 (180-degree bit, spiral feet) and 0.143 dB in a delay state (180-degree
