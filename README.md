@@ -101,9 +101,11 @@ The tests run pytest, then `signoff run` on each configuration in signoff/:
 
 `make blocks` runs the block benches (the switch figures of each core and
 each bit alone) at every corner; their figures feed doc/error_budget.rst.
-`make layout` draws the four cores into build/layout. `make compression`
-and `make crossings` are recorded runs outside CI, whose results are
-committed in design/ with the command and commit that made them.
+`make layout` draws the four cores into build/layout. `make compression`,
+`make crossings` and `make corners-record` (compression and settling in
+both directions at the four sign-off corners) are recorded runs outside
+CI, whose results are committed in design/ with the command and commit that
+made them.
 `make plots` runs the benches that the datasheet plots need and draws them
 into doc/plots (design/plots.py), and its sweep plot reads design/sweep.csv.
 Neither it nor the targets below runs in CI. Three scripts in design/ read
