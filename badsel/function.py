@@ -15,16 +15,15 @@ from __future__ import annotations
 import dataclasses
 import os
 import pathlib
-import re
 import signal
-import subprocess
 import sys
 import time
 
 import numpy as np
 
-from badsel import measure
+from badsel import measure, ngspice
 from badsel.measure import MeasurementError
+from badsel.ngspice import TROUBLE, trouble  # noqa: F401
 from badsel.rawfile import RawFileError, read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -42,11 +41,6 @@ VECTORS        = ("v(rfout)",) + PINS
 # and 0.1 % of its amplitude by 1.1 ns. The lead-in needs at least that, and
 # twice it leaves room for slower cores.
 LEAD = 2e-9
-
-# ngspice exits 0 after many failed or skipped commands, and says so in words
-# like these on either stream
-TROUBLE = re.compile(r"error|abort|fail|skipp|no such|not found|not available|unknown|cannot|"
-                     r"can't|too small|singular|interrupt", re.IGNORECASE)
 
 
 @dataclasses.dataclass
@@ -135,10 +129,6 @@ write {deck.name}.raw {vectors}
 # Runs
 # ============================================================================
 
-def trouble(text: str) -> list[str]:
-    return [line.strip() for line in text.splitlines() if TROUBLE.search(line)]
-
-
 def run_decks(texts: dict[str, str], folder: pathlib.Path) -> dict[str, float]:
     """Run every deck as its own ngspice process; wall time of each.
 
@@ -146,32 +136,18 @@ def run_decks(texts: dict[str, str], folder: pathlib.Path) -> dict[str, float]:
     side by side, and four processes a corner on top of that cost half as
     much CPU time again (128 CPU-minutes for .ci/run on 0e6e65a).
     """
-    running, seconds = {}, {}
-    try:
-        for name, text in texts.items():
-            (folder / f"{name}.sp").write_text(text)
-            (folder / f"{name}.raw").unlink(missing_ok=True)
-            started = time.monotonic()
-            with open(folder / f"{name}.out", "w") as out, open(folder / f"{name}.err", "w") as err:
-                running[name] = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                                                 stdout=out, stderr=err, stdin=subprocess.DEVNULL)
-                running[name].wait()
-            seconds[name] = time.monotonic() - started
-    finally:
-        for process in running.values():
-            if process.poll() is None:
-                process.kill()
-                process.wait()
-
-    failures = []
-    for name, process in running.items():
-        found = [f"{name}.{stream}: {line}" for stream in ("out", "err")
-                 for line in trouble((folder / f"{name}.{stream}").read_text())]
-        if process.returncode != 0:
-            found.insert(0, f"{name}: ngspice exited with {process.returncode}")
-        failures += found
+    seconds, failures = {}, []
+    for name, text in texts.items():
+        (folder / f"{name}.sp").write_text(text)
+        (folder / f"{name}.raw").unlink(missing_ok=True)
+        started = time.monotonic()
+        try:
+            ngspice.run(name, folder)
+        except MeasurementError as error:
+            failures.append(str(error))
+        seconds[name] = time.monotonic() - started
     if failures:
-        raise MeasurementError("ngspice reported trouble\n" + "\n".join(failures[:40]))
+        raise MeasurementError("\n".join(failures))
     return seconds
 
 

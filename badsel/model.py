@@ -15,12 +15,12 @@ import dataclasses
 import json
 import os
 import pathlib
-import subprocess
+import re
 import sys
 
 import numpy as np
 
-from badsel import measure, switches
+from badsel import measure, ngspice, switches
 from badsel.measure import MeasurementError
 from badsel.ports import networks, stack
 from badsel.rawfile import read_raw
@@ -28,7 +28,7 @@ from badsel.rawfile import read_raw
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 CORES  = ROOT / "model" / "cores.spice"
 OSDI   = (ROOT / "build" / "model" / "switch.osdi", ROOT / "build" / "model" / "driver.osdi")
-CELLS  = ("core_22", "core_45", "core_90", "core_180")
+CELLS  = switches.CORES
 OMEGA  = switches.OMEGA
 
 BAND   = (13.4e9, 13.8e9, 41)
@@ -167,7 +167,9 @@ def model_instances(cell: str, text: str | None = None) -> tuple[list[Instance],
 def core_models(header: str, netlist: str, cell: str, vdd: float,
                 folder: pathlib.Path) -> list[SwitchModel]:
     """Measure each switch of cell and fit the switch of the model core to it."""
-    measured = {switch.name: switch for switch in switches.switches(switches.subcircuit(netlist, cell))}
+    found_switches = switches.switches(switches.subcircuit(netlist, cell))
+    measured = {switch.name: switch for switch in found_switches}
+    positions = {switch.name: position for position, switch in enumerate(found_switches)}
     instances, _ = model_instances(cell)
     result = []
     for instance in instances:
@@ -180,8 +182,9 @@ def core_models(header: str, netlist: str, cell: str, vdd: float,
         if set(ends) != {drain, source}:
             raise MeasurementError(f"{cell}: switch {gate} joins {' and '.join(ends)},"
                                    f" the model joins {drain} and {source}")
-        found = switches.measure(header, switch, vdd, folder)
-        rg = switches.resistor_ohm(header, switch, folder)
+        own = switches.switch_header(header, cell, positions[gate])
+        found = switches.measure(own, switch, vdd, folder)
+        rg = switches.resistor_ohm(own, switch, folder)
         values = deembed(found, rg, ends)
         result.append(SwitchModel(instance.card, values["ron"], values["coff"], values["cj"], values["cjon"],
                                   found.cg_on, found.cg_off, found.cgb_on, found.cgb_off, rg,
@@ -325,11 +328,7 @@ def run_deck(deck: str, folder: pathlib.Path, name: str, expected: int) -> list:
     if "SPICE_USERINIT_DIR" not in environment:
         (folder / ".spiceinit").write_text(f"set num_threads=1\nsetcs sourcepath = ( {ROOT} )\n")
         environment["SPICE_USERINIT_DIR"] = str(folder)
-    run = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True, timeout=3600)
-    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
-    if run.returncode != 0 or "error" in run.stdout.lower():
-        raise MeasurementError(f"{name}: ngspice failed\n{(run.stdout + run.stderr)[-2000:]}")
+    ngspice.run(name, folder, environment)
     plots = read_raw(raw)
     if len(plots) != expected:
         raise MeasurementError(f"{name}: {len(plots)} analyses, expected {expected}")
@@ -365,6 +364,30 @@ def agreement(model_s21, transistor_s21) -> np.ndarray:
 
 def loss_db(s21) -> np.ndarray:
     return -20 * np.log10(np.abs(s21))
+
+
+def check_states(s21, name: str, half_turn: bool = True) -> None:
+    """Fail on a run whose states did not all change.
+
+    A failed alterparam leaves the old code in place, and a transistor run
+    and a model run stuck alike would agree to 0 degrees. State 8 alone
+    switches the 180-degree bit, so in band it lies near 180 degrees.
+    """
+    s21 = np.asarray(s21)
+    if s21.ndim == 1:
+        s21 = s21[:, None]
+    if s21.shape[0] != measure.STATES or not np.all(np.isfinite(s21)):
+        raise MeasurementError(f"{name}: S21 of {s21.shape[0]} states, or not finite")
+    scale = np.abs(s21).mean(axis=0)
+    for first in range(measure.STATES):
+        for second in range(first + 1, measure.STATES):
+            gap = np.min(np.abs(s21[first] - s21[second]) / scale)
+            if gap < 0.01:
+                raise MeasurementError(f"{name}: states {first} and {second} give one S21")
+    if half_turn:
+        offset = np.abs(measure.wrap_180(measure.relative_phase_deg(s21)[8] - 180))
+        if np.max(offset) > 45:
+            raise MeasurementError(f"{name}: state 8 lies {np.max(offset):.1f} degrees from 180")
 
 
 # ============================================================================
@@ -411,6 +434,9 @@ def bench() -> int:
 
     model_s21 = stack(centre, 1, 0)[:, 0]
     transistor_s21 = stack(transistors, 1, 0)[:, 0]
+    check_states(model_s21, "model")
+    check_states(transistor_s21, "transistors")
+    check_states(stack(band, 1, 0), "model band")
     difference = agreement(model_s21, transistor_s21)
     model_phase = measure.relative_phase_deg(model_s21)
     transistor_phase = measure.relative_phase_deg(transistor_s21)
@@ -432,6 +458,62 @@ def bench() -> int:
 
 def parameters() -> int:
     header, netlist_file, vdd, folder, _ = _environment()
+    _, models = build(header, netlist_file, vdd, folder)
+    print(f"switch_count = {sum(len(found) for found in models.values())}")
+    return 0
+
+
+# Typical sections and their statistical ones, by library file. The kit's
+# HV MOS and HBT sections stay typical, because the cores use neither.
+STATISTICAL = {"cornerMOSlv.lib": ("mos_tt", "mos_tt_stat"),
+               "cornerRES.lib":   ("res_typ", "res_typ_stat"),
+               "cornerCAP.lib":   ("cap_typ", "cap_typ_stat")}
+TYPICAL     = {"cornerMOShv.lib": "mos_tt", "cornerHBT.lib": "hbt_typ"}
+
+_LIBRARY = re.compile(r"^\.lib\s+(\S+)\s+(\w+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
+def statistical_header(header: str) -> str:
+    """The typical header with the kit's global statistical sections.
+
+    A sample header of the sign-off tool loads the mismatch sections; they
+    are replaced as well, so that the seed of the sample sets one global
+    draw, the same in every process of the sample.
+    """
+    swapped = set()
+
+    def swap(match):
+        path, section = match.group(1), match.group(2)
+        name = pathlib.Path(path).name
+        if name in STATISTICAL:
+            typical, statistical = STATISTICAL[name]
+            if section not in (typical, typical + "_mismatch"):
+                raise MeasurementError(f"{name} section {section} is not the typical one")
+            swapped.add(name)
+            return f".lib {path} {statistical}"
+        if name in TYPICAL and section == TYPICAL[name] + "_mismatch":
+            return f".lib {path} {TYPICAL[name]}"
+        return match.group(0)
+
+    result = _LIBRARY.sub(swap, header)
+    missing = sorted(set(STATISTICAL) - swapped)
+    if missing:
+        raise MeasurementError(f"the header loads no {', '.join(missing)}")
+    if re.search(r"_mismatch\b", result):
+        raise MeasurementError("the statistical header still loads a mismatch section")
+    if len(re.findall(r"^\.option\s+seed\s*=", result, re.IGNORECASE | re.MULTILINE)) != 1:
+        raise MeasurementError("the statistical header needs exactly one seed line")
+    return result
+
+
+def process() -> int:
+    header, netlist_file, vdd, folder, corner = _environment()
+    if corner != "tt":
+        raise MeasurementError(f"the statistical libraries are centred on tt, not {corner}")
+    if abs(vdd - 1.2) > 1e-6 or not re.search(r"^\.temp\s+27[ \t]*$", header, re.MULTILINE):
+        raise MeasurementError("the statistical draw is taken at 1.20 V and 27 C only")
+    header = statistical_header(header)
+    (folder / "statistical.spice").write_text(header)
     _, models = build(header, netlist_file, vdd, folder)
     print(f"switch_count = {sum(len(found) for found in models.values())}")
     return 0
@@ -464,12 +546,16 @@ def sweep() -> int:
     library_file, _ = build(header, netlist_file, vdd, folder)
 
     wide, = simulate(model_deck(library_file, vdd, [WIDE]), folder, "model", [WIDE])
+    check_states(stack(wide, 1, 0), "model wide", half_turn=False)
     (folder / "sweep.csv").write_text("\n".join([",".join(SWEEP_COLUMNS), *sweep_rows(corner, wide)]) + "\n")
 
     # Model against transistors at both ends of the sweep
     transistors = simulate(transistor_deck(header, netlist_file, vdd, EDGES), folder, "transistors", EDGES)
     models = simulate(model_deck(library_file, vdd, EDGES), folder, "edges", EDGES)
     print("state  " + "  ".join(f"difference_{start / 1e9:g}GHz_deg" for start, _, _ in EDGES))
+    for (start, _, _), model, transistor in zip(EDGES, models, transistors):
+        check_states(stack(model, 1, 0), f"model at {start / 1e9:g} GHz", half_turn=False)
+        check_states(stack(transistor, 1, 0), f"transistors at {start / 1e9:g} GHz", half_turn=False)
     differences = [agreement(stack(model, 1, 0)[:, 0], stack(transistor, 1, 0)[:, 0])
                    for model, transistor in zip(models, transistors)]
     for state in range(measure.STATES):
@@ -490,7 +576,7 @@ def sweep() -> int:
 
 def main() -> int:
     mode = sys.argv[1] if len(sys.argv) > 1 else "bench"
-    modes = {"bench": bench, "parameters": parameters, "sweep": sweep}
+    modes = {"bench": bench, "parameters": parameters, "process": process, "sweep": sweep}
     if mode not in modes:
         print(f"model: unknown mode {mode}; one of {', '.join(modes)}", file=sys.stderr)
         return 2

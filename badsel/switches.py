@@ -17,11 +17,11 @@ import math
 import os
 import pathlib
 import re
-import subprocess
 import sys
 
 import numpy as np
 
+from badsel import ngspice
 from badsel.measure import MeasurementError
 from badsel.rawfile import read_raw
 
@@ -29,6 +29,7 @@ FREQUENCY = 13.6e9
 OMEGA     = 2 * math.pi * FREQUENCY
 SWITCH    = "sg13_lv_nmos"
 RESISTOR  = "rhigh"
+CORES     = ("core_22", "core_45", "core_90", "core_180")
 
 
 @dataclasses.dataclass
@@ -125,6 +126,35 @@ def switches(devices: list[Device]) -> list[Switch]:
 
 
 # ============================================================================
+# Seeds
+# ============================================================================
+
+_SEED     = re.compile(r"^\.option\s+seed\s*=\s*(\d+)[ \t]*$", re.IGNORECASE | re.MULTILINE)
+_MISMATCH = re.compile(r"^\.lib\s+\S+\s+\w+_mismatch[ \t]*$", re.IGNORECASE | re.MULTILINE)
+
+
+def switch_header(header: str, cell: str, position: int) -> str:
+    """The header with the switch's own seed where it loads mismatch.
+
+    Every switch runs in its own ngspice process, and processes of one seed
+    draw one sequence, so switches of one sample would share the draws of
+    their first fingers. Without mismatch the header is kept whole, because
+    a global statistical draw must then be the same in every process.
+    """
+    if not _MISMATCH.search(header):
+        return header
+    seeds = _SEED.findall(header)
+    if len(seeds) != 1:
+        raise MeasurementError(f"the header loads mismatch and has {len(seeds)} seed lines, not one")
+    if cell not in CORES:
+        raise MeasurementError(f"{cell} is not one of {', '.join(CORES)}, so it has no seeds")
+    if not 0 <= position < 99:
+        raise MeasurementError(f"switch position {position} is outside 0 to 98")
+    seed = int(seeds[0]) * 1000 + 100 * (CORES.index(cell) + 1) + position + 1
+    return _SEED.sub(f".option seed={seed}", header)
+
+
+# ============================================================================
 # Simulation
 # ============================================================================
 
@@ -169,7 +199,7 @@ def deck(header: str, switch: Switch, vdd: float, pre_layout: str | None = None)
     runs = []
     for state, drive in STATES:
         level = vdd if state == "on" else 0
-        runs.append(f"alterparam level={level}\nalterparam drive={drive}\nreset\n"
+        runs.append(f"alterparam level={level}\nalterparam drive={drive}\nreset\nop\nprint v(g)\n"
                     f"ac lin 1 {FREQUENCY} {FREQUENCY}\nwrite switch.raw i(vd) i(vs) i(vgd) i(vgds)")
     analyses = "\n".join(runs)
     return f"""* one switch
@@ -192,15 +222,37 @@ set appendwrite
 """
 
 
+_GATE = re.compile(r"^v\(g\)\s*=\s*(\S+)\s*$", re.MULTILINE)
+
+
+def gate_levels(stdout: str, vdd: float) -> list[float]:
+    """Gate level printed in each state, checked against the state's drive."""
+    levels = []
+    for text in _GATE.findall(stdout):
+        try:
+            levels.append(float(text))
+        except ValueError:
+            raise MeasurementError(f"gate level '{text}' is not a number") from None
+    if len(levels) != len(STATES):
+        raise MeasurementError(f"{len(levels)} gate levels printed, expected {len(STATES)}")
+    for (state, drive), level in zip(STATES, levels):
+        wanted = vdd if state == "on" else 0.0
+        if abs(level - wanted) > 0.01 * vdd:
+            raise MeasurementError(f"{state} state, drive {drive}: the gate sits at {level:.4g} V,"
+                                   f" not {wanted:.4g} V")
+    return levels
+
+
 def measure(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
             pre_layout: str | None = None) -> Measured:
     raw = folder / "switch.raw"
     raw.unlink(missing_ok=True)
     (folder / "switch.sp").write_text(deck(header, switch, vdd, pre_layout))
-    run = subprocess.run(["ngspice", "-b", "switch.sp"], cwd=folder,
-                         capture_output=True, text=True, timeout=600)
-    if run.returncode != 0 or "error" in run.stdout.lower():
-        raise MeasurementError(f"{switch.name}: ngspice failed\n{run.stdout[-2000:]}")
+    try:
+        stdout = ngspice.run("switch", folder)
+        gate_levels(stdout, vdd)
+    except MeasurementError as error:
+        raise MeasurementError(f"{switch.name}: {error}") from None
 
     plots = read_raw(raw)
     if len(plots) != len(STATES):
@@ -215,6 +267,8 @@ def measure(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
         gate[state] = -plot.vector("i(vgd)")[0].imag / OMEGA
         channel[state] = plot.vector("i(vgds)")[0].imag / OMEGA
 
+    if np.allclose(matrices["on"], matrices["off"], rtol=1e-3, atol=0):
+        raise MeasurementError(f"{switch.name}: the on and off states give one admittance")
     return Measured(matrices["on"], matrices["off"], channel["on"], channel["off"],
                     gate["on"] - channel["on"], gate["off"] - channel["off"])
 
@@ -243,12 +297,24 @@ print -i(vr)
 .endc
 .end
 """)
-    run = subprocess.run(["ngspice", "-b", "resistor.sp"], cwd=folder,
-                         capture_output=True, text=True, timeout=600)
-    match = re.search(r"-i\(vr\)\s*=\s*(\S+)", run.stdout)
-    if run.returncode != 0 or not match:
-        raise MeasurementError(f"{switch.resistor.name}: resistor run failed\n{run.stdout[-2000:]}")
-    return 1 / float(match.group(1))
+    try:
+        return resistance(ngspice.run("resistor", folder))
+    except MeasurementError as error:
+        raise MeasurementError(f"{switch.resistor.name}: {error}") from None
+
+
+def resistance(stdout: str) -> float:
+    """Ohms from the printed current of the 1 V resistor run."""
+    found = re.findall(r"^-i\(vr\)\s*=\s*(\S+)\s*$", stdout, re.MULTILINE)
+    if len(found) != 1:
+        raise MeasurementError(f"the resistor run printed {len(found)} currents, expected 1")
+    try:
+        current = float(found[0])
+    except ValueError:
+        raise MeasurementError(f"resistor current '{found[0]}' is not a number") from None
+    if not current > 0:
+        raise MeasurementError(f"resistor current {current:.4g} A is not positive")
+    return 1 / current
 
 
 # ============================================================================
@@ -267,20 +333,28 @@ def main() -> int:
               file=sys.stderr)
         return 2
 
-    for switch in switches(subcircuit(netlist, cell)):
-        name = switch.name.lower()
-        values = figures(header, switch, vdd, folder)
-        values["rg_kohm"] = resistor_ohm(header, switch, folder) / 1e3
-        values["tau_ns"] = values["rg_kohm"] * 1e3 * values["cg_ff"] * 1e-15 * 1e9
-        values["width_um"] = switch.width_um
-        for key, value in values.items():
-            print(f"{name}_{key} = {value:.6g}")
-
-        # Overlap with the pre-layout model, to show what extraction removes
-        if switch.fingers[0].params.get("pre_layout") == "0":
-            other = figures(header, switch, vdd, folder, pre_layout="1")
-            print(f"{name}_coff_prelayout_ff = {other['coff_ff']:.6g}")
+    try:
+        for position, switch in enumerate(switches(subcircuit(netlist, cell))):
+            report(switch_header(header, cell, position), switch, vdd, folder)
+    except MeasurementError as error:
+        print(f"switches: {error}", file=sys.stderr)
+        return 1
     return 0
+
+
+def report(header: str, switch: Switch, vdd: float, folder: pathlib.Path) -> None:
+    name = switch.name.lower()
+    values = figures(header, switch, vdd, folder)
+    values["rg_kohm"] = resistor_ohm(header, switch, folder) / 1e3
+    values["tau_ns"] = values["rg_kohm"] * 1e3 * values["cg_ff"] * 1e-15 * 1e9
+    values["width_um"] = switch.width_um
+    for key, value in values.items():
+        print(f"{name}_{key} = {value:.6g}")
+
+    # Overlap with the pre-layout model, to show what extraction removes
+    if switch.fingers[0].params.get("pre_layout") == "0":
+        other = figures(header, switch, vdd, folder, pre_layout="1")
+        print(f"{name}_coff_prelayout_ff = {other['coff_ff']:.6g}")
 
 
 if __name__ == "__main__":
