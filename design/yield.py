@@ -1,12 +1,13 @@
 # ----------------------------------------------------------------------------
 # yield.py   Monte Carlo of RMS phase error on the model
 # ----------------------------------------------------------------------------
-"""Usage: python3 design/yield.py RUNS [SAMPLES]
+"""Usage: python3 design/yield.py RUNS
 
-RUNS holds the parameters runs of design/records.toml that make yield
-makes: corner.CORNER for the four corners and mismatch for the seeded
-samples at tt. Each Monte Carlo sample moves every switch figure by a
-global draw along the corner spread and by its own mismatch draw.
+RUNS holds the runs of design/records.toml that make yield makes: nominal
+(parameters at tt), mismatch (parameters at tt with seeded samples) and
+process (global draws of the kit's statistical libraries, one a seeded
+sample). Every model sample adds the deviation of one global draw and that
+of one mismatch sample to the nominal figures, over every pair of them.
 """
 
 from __future__ import annotations
@@ -23,15 +24,12 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from badsel import measure, model                  # noqa: E402
 from badsel.measure import MeasurementError        # noqa: E402
 
-SEED     = 20261223
-SAMPLES  = 1000
-WORKERS  = 4
+WORKERS  = 3
 LIMIT    = 8.0
 VDD      = 1.20
 BAND     = (13.4e9, 13.8e9, 9)
-CORNERS  = ("tt", "ss_cold", "ss_hot", "ff_cold")
+MINIMUM  = 10
 
-# Switch figures that the global MOS draw moves; rg has its own draw
 MOS      = ("ron", "coff", "cgon", "cgoff", "cgbon", "cgboff", "rbulkoff", "rbulkon")
 JUNCTION = ("cj", "cjon")
 
@@ -74,29 +72,51 @@ def load(folder: pathlib.Path) -> dict:
 
 
 # ============================================================================
-# Spreads
+# Draws
 # ============================================================================
 
-def spreads(runs: pathlib.Path):
-    """Nominal figures, the signed corner sigma and the mismatch sigma of each."""
-    corners = {corner: flatten(load(runs / f"corner.{corner}" / "spec" / "parameters" / corner))
-               for corner in CORNERS}
-    samples = sorted((runs / "mismatch" / "spec" / "parameters").glob("tt_sample_*"))
-    if len(samples) < 10:
-        raise MeasurementError(f"{len(samples)} mismatch samples under {runs / 'mismatch'}, expected 10 or more")
-    drawn = [flatten(load(folder)) for folder in samples]
+def samples(folder: pathlib.Path, keys: list[str], nominal: np.ndarray, what: str) -> np.ndarray:
+    """Figures of every seeded sample of one run, checked to be real draws.
 
-    keys = list(corners["tt"])
-    nominal = np.array([corners["tt"][key] for key in keys])
+    A sample equal to the nominal run, or to another sample, means that the
+    statistical sections or the seeds did not reach the simulation.
+    """
+    found = sorted(folder.glob("tt_sample_*"), key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if len(found) < MINIMUM:
+        raise MeasurementError(f"{len(found)} {what} samples under {folder}, expected {MINIMUM} or more")
+    drawn = []
+    for sample in found:
+        flat = flatten(load(sample))
+        if sorted(flat) != sorted(keys):
+            raise MeasurementError(f"{sample}: its switches differ from the nominal run")
+        drawn.append([flat[key] for key in keys])
+    drawn = np.array(drawn)
+    scale = np.abs(nominal)
+    for index, row in enumerate(drawn):
+        if np.max(np.abs(row - nominal) / scale) < 1e-4:
+            raise MeasurementError(f"{what} sample {index + 1} equals the nominal run")
+    for first in range(len(drawn)):
+        for second in range(first + 1, len(drawn)):
+            if np.max(np.abs(drawn[first] - drawn[second]) / scale) < 1e-6:
+                raise MeasurementError(f"{what} samples {first + 1} and {second + 1} are equal")
+    return drawn
 
-    # ss_hot and ff_cold bound the MOS figures, ss_cold and ss_hot the rhigh
-    # corners (wcs and bcs), each taken as 3 sigma from the other
-    corner = np.array([(corners["ss_cold"][key] - corners["ss_hot"][key]) / 6
-                       if key.endswith(":rg")
-                       else (corners["ss_hot"][key] - corners["ff_cold"][key]) / 6
-                       for key in keys])
-    mismatch = np.array([[sample[key] for key in keys] for sample in drawn]).std(axis=0, ddof=1)
-    return keys, nominal, corner, mismatch, len(samples), load(runs / "corner.tt" / "spec" / "parameters" / "tt")
+
+def draws(runs: pathlib.Path):
+    """Keys, nominal figures, process draws, mismatch samples and the template."""
+    template = load(runs / "nominal" / "spec" / "parameters" / "tt")
+    flat = flatten(template)
+    keys = list(flat)
+    nominal = np.array([flat[key] for key in keys])
+    process = samples(runs / "process" / "spec" / "process", keys, nominal, "process")
+    mismatch = samples(runs / "mismatch" / "spec" / "parameters", keys, nominal, "mismatch")
+    return keys, nominal, process, mismatch, template
+
+
+def combined(nominal: np.ndarray, process: np.ndarray, mismatch: np.ndarray) -> np.ndarray:
+    """Nominal plus one process and one mismatch deviation, every pair."""
+    return (nominal + (process - nominal)[:, None, :] + (mismatch - nominal)[None, :, :]
+            ).reshape(-1, len(nominal))
 
 
 # ============================================================================
@@ -104,8 +124,8 @@ def spreads(runs: pathlib.Path):
 # ============================================================================
 
 def wiring(runs: pathlib.Path) -> str:
-    """The drawn wiring of the tt library, its switch cards dropped."""
-    text = (runs / "corner.tt" / "spec" / "parameters" / "tt" / "model.lib").read_text()
+    """The drawn wiring of the nominal library, its switch cards dropped."""
+    text = (runs / "nominal" / "spec" / "parameters" / "tt" / "model.lib").read_text()
     return "\n".join(line for line in text.splitlines() if not line.startswith(".model"))
 
 
@@ -120,77 +140,83 @@ def rms_of(job) -> list[float]:
         library_file.write_text(cards + "\n" + wires + "\n")
         s21 = model.forward_s21(model.model_deck(library_file, VDD, [BAND], directions=1),
                                 folder, "sample")
+        model.check_states(s21, "model sample")
         result.append(measure.rms_phase_error_deg(s21)[0])
     return result
 
 
-def main() -> int:
-    if len(sys.argv) not in (2, 3):
-        print(__doc__, file=sys.stderr)
-        return 2
-    runs = pathlib.Path(sys.argv[1]).resolve()
-    count = int(sys.argv[2]) if len(sys.argv) == 3 else SAMPLES
-
-    try:
-        keys, nominal, corner, mismatch, drawn, template = spreads(runs)
-        wires = wiring(runs)
-    except MeasurementError as error:
-        print(f"yield: {error}", file=sys.stderr)
-        return 1
-
-    # Draws: a MOS and an rhigh corner number a sample, mismatch per figure
-    generator = np.random.default_rng(SEED)
-    mos = generator.standard_normal(count)
-    resistor = generator.standard_normal(count)
-    own = generator.standard_normal((count, len(keys)))
-    is_rg = np.array([key.endswith(":rg") for key in keys])
-    global_draw = np.where(is_rg, resistor[:, None], mos[:, None])
-    vectors = nominal + global_draw * corner + own * mismatch
-    signed = np.array([key.endswith(":coff") for key in keys])
-    if np.any(vectors[:, ~signed] <= 0):
-        print("yield: a draw gave a figure at or below zero; the spreads are too wide for a normal draw",
-              file=sys.stderr)
-        return 1
-
-    vectors = np.vstack([nominal, vectors])
+def simulate(runs: pathlib.Path, template, wires, keys, vectors) -> np.ndarray:
     chunks = np.array_split(np.arange(len(vectors)), WORKERS)
     jobs = [(runs / "mc" / f"worker{index}", template, wires, keys, vectors[chunk])
             for index, chunk in enumerate(chunks)]
+    with multiprocessing.Pool(WORKERS) as pool:
+        return np.concatenate(pool.map(rms_of, jobs))
+
+
+def shares(keys, nominal, drawn, name) -> float:
+    """Median over the switches of one figure's sigma, in % of nominal."""
+    pattern = re.compile(rf":{name}(:|$)")
+    chosen = [index for index, key in enumerate(keys) if pattern.search(key)]
+    return float(np.median(drawn[:, chosen].std(axis=0, ddof=1) / np.abs(nominal[chosen]) * 100))
+
+
+def summary(label: str, rms: np.ndarray) -> list[str]:
+    passed = int(np.count_nonzero(rms <= LIMIT))
+    return [f"{label}",
+            f"  mean      {rms.mean():.3f} deg",
+            f"  sigma     {rms.std(ddof=1):.3f} deg",
+            f"  best      {rms.min():.3f} deg",
+            f"  worst     {rms.max():.3f} deg",
+            f"  yield     {passed} of {len(rms)} at most {LIMIT:g} deg ({100 * passed / len(rms):.1f} %)"]
+
+
+def main() -> int:
+    if len(sys.argv) != 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    runs = pathlib.Path(sys.argv[1]).resolve()
+
     try:
-        with multiprocessing.Pool(WORKERS) as pool:
-            rms = np.concatenate(pool.map(rms_of, jobs))
+        keys, nominal, process, mismatch, template = draws(runs)
+        wires = wiring(runs)
+        vectors = combined(nominal, process, mismatch)
+        signed = np.array([key.endswith(":coff") for key in keys])
+        if np.any(vectors[:, ~signed] <= 0):
+            raise MeasurementError("a model sample has a figure at or below zero")
+        everything = np.vstack([nominal, process, vectors])
+        rms = simulate(runs, template, wires, keys, everything)
     except MeasurementError as error:
         print(f"yield: {error}", file=sys.stderr)
         return 1
-    centre, rms = rms[0], rms[1:]
+    centre = rms[0]
+    alone = rms[1:1 + len(process)]
+    both = rms[1 + len(process):]
 
-    # Record
-    print(f"samples {count}, seed {SEED}, mismatch sigma from {drawn} seeded samples at tt")
+    print("Drawn: the global process of the kit's statistical libraries (mos_tt_stat,")
+    print("res_typ_stat, cap_typ_stat) at tt, 1.20 V and 27 C, one draw a seed and the")
+    print("same in every switch and core, and the mismatch of each switch (mos_tt_mismatch,")
+    print("res_typ_mismatch, cap_typ_mismatch), its own seed a switch. Nominal: the")
+    print("spirals, their leads, the drawn wiring and the junction areas.")
     print()
-    print("Spread of each figure as a share of its tt value (median over the switches)")
-    print("figure    corner_sigma_pct  mismatch_sigma_pct")
+    print(f"simulated draws   {len(process)} global process, {len(mismatch)} mismatch (transistor benches)")
+    print(f"model samples     {len(both)}, every pair of one global and one mismatch draw,"
+          " their deviations added")
+    print()
+    print("Spread of each figure, sigma as a share of its nominal value (median over the switches)")
+    print("figure    process_pct  mismatch_pct")
     for name in (*MOS, "rg", *JUNCTION):
-        pattern = re.compile(rf":{name}(:|$)")
-        chosen = [index for index, key in enumerate(keys) if pattern.search(key)]
         if name == "coff":
-            print(f"{name:8s}  {'-':>16s}  {'-':>18s}   (residue near zero, "
-                  f"corner sigma {np.median(abs(corner[chosen])) * 1e15:.3f} fF, "
-                  f"mismatch {np.median(mismatch[chosen]) * 1e15:.3f} fF)")
             continue
-        share = lambda values: 100 * np.median(abs(values[chosen]) / nominal[chosen])
-        print(f"{name:8s}  {share(corner):16.2f}  {share(mismatch):18.3f}")
-    print()
-    print("The spirals, their leads and the drawn wiring stay at their tt values, because")
-    print("the project has measured no spread for them.")
+        print(f"{name:8s}  {shares(keys, nominal, process, name):11.3f}"
+              f"  {shares(keys, nominal, mismatch, name):12.3f}")
+    print("coff is a residue near zero and left out of the table.")
     print()
     print("RMS phase error over 13.4 to 13.8 GHz (9 points), model")
     print(f"nominal   {centre:.3f} deg")
-    print(f"mean      {rms.mean():.3f} deg")
-    print(f"sigma     {rms.std(ddof=1):.3f} deg")
-    print(f"best      {rms.min():.3f} deg")
-    print(f"worst     {rms.max():.3f} deg (sample {int(rms.argmax()) + 1})")
-    passed = int(np.count_nonzero(rms <= LIMIT))
-    print(f"yield     {passed} of {count} at most {LIMIT:g} deg ({100 * passed / count:.1f} %)")
+    for line in summary(f"global process alone, {len(alone)} draws", alone):
+        print(line)
+    for line in summary(f"global process and mismatch, {len(both)} samples", both):
+        print(line)
     return 0
 
 
