@@ -18,7 +18,8 @@ PYTHON   ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists layout model sparams blocks compression crossings corners-record sweep yield \
+.PHONY: all setup netlists layout model sparams blocks compression crossings corners-record spiral-tolerance \
+        sweep yield \
         cards plots touchstone check test signoff clean
 
 all: netlists layout model
@@ -164,6 +165,25 @@ corners-record: netlists layout
 	   done; done; } > build/corners.txt
 	@mv build/corners.txt design/corners.txt
 	@cat design/corners.txt
+
+# ============================================================================
+# End capacitance each spiral may carry, recorded once
+# ============================================================================
+
+# design/spiral_tolerance.py reruns copies of these runs, three at a time
+SPIRAL_RUNS := $(CORNERS:%=sparams.%) noise.ss_hot
+
+spiral-tolerance: netlists layout model
+	@rm -rf build/spiral; mkdir -p build/spiral/base
+	@for run in $(SPIRAL_RUNS); do \
+	    bench=$${run%.*}; corner=$${run#*.}; \
+	    signoff sim signoff/badsel.toml $$bench --corner $$corner \
+	        --out build/spiral/base/$$corner/badsel.sim.$$bench \
+	        > build/spiral/base/$$run.log 2>&1 || { cat build/spiral/base/$$run.log; exit 1; }; \
+	done
+	$(PYTHON) design/spiral_tolerance.py > build/spiral_tolerance.txt
+	@mv build/spiral_tolerance.txt design/spiral_tolerance.txt
+	@cat design/spiral_tolerance.txt
 
 # ============================================================================
 # Model records: wide sweep and Monte Carlo yield, recorded once

@@ -128,13 +128,17 @@ def posts() -> dict[str, str]:
     return {bench["name"]: bench["post"] for bench in benches if bench["name"] in BENCHES}
 
 
-def rerun(source: pathlib.Path, folder: pathlib.Path, cells: str, post: str) -> dict[str, float]:
-    """Run the bench's deck and post in a copy of its run folder; the post's figures."""
+def rerun(source: pathlib.Path, folder: pathlib.Path, cells: str, post: str,
+          deck: str | None = None) -> dict[str, float]:
+    """Run the bench's deck (or deck, when given, in place of run.sp) and post in
+    a copy of its run folder; the post's figures."""
     shutil.copytree(source, folder)
     for pattern in OUTPUTS:
         for output in folder.glob(pattern):
             output.unlink()
     (folder / "cells.spice").write_text(cells)
+    if deck is not None:
+        (folder / "run.sp").write_text(deck)
     shutil.copy(source.parents[2] / "spice" / ".spiceinit", folder)
 
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
