@@ -19,6 +19,7 @@ import concurrent.futures
 import dataclasses
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import threading
@@ -53,6 +54,17 @@ ROWS = (
     ("return_loss",         "sparams", "return_loss_db"),
     ("function",            "sparams", "max_state_error_deg"),
     ("noise_figure",        "noise",   "noise_figure_db"),
+)
+
+
+TAKEN = (
+    "Rows taken: rms_phase_error, rms_amplitude_error and return_loss at tt, ss_cold, ss_hot",
+    "and ff_cold, and noise_figure at ss_hot alone (its worst corner). The noise of the other",
+    "corners is not taken. The noise bench runs once a spiral, at its largest passing value,",
+    "and the search is repeated with it in every trial should it fail there. The row function",
+    "is not simulated. Its stand-in is the worst state error at 13.6 GHz of the sparams run,",
+    "held to the same 11.25 degrees. Settling, phase_sigma_180, supply current, model agreement",
+    "and the stretch rows are not taken.",
 )
 
 
@@ -277,9 +289,13 @@ class Trials:
 
     def reproduce(self) -> list[str]:
         """Rerun every unmodified copy and compare it with the finished run."""
+        keys = list(self.sources)
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            reruns = dict(zip(keys, pool.map(lambda key: self.run(key, self.decks[key], "unmodified"),
+                                             keys)))
         lines = []
         for key, source in self.sources.items():
-            figures = self.run(key, self.decks[key], "unmodified")
+            figures = reruns[key]
             printed = printed_figures(source)
             if not printed:
                 raise MeasurementError(f"{source}/post.log prints no figure")
@@ -295,19 +311,20 @@ class Trials:
         return lines
 
     def judge(self, spiral: Spiral, per_nh: float, order: list[str],
-              every: bool = False) -> tuple[float, str, str]:
-        """Smallest margin over the corners, with its row and corner.
+              every: bool = False) -> tuple[float, str, str, dict[str, float]]:
+        """Smallest margin over the corners, its row and corner, and the margin of each run.
 
         Corners run in order and the first failing one stops the trial, so a
         failing margin is that corner's, not always the lowest.
         """
         deck_keys = order + (["noise"] if every else [])
-        worst = None
+        worst, margins = None, {}
         for key in deck_keys:
             deck = with_end_capacitance(self.decks[key], spiral, per_nh * spiral.nanohenry * 1e-15)
             bench = "noise" if key == "noise" else "sparams"
             figures = self.run(key, deck, f"{spiral.bit}.{spiral.instance}.{per_nh:.4g}")
             row_margin, row = margin(figures, self.bounds, bench)
+            margins[key] = row_margin
             corner = NOISE_CORNER if key == "noise" else key
             if worst is None or row_margin < worst[0]:
                 worst = (row_margin, row, corner)
@@ -316,7 +333,7 @@ class Trials:
                     order.remove(key)
                     order.insert(0, key)
                 break
-        return worst
+        return worst + (margins,)
 
 
 @dataclasses.dataclass
@@ -337,7 +354,7 @@ def search(trials: Trials, spiral: Spiral, order: list[str]) -> Result:
         start = min(margin for key, margin in trials.baseline.items() if every or key != "noise")
         low, high = threshold(lambda per_nh: trials.judge(spiral, per_nh, order, every)[0],
                               start=start)
-        row_margin, row, corner = trials.judge(spiral, low, list(CORNERS), every=True)
+        row_margin, row, corner, margins = trials.judge(spiral, low, list(CORNERS), every=True)
         if row_margin <= 0:
             if every:
                 raise ToleranceError(f"{spiral.bit} {spiral.instance} fails at {low:.4g} fF/nH,"
@@ -345,12 +362,8 @@ def search(trials: Trials, spiral: Spiral, order: list[str]) -> Result:
             # the noise row limits first, so search again with it in every trial
             every = True
             continue
-        noise_margin = margin(trials.run("noise", with_end_capacitance(
-            trials.decks["noise"], spiral, low * spiral.nanohenry * 1e-15),
-            f"{spiral.bit}.{spiral.instance}.{low:.4g}"), trials.bounds, "noise")[0] \
-            if not every else row_margin
         return Result(spiral, quality_factor(trials.decks["tt"], spiral), low, high, row, corner,
-                      noise_margin, "searched")
+                      margins["noise"], "searched")
 
 
 def check_mirror(trials: Trials, spiral: Spiral, twin: Result, order: list[str]) -> Result:
@@ -358,11 +371,9 @@ def check_mirror(trials: Trials, spiral: Spiral, twin: Result, order: list[str])
     passing = trials.judge(spiral, twin.low, list(CORNERS), every=True)
     failing = trials.judge(spiral, twin.high, order)
     if passing[0] > 0 and failing[0] <= 0:
-        noise = margin(trials.run("noise", with_end_capacitance(
-            trials.decks["noise"], spiral, twin.low * spiral.nanohenry * 1e-15),
-            f"{spiral.bit}.{spiral.instance}.{twin.low:.4g}"), trials.bounds, "noise")[0]
         return Result(spiral, quality_factor(trials.decks["tt"], spiral), twin.low, twin.high,
-                      passing[1], passing[2], noise, f"checked at {twin.spiral.instance}'s bracket")
+                      passing[1], passing[2], passing[3]["noise"],
+                      f"checked at {twin.spiral.instance}'s bracket")
     result = search(trials, spiral, order)
     result.how = f"searched ({twin.spiral.instance}'s bracket did not hold)"
     return result
@@ -377,7 +388,6 @@ def twin_of(spiral: Spiral, others: list[Spiral]) -> Spiral | None:
 
 
 def main() -> int:
-    import shutil
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
     trials = Trials()
@@ -394,6 +404,8 @@ def main() -> int:
         bench, corner = ("noise", NOISE_CORNER) if key == "noise" else ("sparams", key)
         print(f"# signoff sim signoff/badsel.toml {bench} --corner {corner}"
               f" --out {source.parents[2].relative_to(ROOT)}")
+    for line in TAKEN:
+        print(f"# {line}")
     for line in trials.reproduce():
         print(line)
     sys.stdout.flush()
