@@ -66,6 +66,32 @@ State n is the word b3 b2 b1 b0, and its ideal phase is n × 22.5 degrees
 behind state 0. The RF pins are DC-grounded through the bits' port spirals,
 so a signal that carries a DC level must be AC-coupled.
 
+The requirements on the pins are listed below. Every bench drives the state
+pins to the rails through 100 ohm with 100 ps edges, and the figures of
+section 5 hold for that drive.
+
+==================  ===========================================================
+Item                Requirement
+==================  ===========================================================
+State pin levels    0 V and vdd, driven by CMOS logic on the same vdd
+State pin edges     100 ps in every bench; at most 1 ns (estimate, not simulated)
+Floating state pin  not allowed
+RF port ESD         provided by the integrator
+==================  ===========================================================
+
+Each state pin drives one plain inverter, and every switch gate of the bit
+hangs on that inverter's output through its rhigh resistor. A pin that
+floats or rests between the rails leaves the inverter near mid-rail, where
+it draws crowbar current from vdd and leaves every switch of the bit half
+on, so the bit's phase and loss are undefined. A slow edge holds the bit in
+that condition for its own length and adds about that length to the
+settling, so an edge of 1 ns keeps the slowest settling (6.18 ns, section 5)
+inside 10 ns. That bound is an estimate and was not simulated. The RF ports
+carry no ESD protection, because any protection device would load the
+50-ohm line and change the match and the steps. ESD protection of rfin and
+rfout belongs to the integrator, and its capacitance must be counted with
+the port spirals (section 11).
+
 4. Operating conditions
 =======================
 
@@ -124,7 +150,7 @@ Input P1dB (stretch)                ≥ +5 dBm     +1.26 dBm   tt only          
 RMS phase error (stretch)           ≤ 5°         3.90°       6.02° ff_cold     extracted  sparams
 ==================================  ===========  ==========  ================  =========  =========
 
-The two stretch rows are missed (section 12). Further figures without a
+The two stretch rows are missed (section 13). Further figures without a
 limit are listed below.
 
 ==================================  ================  ==================  =========  =========
@@ -134,6 +160,40 @@ Insertion loss, 13.6 GHz            6.66 to 8.91 dB   10.92 dB ss_hot     extrac
 Settling, word 15 to 0              3.38 ns           6.18 ns ss_cold     extracted  switching
 Noise figure, best state, 85 °C     7.59 dB           8.09 dB ss_hot      extracted  noise
 ==================================  ================  ==================  =========  =========
+
+The settling in both directions and the input compression point were run
+once at each sign-off corner (``make corners-record``, which records its
+commands and figures in design/corners.txt, commit 0d65fa8, extracted
+cores). The settling was also run at the crossings of the specification's
+ranges (``make crossings``, design/crossings.txt, same commit), and the
+slowest of those is listed with them. The compression bench runs state 15,
+which ``make compression`` found the worst of the 16 states at tt on the
+earlier standard-card cores (section 7). The other states were not run at
+these corners.
+
+=======================  =================  =================  ==========
+Corner                   Settling, 0 to 15  Settling, 15 to 0  Input P1dB
+=======================  =================  =================  ==========
+tt                       3.38 ns            3.38 ns            +1.26 dBm
+ss_cold                  3.38 ns            6.18 ns            +2.67 dBm
+ss_hot                   1.91 ns            3.09 ns            +1.03 dBm
+ff_cold                  3.38 ns            2.35 ns            +1.48 dBm
+ff_passive_wcs crossing  5.59 ns            3.68 ns            not run
+=======================  =================  =================  ==========
+
+The slowest step from 0 to 15 takes 5.59 ns, at the crossing of fast
+switches with slow gate resistors (ff_passive_wcs), and the slowest step
+back from 15 to 0 takes 6.18 ns at ss_cold. Both lie inside the 10 ns that
+the specification allows for the step from 0 to 15. The settling time is
+resolved to one window of two carrier periods (0.147 ns). The circuit
+compresses first at ss_hot (+1.03 dBm) and last at ss_cold (+2.67 dBm).
+
+The mismatch row draws the PDK's mismatch libraries at tt: each transistor
+gets its own threshold, mobility, width and length offset, and each rhigh
+gate resistor and the cap_cmim bypass their own value. The libraries do not
+vary junction areas, the drawn wiring or the spirals, so the row's sigma
+covers none of those. The switch junctions are taken from the drawn
+diffusion and follow only the global corner.
 
 The worst insertion loss of the 16 states at 13.6 GHz is always that of
 state 0: 8.91 dB at tt, 9.48 dB at ss_cold, 10.92 dB at ss_hot and 7.79 dB
@@ -324,7 +384,62 @@ core_180   3801 µm²    394 fF       2.72° ff_cold
    core_180: series switches of ten, nine and ten units, shunt switches of
    nine units.
 
-11. Model
+11. Spirals
+===========
+
+The spirals are outside the IP. The integrator draws them, and every figure
+of this datasheet holds for the lumped spirals of the specification, a
+series inductance and resistance with a Q of 15 at 13.6 GHz and no
+capacitance. A drawn spiral has capacitance to the substrate at both ends,
+and the table below gives, for each spiral, the largest capacitance to vss
+that it may carry at each end (the same at both ends, and at the hot end
+alone for a spiral with one end on vss). Each value was searched with every
+other spiral ideal, on the extracted cores, to 2 % (``make
+spiral-tolerance``, design/spiral_tolerance.txt, on 6ee4714, a commit on
+0d65fa8 that was picked onto main as d333c8c, with the same netlists and
+decks). It holds at every
+corner for rms_phase_error, rms_amplitude_error and return_loss and at
+ss_hot for noise_figure. The function row was held through its stand-in,
+the worst state error at 13.6 GHz from the AC data, and the other rows were
+not taken. The limiting row is the first that reaches its limit as the
+capacitance grows.
+
+=====  ========  ========  ==========  =========  ==========  =============================
+Bit    Spiral    Nodes     L           Q          Largest C   Limiting row and corner
+                           (nH)        13.6 GHz   each end
+=====  ========  ========  ==========  =========  ==========  =============================
+22.5   xls       in-out    0.2142      15         47.7 fF     return_loss, ss_hot
+22.5   xlpa      in-sha    4.333       15         4.09 fF     rms_phase_error, ss_hot
+22.5   xlpb      out-shb   4.333       15         4.37 fF     rms_phase_error, ss_hot
+45     xls       in-out    0.303       15         78.8 fF     return_loss, ff_cold
+45     xlpa      in-sha    2.331       15         7.38 fF     rms_phase_error, ss_hot
+45     xlpb      out-shb   2.331       15         6.27 fF     rms_phase_error, ss_hot
+90     xlsa      in-mid    0.5217      15         27.9 fF     rms_phase_error, ss_hot
+90     xlsb      mid-out   0.5217      15         30.3 fF     rms_phase_error, ss_hot
+90     xlp       shm-vss   0.5872      15         37.2 fF     rms_phase_error, ff_cold
+90     xlfa      in-vss    0.9889      15         98.8 fF     rms_amplitude_error, ss_hot
+90     xlfb      out-vss   0.9889      15         110.1 fF    return_loss, ss_hot
+180    xlsa      in-m1     0.5964      15         25.8 fF     rms_phase_error, ss_hot
+180    xlsm      m1-m2     1.023       15         10.3 fF     rms_phase_error, ss_hot
+180    xlsb      m2-out    0.5964      15         19.1 fF     rms_phase_error, ss_hot
+180    xlp1      sh1-vss   0.6443      15         32.8 fF     rms_phase_error, ff_cold
+180    xlp2      sh2-vss   0.6443      15         35.2 fF     rms_phase_error, ff_cold
+180    xlfa      in-vss    1.646       15         66.7 fF     return_loss, ss_hot
+180    xlfb      out-vss   1.646       15         98.4 fF     rms_amplitude_error, ss_hot
+=====  ========  ========  ==========  =========  ==========  =============================
+
+These values are the integrator's requirement on each spiral. They hold for
+one spiral at a time, and capacitance on several spirals adds up, so a
+layout must keep every spiral well below its own value. The end spirals of
+the 22.5-degree bit are the tightest, at 4.1 and 4.4 fF (0.94 and 1.01 fF
+per nH of their 4.333 nH). A spiral of that inductance drawn on TopMetal2 holds
+far more than that, so those two spirals can't be built as drawn cells
+today (design notes, section 21). The series arms of the 90 and
+180-degree bits and the middle arm of the 180-degree bit (10.3 fF) come
+next. The spirals' own series resistance was held at the Q of 15, and no
+substrate loss was added to the end capacitance.
+
+12. Model
 =========
 
 The model is a Verilog-A switch (model/switch.va, module
@@ -392,7 +507,7 @@ function. The 16 states at tt are also written as Touchstone files by
 ``make touchstone`` (build/touchstone/state00.s2p to state15.s2p), from the
 transistor sparams bench on the extracted cores.
 
-12. Open items
+13. Open items
 ==============
 
 Two items are open, and they stand in signoff/pending with their reasons.
@@ -406,6 +521,12 @@ Both are stretch rows, which gate nothing.
   because the junctions of the RF units move the T bits' steps over the
   corners.
 
+The later work of the specification, a five-bit mode with an 11.25-degree
+bit and a 180-degree bit built from two cascaded 90-degree sections, is not
+built yet, and both stand in signoff/pending.
+
 Note that the spirals are lumped models with a Q of 15 outside the drawn
 cores. Their layout and its extraction are not part of this IP, and the
-yield holds them at their typical values.
+yield holds them at their typical values. The end spirals of the
+22.5-degree bit tolerate less capacitance than a drawn spiral of their
+inductance holds (section 11).

@@ -541,3 +541,108 @@ model and is stated in the datasheet.
   refused the patch ("must say in its first lines that it is a deliberate
   test bug") in .ci/run on 91f3a94. The header was put back from the
   previous version.
+
+21. Spiral end capacitance of the 22.5-degree bit
+=================================================
+
+The spiral-tolerance record (``make spiral-tolerance`` on 6ee4714, picked
+onto main as d333c8c, extracted cores) gives each spiral the largest
+capacitance to vss that it may carry at each end with every other spiral
+ideal. The end spirals of the 22.5-degree bit (xlpa and xlpb, 4.333 nH) may
+carry only 4.09 and 4.37 fF, 0.94 and 1.01 fF per nH, and rms_phase_error
+at ss_hot limits both. Every other spiral takes at least 2.7 fF per nH, and
+the spirals of the T bits take 10 to 111 fF per nH.
+
+The cause is the shunt arm's off state. The spiral is then in series with
+the capacitance at sha, about 6.3 fF of switch junction and off-capacitance
+and 4 fF of lead, where ω²LC is near 0.2. At ω²L = 3.16·10¹³ per farad the
+arm loads the port like C/(1 − ω²LC), so its 10.3 fF look like about 15 fF,
+and 4.1 fF more at sha bring that to about 26 fF. The end capacitance is
+magnified by the arm's nearness to series resonance. In the on state the
+switch shorts sha, and the capacitance there does little.
+
+A resize was estimated by hand and not simulated. L stays, because it sets
+the on-state branch at ωL = 370 Ω, and the shunt switch is narrowed so that
+its junction and off-capacitance plus the spiral's end capacitance keep
+today's node total. At about 0.40 fF/µm, absorbing 4.1 fF takes the switch
+from 16 to about 6 µm. Its on-resistance then rises from about 39 to about
+110 Ω at tt (scaled from 73 Ω at 8.6 µm, section 2), the on-state arm
+resistance from 64 to 135 Ω with the spiral's 24.7 Ω, and the arm's shunt
+conductance R/(R² + X²) from 4.5·10⁻⁴ to 8.7·10⁻⁴ S. That is about 0.1 dB
+more loss an arm, 0.18 dB in the bit's delay state, about 0.1 dB of RMS
+amplitude error against a margin of 0.20 dB at ss_hot, and about 0.2 dB of
+noise figure against a margin of 0.72 dB.
+
+Such a resize only absorbs what the bit tolerates today. A drawn 4.3 nH
+spiral holds tens of femtofarads to the substrate (Magic finds 131 fF on
+the kit's five-turn inductor2 cell), more than the whole node, so no switch
+width can absorb it. The 22.5-degree bit needs a shunt arm of another form
+before its spirals can be drawn, and until then the datasheet gives these
+two spirals as the IP's tightest requirement.
+
+22. Command benches that passed on a failed run
+===============================================
+
+The block bench and the model bench looked for errors in ngspice's standard
+output only. A failed alterparam is reported on standard error, ngspice
+still exits 0, and the run goes on with the old value, so the model and
+transistor decks could both have run 16 equal states and printed an
+agreement of 0. Every ngspice run of the package now goes through one
+helper (badsel/ngspice.py) that fails on a non-zero exit or on a line of
+trouble in either stream. The block bench checks that the gate sits at vdd
+in the on state and at 0 in the off state, and fails if the on and off
+admittances come out equal. The model bench fails if two states give the
+same S21 or if state 8 lies more than 45 degrees from 180, in the model
+and the transistor runs alike. The nominal figures did not move
+(``signoff sim signoff/badsel.toml model --corner tt`` on 8786925, picked
+onto main as b04013b: phase agreement 0.652384 degrees before and after).
+
+Each switch of the block bench runs in its own ngspice process, and every
+process of one mismatch sample had the same seed, so switches of like
+width drew the same sequence (core_180_g2, g4 and g5 all +0.5129 % in
+on-resistance in sample 1 of ``signoff sim design/records.toml parameters
+--corner tt --samples 3``). Under a mismatch section each switch now gets
+its own seed from the sample's seed, its core and its place, and the same
+sample gives −0.356, +0.318 and −0.262 %. Headers without mismatch keep the
+tool's seed, so a global draw stays the same in every process.
+
+23. Yield from the corner spread
+================================
+
+The yield record took the MOS spread as ss_hot against ff_cold and the
+rhigh spread as ss_cold against ss_hot, each as ±3σ. Those corners also
+differ by 125 C and 0.24 V, and the samples then ran at 1.20 V with no
+temperature, so the figure was neither a process yield nor labelled as a
+corner spread. The record now draws the global process from the PDK's
+statistical libraries (mos_tt_stat, res_typ_stat, cap_typ_stat) at tt,
+1.20 V and 27 C, 100 draws, and the per-switch mismatch from 30 seeded
+samples, and the model runs every pair of the two. A draw of the
+statistical libraries moves the RF card too, because its parameters read
+the same global terms as the standard card. Seed 1 moves the on-resistance
+by +0.62 % and the gate resistors by −4.6 %, seed 2 by −2.57 % and
+−11.2 % (``signoff sim design/records.toml process --corner tt --samples
+2``).
+
+24. Model fault as one slip
+===========================
+
+The control-bus fault of core_90 took a via and five schematic labels, two
+of them the inverter's drains, so it was no single slip, and the block
+figures that the model takes stayed unchanged by construction. It is
+replaced by one slip drawn alike in schematic and layout: the end unit of
+the shunt switch M3 is cut off both gate bars and its gate is strapped to
+vdd on the top plate of C1 (tests/faults/shunt_unit_on_vdd_90.patch).
+
+A first try strapped that unit's gate to vss. It passed DRC and LVS and
+moved the block figures, but the agreement went only from 0.652 to 0.653
+degrees at tt, because a grounded off unit looks almost like the model's
+floating-gate off unit, and one unit less of on-resistance changes little.
+With the gate on vdd the unit is on when the switch must be off, which the
+model can't represent. On a patched copy of 29f81c1 (picked onto main as
+97dd749), with ``signoff sim
+signoff/badsel.toml model --corner C``, the block bench finds 8 units on
+g3 (on-resistance 6.625 to 7.453 Ω and gate capacitance 128.2 to
+113.9 fF at tt), and the phase agreement reads 23.8 degrees at tt, 22.2 at
+ss_cold, 19.2 at ss_hot and 26.4 at ff_cold against 1.5. LVS matches on the
+patched core (``signoff run signoff/core_90.toml --only drc,lvs``), and the
+idle current at tt stays at 0.0373 µA.

@@ -127,7 +127,7 @@ targets below.
 | `make sweep`      | the model from 9.6 to 17.6 GHz at the four corners, design/sweep.csv and design/sweep_check.txt |
 | `make yield`      | a seeded Monte Carlo of RMS phase error on the model, design/yield.txt |
 
-Section 11 of the datasheet shows how a deck uses the model. `make sweep`
+Section 12 of the datasheet shows how a deck uses the model. `make sweep`
 and `make yield` are recorded runs, whose records name the commit that
 made them.
 
