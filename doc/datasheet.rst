@@ -309,41 +309,48 @@ it, so the upper part of the sweep is good to about 8 degrees only.
 9. Yield
 ========
 
-A Monte Carlo of 1000 samples on the model gives the RMS phase error over
-13.4 to 13.8 GHz (``make yield`` on commit a4af41b, whose circuit is that
-of b42f0c1, recorded in design/yield.txt, seed 20261223). Each switch
-figure is drawn from two spreads that the project measured. A global draw a
-sample moves every MOS figure, the bulk resistances among them, along the
-corner spread, with ss_hot and ff_cold taken as ±3σ, and a second global
-draw moves every gate resistor, with ss_cold (rhigh wcs) and ss_hot (bcs)
-taken as ±3σ. Each switch then gets its own mismatch draw, whose σ is that
-of 30 seeded mismatch samples of the block benches at tt. The spirals,
-their leads and the drawn wiring stay at their typical values, because the
-project has measured no spread for them. The spreads are listed below as
-shares of the typical figure, as medians over the switches.
+A Monte Carlo on the model gives the RMS phase error over 13.4 to 13.8 GHz
+at tt, 1.20 V and 27 C (``make yield`` on commit 3c17e71, recorded in
+design/yield.txt). The global process is drawn from the PDK's statistical
+libraries (mos_tt_stat, res_typ_stat and cap_typ_stat), one draw a seed and
+the same in every switch and core, and it moves the RF card as well as the
+standard card. Each switch also draws its own mismatch from the PDK's
+mismatch libraries with its own seed. The block benches simulated 100
+global draws and 30 mismatch samples, and the model was run for all 3000
+pairs, with the two deviations of each switch figure added. Each mismatch
+sample is therefore used 100 times. The spirals, their leads, the drawn
+wiring and the junction areas stay at their nominal values, because the
+PDK's libraries do not vary them. The spreads are listed below as sigma in
+shares of the nominal figure, medians over the switches.
 
-=======================  ============  ==============
-Figure                   Corner σ      Mismatch σ
-=======================  ============  ==============
-On-resistance            9.25 %        0.383 %
-Junction, off            4.09 %        0.182 %
-Junction, on             3.60 %        0.155 %
-Bulk resistance, off     0.75 %        0.324 %
-Gate capacitance, on     1.96 %        0.579 %
-Gate resistor            13.18 %       3.011 %
-=======================  ============  ==============
+=======================  ==============  ==============
+Figure                   Process σ       Mismatch σ
+=======================  ==============  ==============
+On-resistance            5.006 %         0.338 %
+Junction, off            2.452 %         0.195 %
+Junction, on             2.300 %         0.152 %
+Bulk resistance, off     0.472 %         0.328 %
+Gate capacitance, on     0.927 %         0.687 %
+Gate resistor            7.981 %         2.685 %
+=======================  ==============  ==============
 
 The results are listed below.
 
-==================  ==========
-Figure              Value
-==================  ==========
-Nominal sample      4.012°
-Mean                4.383°
-σ                   0.460°
-Worst sample        6.339°
-Yield against 8°    1000 of 1000 (100.0 %)
-==================  ==========
+==========================  ==================  ==================
+Figure                      Process alone       Process and
+                                                mismatch
+==========================  ==================  ==================
+Samples                     100                 3000
+Nominal                     4.012°              4.012°
+Mean                        4.655°              4.655°
+σ                           0.594°              0.591°
+Worst sample                6.229°              6.284°
+Within 8°                   100 of 100          3000 of 3000
+==========================  ==================  ==================
+
+The spread of the sign-off corners is wider than this process spread,
+because it adds temperature and supply, and it is covered by the rows
+themselves (section 5).
 
 10. Layout
 ==========

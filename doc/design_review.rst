@@ -415,3 +415,68 @@ put twenty ngspice processes on eight cores, every deck took about 780 s
 and the run took 128.5 CPU-minutes, where the single runs add up to about
 89. The function decks now run one after another inside their bench, and
 sign-off still runs the corners side by side.
+
+7. Findings on the figures and records
+======================================
+
+A review of the benches, the records and the datasheet on the RF-card
+cores found the gaps below. Each is kept with its fix and the run that now
+covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - D5
+     - The spirals carry no end capacitance, while a drawn spiral has
+       some at each end. 2 fF per nH at both ends of every spiral gave
+       10.2 degrees RMS and 9.2 dB of return loss on earlier cores.
+     - risks phase and match in the integrator's hands
+     - The datasheet gives each spiral's largest end capacitance as the
+       integrator's requirement (datasheet, section 11).
+     - ``make spiral-tolerance`` on 6ee4714 (design/spiral_tolerance.txt):
+       4.09 fF (0.94 fF per nH) for the tightest spiral, the 22.5-degree
+       bit's end spiral, limited by rms_phase_error at ss_hot. The cost of a
+       resize is in the design notes, section 21. Not met as a drawn
+       spiral, so a bit of another form is needed before the spirals are
+       drawn.
+   * - D7
+     - The yield's spread mixed 125 C and 0.24 V into its process sigma,
+       and its samples ran at 1.20 V with no temperature.
+     - mislabels a figure
+     - Global process from the PDK's statistical libraries at tt, 1.20 V
+       and 27 C, per-switch mismatch, and a record that says what it draws
+       and what stays nominal.
+     - ``make yield`` (design/yield.txt): 3000 of 3000 model samples at
+       most 8 degrees, worst 6.284 degrees.
+   * - D8
+     - The command benches scanned standard output only, so a failed
+       alterparam would have passed with 16 equal states, and every switch
+       of one mismatch sample drew the same sequence.
+     - a check that can pass without running
+     - One ngspice helper scans both streams, the block bench checks the
+       gate levels, the model bench checks that the states differ and that
+       state 8 lies near 180 degrees, and each switch gets its own seed
+       under mismatch.
+     - tests/test_ngspice.py feeds each reader a failed or garbled run,
+       and tests/test_yield.py the draws. The model bench at tt reads
+       0.652384 degrees before and after.
+   * - D9
+     - The core_90 fault was two coordinated edits that also shorted the
+       inverter and changed no figure that the model takes. One crossing
+       (ss_passive_bcs) equalled ss_hot. The slowest settling was not in
+       the datasheet.
+     - weak evidence
+     - The fault is one slip, the end unit of M3 with its gate on vdd,
+       drawn alike in schematic and layout. The passive crossing is taken
+       slow and cold. The datasheet gives the slowest settling both ways
+       and the compression point at every corner.
+     - The fault run of .ci/run (section 6). ``make crossings`` and ``make
+       corners-record`` on 0d65fa8: slowest 0 to 15 settling 5.59 ns at
+       ff_passive_wcs, slowest 15 to 0 6.18 ns at ss_cold, input P1dB
+       +1.03 dBm at ss_hot to +2.67 dBm at ss_cold.

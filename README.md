@@ -105,7 +105,10 @@ each bit alone) at every corner; their figures feed doc/error_budget.rst.
 `make crossings` and `make corners-record` (compression and settling in
 both directions at the four sign-off corners) are recorded runs outside
 CI, whose results are committed in design/ with the command and commit that
-made them.
+made them. `make spiral-tolerance` searches the largest end capacitance
+that each spiral may carry (design/spiral_tolerance.txt, about 40 minutes
+on three processes), which the datasheet gives as the integrator's
+requirement on the spirals.
 `make plots` runs the benches that the datasheet plots need and draws them
 into doc/plots (design/plots.py), and its sweep plot reads design/sweep.csv.
 Neither it nor the targets below runs in CI. Three scripts in design/ read
@@ -125,7 +128,7 @@ targets below.
 | `make model`      | the Verilog-A model (model/), compiled by OpenVAF into build/model |
 | `make cards`      | the model's switch cards and drawn wiring of each corner, build/model/CORNER.lib |
 | `make sweep`      | the model from 9.6 to 17.6 GHz at the four corners, design/sweep.csv and design/sweep_check.txt |
-| `make yield`      | a seeded Monte Carlo of RMS phase error on the model, design/yield.txt |
+| `make yield`      | a seeded Monte Carlo of RMS phase error on the model at tt, global process from the PDK's statistical libraries and per-switch mismatch, design/yield.txt |
 
 Section 12 of the datasheet shows how a deck uses the model. `make sweep`
 and `make yield` are recorded runs, whose records name the commit that
