@@ -383,24 +383,26 @@ unless a row says otherwise.
 =========================
 
 .ci/run must finish within 30 minutes on 8 cores and 120 CPU-minutes in
-all. The budget of each stage and what .ci/run on commit 9caa2d1 took in a
-clean clone with an empty HOME are listed below. The CPU time is the user
-and system time of .ci/run and its children (``/usr/bin/time -v``).
+all. The budget of each stage and what .ci/run on commits 9caa2d1 and
+5e1526d took in a clean clone with an empty HOME are listed below. The CPU
+time is the user and system time of .ci/run and its children
+(``/usr/bin/time -v``). On 5e1526d the first and last stages are the
+remainder of the wall time after the stages that .ci/run times itself.
 
-==============================  ===========  ===========
-Stage                           Budget       9caa2d1
-==============================  ===========  ===========
-install, netlists, layout,      1 min        6 s
+==============================  ===========  ===========  ===========
+Stage                           Budget       9caa2d1      5e1526d
+==============================  ===========  ===========  ===========
+install, netlists, layout,      1 min        6 s          about 5 s
 model
-make blocks (bits and switch    4 min        135 s
+make blocks (bits and switch    4 min        135 s        93 s
 benches, four corners)
-pytest                          1 min        3 s
-signoff/badsel.toml, spec       20 min       875 s
-signoff/badsel.toml, faults     2 min        32 s
-four core configurations        2 min        about 35 s
-whole run, wall                 30 min       18 min 4 s
-whole run, CPU                  120 min      81.0 min
-==============================  ===========  ===========
+pytest                          1 min        3 s          3 s
+signoff/badsel.toml, spec       20 min       875 s        943 s
+signoff/badsel.toml, faults     2 min        32 s         23 s
+four core configurations        2 min        about 35 s   about 25 s
+whole run, wall                 30 min       18 min 4 s   18 min 12 s
+whole run, CPU                  120 min      81.0 min     88.0 min
+==============================  ===========  ===========  ===========
 
 Sign-off starts the benches in the order of the rows of the locked limits,
 so the linearity bench (the last row, about 14 minutes on the RF card)
