@@ -23,7 +23,6 @@ import numpy as np
 
 from badsel import measure, ngspice
 from badsel.measure import MeasurementError
-from badsel.ngspice import TROUBLE, trouble  # noqa: F401
 from badsel.rawfile import RawFileError, read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent

@@ -25,8 +25,7 @@ import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from badsel import measure, switches  # noqa: E402
-from badsel.function import trouble  # noqa: E402
+from badsel import measure, ngspice, switches  # noqa: E402
 from badsel.measure import MeasurementError  # noqa: E402
 from badsel.ports import finished_run  # noqa: E402
 from badsel.touchstone import read_s2p  # noqa: E402
@@ -141,13 +140,7 @@ def rerun(source: pathlib.Path, folder: pathlib.Path, cells: str, post: str,
         (folder / "run.sp").write_text(deck)
     shutil.copy(source.parents[2] / "spice" / ".spiceinit", folder)
 
-    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
-    run = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, env=environment,
-                         capture_output=True, text=True)
-    (folder / "run.log").write_text(run.stdout + run.stderr)
-    found = trouble(run.stdout + run.stderr)
-    if run.returncode or found:
-        sys.exit(f"readings: ngspice failed in {folder}\n" + "\n".join(found[:20]))
+    ngspice.run("run", folder, dict(os.environ, SPICE_USERINIT_DIR=str(folder)))
 
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     run = subprocess.run(["bash", "-e", "-o", "pipefail", "-c", post], cwd=ROOT, env=environment,

@@ -7,7 +7,7 @@ import math
 import numpy as np
 import pytest
 
-from badsel import function
+from badsel import function, ngspice
 from badsel.measure import (
     GRAY,
     STATES,
@@ -165,11 +165,11 @@ def test_trouble_is_found_on_either_stream():
     clean = ("Note: No compatibility mode selected!\nCircuit: * function0\n"
              "Initial Transient Solution\nNo. of Data Rows : 3344\n"
              "binary raw file \"function0.raw\"\nNote: Simulation executed from .control section\n")
-    assert function.trouble(clean) == []
+    assert ngspice.trouble(clean) == []
     for message in ("frobnicate: no such command available in ngspice",
                     "Warning from checkvalid: vector zz is not available or has zero length.",
                     "Error during 'write': no writable vector found.",
                     "doAnalyses: TRAN:  Timestep too small; time = 1e-09",
                     "tran simulation(s) aborted",
                     "Warning: .option skipped"):
-        assert function.trouble(clean + message + "\n") == [message]
+        assert ngspice.trouble(clean + message + "\n") == [message]
