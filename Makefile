@@ -18,7 +18,7 @@ PYTHON   ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists layout model sparams blocks compression crossings corners-record spiral-tolerance \
+.PHONY: all setup netlists layout model sparams blocks compression crossings corners-record spiral-tolerance spiral-view \
         sweep yield \
         cards plots touchstone check test signoff clean
 
@@ -176,6 +176,25 @@ spiral-tolerance: netlists layout model
 	$(PYTHON) design/spiral_tolerance.py > build/spiral_tolerance.txt
 	@mv build/spiral_tolerance.txt design/spiral_tolerance.txt
 	@cat design/spiral_tolerance.txt
+
+# ============================================================================
+# Rows with the drawn view of every spiral, recorded once
+# ============================================================================
+
+# design/spiral_view.py reruns copies of these runs at each scale k
+VIEW_RUNS := $(foreach corner,$(CORNERS),sparams.$(corner) noise.$(corner))
+
+spiral-view: netlists layout model
+	@rm -rf build/spiralview; mkdir -p build/spiralview/base
+	@for run in $(VIEW_RUNS); do \
+	    bench=$${run%.*}; corner=$${run#*.}; \
+	    signoff sim signoff/badsel.toml $$bench --corner $$corner \
+	        --out build/spiralview/base/$$corner/badsel.sim.$$bench \
+	        > build/spiralview/base/$$run.log 2>&1 || { cat build/spiralview/base/$$run.log; exit 1; }; \
+	done
+	$(PYTHON) design/spiral_view.py > build/spiral_view.txt
+	@mv build/spiral_view.txt design/spiral_view.txt
+	@cat design/spiral_view.txt
 
 # ============================================================================
 # Model records: wide sweep and Monte Carlo yield, recorded once

@@ -75,11 +75,16 @@ def grounded(deck: str, bit: str, shared: bool) -> str:
     lines, added = [], []
     for line in deck[start:end].splitlines():
         words = line.split()
-        if words and (words[0] == "xcore" and shared or "spiral" in words) and "vss" in words:
+        core = words and words[0] == "xcore" and shared and "vss" in words
+        spiral = words and "spiral" in words and "vss" in words[1:3]
+        if core or spiral:
             node = "ground" if shared else f"foot_{words[0]}"
             if node not in added:
                 added.append(node)
-            line = " ".join(node if word == "vss" else word for word in words)
+            # a spiral's third pin is the substrate under it, which stays on vss
+            moved = range(len(words)) if core else (1, 2)
+            line = " ".join(node if word == "vss" and index in moved else word
+                            for index, word in enumerate(words))
         lines.append(line)
     if not added:
         sys.exit(f"bit_{bit} has no spiral to vss")

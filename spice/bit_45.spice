@@ -6,9 +6,11 @@
 xcore  in out sha shb bit vdd vss  core_45
 
 * pi arm and end spirals
-xls    in  out  spiral  l=0.303n
-xlpa   in  sha  spiral  l=2.331n
-xlpb   out shb  spiral  l=2.331n
+* Each spiral is the kit's octagonal cell with the least capacitance that
+* still reaches a Q of 15 by its own skin-depth estimate.
+xls    in   out  vss  spiral  w=11u s=2.1u d=38.24u nr=2      $ 0.3030 nH
+xlpa   in   sha  vss  spiral  w=5u s=2.1u d=46.55u nr=5       $ 2.3308 nH
+xlpb   out  shb  vss  spiral  w=5u s=2.1u d=46.55u nr=5       $ 2.3308 nH
 
 * spiral leads and wires to the next bit
 clin   in  vss  10.5f

@@ -1,0 +1,231 @@
+#!/usr/bin/env python3
+# ----------------------------------------------------------------------------
+# spiral_view.py   Rows with the drawn view of every spiral
+# ----------------------------------------------------------------------------
+"""Scale the drawn capacitance of the spirals and find k_max.
+
+    spiral_view.py
+
+Needs finished sparams and noise runs at the four corners under
+build/spiralview/base (`make spiral-view` makes them). Each trial copies a
+run, sets the scale k of the drawn view (and the substrate resistance) in
+its deck and reruns it with the bench's own post.
+"""
+
+from __future__ import annotations
+
+import concurrent.futures
+import pathlib
+import re
+import subprocess
+import sys
+import threading
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "design"))
+import readings  # noqa: E402
+from spiral_tolerance import limits, margin, printed_figures, state_error  # noqa: E402
+from badsel import switches  # noqa: E402
+from badsel.measure import MeasurementError  # noqa: E402
+from badsel.ports import finished_run  # noqa: E402
+
+BASE       = ROOT / "build" / "spiralview" / "base"
+OUT        = ROOT / "build" / "spiralview" / "runs"
+CORNERS    = ("tt", "ss_cold", "ss_hot", "ff_cold")
+SCALES     = (0.0, 0.25, 0.5, 0.75, 1.0)
+RESOLUTION = 0.01
+SUBSTRATE  = (0.0, 100.0, 300.0, 1000.0)
+BITS       = ("bit_22", "bit_45", "bit_90", "bit_180")
+WORKERS    = 3
+AGREEMENT  = 1e-5
+PARAMETER  = re.compile(r"^\.param spiral_k=\S+ spiral_rsub=\S+$", re.MULTILINE)
+
+
+# ============================================================================
+# Deck edits
+# ============================================================================
+
+def with_view(deck: str, scale: float, substrate_ohm: float = 0.0) -> str:
+    """The deck with every spiral at scale k and substrate resistance rsub."""
+    found = PARAMETER.findall(deck)
+    if len(found) != 1:
+        raise MeasurementError(f"the deck holds {len(found)} spiral view parameter lines, not 1")
+    return PARAMETER.sub(f".param spiral_k={scale:.6g} spiral_rsub={substrate_ohm:.6g}", deck)
+
+
+def with_bit_view(deck: str, bit: str, scale: float) -> str:
+    """The deck with the spirals of one bit at scale k and the rest at 0."""
+    lines, inside, placed = [], None, 0
+    for line in with_view(deck, 0.0).splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            inside = words[1]
+        elif words and words[0].lower().startswith(".ends"):
+            inside = None
+        elif inside == bit and len(words) > 4 and words[4] == "spiral":
+            if any(word.startswith("k=") for word in words):
+                raise MeasurementError(f"{bit} {words[0]} already sets its own k")
+            line = f"{line} k={scale:.6g}"
+            placed += 1
+        lines.append(line)
+    if not placed:
+        raise MeasurementError(f"the deck has no spiral in {bit}")
+    return "\n".join(lines) + "\n"
+
+
+# ============================================================================
+# Trials
+# ============================================================================
+
+class Trials:
+    def __init__(self):
+        self.keys = [(bench, corner) for corner in CORNERS for bench in ("sparams", "noise")]
+        self.sources = {key: finished_run(BASE / key[1], *key) for key in self.keys}
+        self.decks = {key: (folder / "run.sp").read_text() for key, folder in self.sources.items()}
+        self.cells = {key: (folder / "cells.spice").read_text() for key, folder in self.sources.items()}
+        self.posts = readings.posts()
+        self.bounds = limits()
+        self.counter = 0
+        self.lock = threading.Lock()
+
+    def run(self, key: tuple[str, str], deck: str, label: str) -> dict[str, float]:
+        bench, corner = key
+        with self.lock:
+            self.counter += 1
+            folder = OUT / f"{self.counter:04d}.{label}.{bench}.{corner}"
+        figures = readings.rerun(self.sources[key], folder, self.cells[key], self.posts[bench], deck)
+        if bench == "sparams":
+            figures["max_state_error_deg"] = state_error(folder)
+            figures.update({f"step_{bit}_deg": step for bit, step
+                            in zip(BITS, readings.bit_steps(folder))})
+        return figures
+
+    def sweep(self, edit, label: str, keys=None) -> dict[tuple[str, str], dict[str, float]]:
+        keys = keys or self.keys
+        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+            figures = pool.map(lambda key: self.run(key, edit(self.decks[key]), label), keys)
+            return dict(zip(keys, figures))
+
+    def reproduce(self) -> list[str]:
+        runs = self.sweep(lambda deck: deck, "unmodified")
+        for key, figures in runs.items():
+            printed = printed_figures(self.sources[key])
+            if not printed:
+                raise MeasurementError(f"{self.sources[key]}/post.log prints no figure")
+            for name, value in printed.items():
+                if abs(figures.get(name, np.nan) - value) > AGREEMENT * max(abs(value), 1e-12):
+                    raise MeasurementError(f"the unmodified copy of {self.sources[key]} gives "
+                                           f"{name} = {figures.get(name)}, the run {value}")
+        return [f"# {bench:<7} {corner:<7} reproduced" for bench, corner in self.keys]
+
+    def worst(self, runs) -> tuple[float, str, str]:
+        """Smallest relative margin of the judged rows, its row and corner."""
+        result = None
+        for (bench, corner), figures in runs.items():
+            value, row = margin(figures, self.bounds, bench)
+            if result is None or value < result[0]:
+                result = (value, row, corner)
+        if result is None:
+            raise MeasurementError("no row was judged")
+        return result
+
+
+# ============================================================================
+# Record
+# ============================================================================
+
+def row_line(label: str, runs) -> list[str]:
+    lines = []
+    for corner in CORNERS:
+        sparams, noise = runs[("sparams", corner)], runs[("noise", corner)]
+        lines.append(
+            f"{label:<10} {corner:<8} {sparams['rms_phase_error_deg']:8.3f} "
+            f"{sparams['rms_amplitude_error_db']:8.3f} {sparams['return_loss_db']:8.2f} "
+            f"{sparams['insertion_loss_max_db']:8.2f} {sparams['max_state_error_deg']:8.2f} "
+            f"{noise['noise_figure_db']:8.2f} "
+            + " ".join(f"{sparams[f'step_{bit}_deg']:8.2f}" for bit in BITS))
+    return lines
+
+
+HEADER = (f"{'case':<10} {'corner':<8} {'rms_ph':>8} {'rms_amp':>8} {'rl_db':>8} {'loss_db':>8} "
+          f"{'state_er':>8} {'nf_db':>8} " + " ".join(f"{bit:>8}" for bit in BITS))
+
+
+def main() -> int:
+    trials = Trials()
+    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT,
+                            capture_output=True, text=True, check=True).stdout.strip()
+    lines = [f"# Generated by make spiral-view on {commit}", "# python3 design/spiral_view.py"]
+    lines += [f"# signoff sim signoff/badsel.toml {bench} --corner {corner} "
+              f"--out build/spiralview/base/{corner}" for bench, corner in trials.keys]
+    lines += trials.reproduce()
+    lines += [
+        "# k scales the drawn capacitance of every spiral (substrate and between turns);",
+        "# k = 0 is the specification's spiral. Rows judged: rms_phase_error, rms_amplitude_error,",
+        "# return_loss and noise_figure (at the row's own 85 C) at every corner, and the function",
+        "# row through its stand-in, the worst state error at 13.6 GHz of the sparams run, held to",
+        "# 11.25 degrees. Settling, phase_sigma_180, supply current and model agreement are not taken.",
+        "# Steps are each bit's relative phase at 13.6 GHz (states 1, 2, 4 and 8). The drawn view's series resistance",
+        "# follows TopMetal2's temperature coefficient; the substrate is lossless unless rsub is set.",
+        "",
+        "## Every spiral at scale k",
+        "",
+        HEADER,
+    ]
+
+    passing, failing, margins = None, None, {}
+    for scale in SCALES:
+        runs = trials.sweep(lambda deck: with_view(deck, scale), f"k{scale:g}")
+        lines += row_line(f"k={scale:g}", runs)
+        margins[scale] = trials.worst(runs)
+        if margins[scale][0] >= 0 and failing is None:
+            passing = scale
+        elif failing is None:
+            failing = scale
+
+    # bisect between the last passing and the first failing scale
+    if passing is None:
+        raise MeasurementError("the rows fail at k = 0, so the signed-off bits do not hold")
+    if failing is not None:
+        low, high = passing, failing
+        while high - low > RESOLUTION:
+            middle = (low + high) / 2
+            runs = trials.sweep(lambda deck: with_view(deck, middle), f"k{middle:.4g}")
+            margins[middle] = trials.worst(runs)
+            if margins[middle][0] >= 0:
+                low = middle
+            else:
+                high = middle
+        k_max, limiting = low, margins[high]
+    else:
+        k_max, limiting = SCALES[-1], margins[SCALES[-1]]
+
+    lines += ["", "## Closest row at each scale", ""]
+    lines += [f"k={scale:<8.4g} margin {100 * value:7.2f} %  {row:<20} {corner}"
+              for scale, (value, row, corner) in sorted(margins.items())]
+    lines += ["", f"k_max = {k_max:.3f}" + ("" if failing is None else
+              f" (first failing k {k_max + RESOLUTION:.3f} or less: {limiting[1]} at {limiting[2]})")]
+
+    lines += ["", "## One bit at k = 1, the rest at k = 0", "", HEADER]
+    for bit in BITS:
+        runs = trials.sweep(lambda deck: with_bit_view(deck, bit, 1.0), f"{bit}")
+        lines += row_line(bit, runs)
+        value, row, corner = trials.worst(runs)
+        lines.append(f"{bit} closest row {row} at {corner}, margin {100 * value:.2f} %")
+
+    lines += ["", "## Substrate resistance in series with every spiral capacitor, k = 1", "",
+              HEADER]
+    for ohms in SUBSTRATE:
+        runs = trials.sweep(lambda deck: with_view(deck, 1.0, ohms), f"rsub{ohms:g}")
+        lines += row_line(f"rsub={ohms:g}", runs)
+
+    print("\n".join(lines))
+    print(f"# {trials.counter} ngspice reruns")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
