@@ -166,6 +166,15 @@ def shade_band(axes):
     axes.axvspan(*BAND_GHZ, color="0.9", zorder=0)
 
 
+def continuous_error(ghz, error):
+    """Phase error of each state unwrapped along frequency, shifted by whole
+    turns so that its value at 13.6 GHz lies in (-180, 180]."""
+    centre = measure.centre_index(np.asarray(ghz) * 1e9)
+    unwrapped = np.unwrap(error, period=360, axis=1)
+    at_centre = unwrapped[:, [centre]]
+    return unwrapped - (at_centre - measure.wrap_180(at_centre))
+
+
 # ============================================================================
 # Plots
 # ============================================================================
@@ -289,9 +298,11 @@ def compression(out):
 def sweep(out, path=None):
     corners = read_sweep(path or SWEEP)
     figure, (states, rms) = plt.subplots(1, 2, figsize=SIZE_IN, layout="constrained", sharex=True)
+    # Traces are unwrapped, because an error passing 180 degrees would
+    # otherwise jump a full turn
     ghz, error = corners["tt"]
-    for state in range(measure.STATES):
-        states.plot(ghz, error[state], color=COLOURS(state))
+    for state, trace in enumerate(continuous_error(ghz, error)):
+        states.plot(ghz, trace, color=COLOURS(state))
     for corner, (ghz, error) in corners.items():
         rms.plot(ghz, np.sqrt(np.mean(error**2, axis=0)), label=corner)
     states.set(xlabel="frequency (GHz)", ylabel="phase error (deg)", title="16 states, tt")

@@ -5,6 +5,7 @@
 import importlib.util
 import pathlib
 
+import numpy as np
 import pytest
 
 ROOT  = pathlib.Path(__file__).resolve().parent.parent
@@ -57,6 +58,66 @@ def test_sweep_with_a_bad_number_fails(tmp_path):
 
     with pytest.raises(plots.PlotError, match="line 29 is not numeric"):
         plots.sweep(tmp_path, damaged)
+
+
+SMALL_GHZ = np.array([9.6, 11.6, 13.4, 13.6, 13.8, 15.6, 17.6])
+
+
+def ramp_deg(ghz, start=60.0, slope=25.0):
+    return start + slope * (np.asarray(ghz) - 9.6)
+
+
+def test_error_through_180_is_unwrapped():
+    error = np.zeros((16, SMALL_GHZ.size))
+    error[7] = plots.measure.wrap_180(ramp_deg(SMALL_GHZ))
+    error[9] = plots.measure.wrap_180(-ramp_deg(SMALL_GHZ))
+
+    traces = plots.continuous_error(SMALL_GHZ, error)
+
+    assert traces[7] == pytest.approx(ramp_deg(SMALL_GHZ))
+    assert traces[9] == pytest.approx(-ramp_deg(SMALL_GHZ))
+    assert traces[0] == pytest.approx(np.zeros(SMALL_GHZ.size))
+
+
+def test_unwrapped_error_stays_within_a_half_turn_at_13p6_ghz():
+    error = np.zeros((16, SMALL_GHZ.size))
+    error[4] = plots.measure.wrap_180(ramp_deg(SMALL_GHZ, start=260.0))
+    error[5] = ramp_deg(SMALL_GHZ, start=-460.0)
+
+    traces = plots.continuous_error(SMALL_GHZ, error)
+
+    assert traces[4] == pytest.approx(ramp_deg(SMALL_GHZ, start=-100.0))
+    assert traces[5] == pytest.approx(ramp_deg(SMALL_GHZ, start=-100.0))
+
+
+def test_error_without_13p6_ghz_fails():
+    with pytest.raises(plots.measure.MeasurementError, match="13.6 GHz"):
+        plots.continuous_error(SMALL_GHZ[SMALL_GHZ != 13.6], np.zeros((16, 6)))
+
+
+def test_state_through_180_is_drawn_without_a_jump(tmp_path, monkeypatch):
+    lines = []
+    for line in (CASES / "sweep_small.csv").read_text().splitlines():
+        fields = line.split(",")
+        if fields[:2] == ["tt", "7"]:
+            fields[4] = f"{float(plots.measure.wrap_180(ramp_deg(float(fields[2])))):.4f}"
+        lines.append(",".join(fields))
+    crossing = tmp_path / "sweep.csv"
+    crossing.write_text("\n".join(lines) + "\n")
+
+    drawn = []
+    original = plots.save
+
+    def keep_state_7(figure, name, out):
+        drawn.append(figure.axes[0].lines[7].get_ydata())
+        return original(figure, name, out)
+
+    monkeypatch.setattr(plots, "save", keep_state_7)
+    plots.sweep(tmp_path, crossing)
+
+    trace, = drawn
+    assert trace == pytest.approx(ramp_deg(SMALL_GHZ), abs=1e-3)
+    assert np.abs(np.diff(trace)).max() < 60
 
 
 # ============================================================================
