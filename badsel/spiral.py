@@ -46,8 +46,10 @@ TM2_SHEET     = 0.011           # ohm per square
 TM2_THICK     = 3.0             # um
 TM2_TC1       = 3.8e-3          # per K
 
-# Fraction of the edge term kept by an edge that faces the next turn
-SHIELD        = 0.30
+# Fraction of the edge term kept by an edge that faces the next turn. Magic
+# on the kit's cell keeps 0.085 on the straight sides and all of it on the
+# diagonal ones; 0.534 fits both together (spiral cell record).
+SHIELD        = 0.534
 
 # the cell's two straight leads
 LEAD_LENGTH   = 30.0            # um each
@@ -94,7 +96,13 @@ class Geometry:
 
     @property
     def crossings(self) -> int:
+        """Turn-to-turn crossings over the underpass."""
         return self.turns - 1
+
+    @property
+    def underpasses(self) -> int:
+        """TopMetal1 bridges, those of the leads included."""
+        return 2 * self.turns - 1 if self.turns > 1 else 0
 
     # inductance and loss ----------------------------------------------------
 
@@ -128,13 +136,13 @@ class Geometry:
         winding = (w * self.length * TM2_AREA
                    + (free + SHIELD * self.facing) * TM2_EDGE)
         leads = 2 * LEAD_LENGTH * (w * TM2_AREA + 2 * TM2_EDGE)
-        return winding + leads + self.crossings * self.underpass_substrate
+        return winding + leads + self.underpasses * self.underpass_substrate
 
     @property
     def underpass_substrate(self) -> float:
         """TopMetal1 bridge of one crossing to the substrate, F."""
         w, s = self.width, self.spacing
-        span = 3 * w + 2 * s
+        span = 4 * w + 2 * s
         return w * span * TM1_AREA + 2 * (w + span) * TM1_EDGE
 
     @property

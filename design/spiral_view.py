@@ -28,7 +28,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
 import readings  # noqa: E402
 from spiral_tolerance import limits, margin, printed_figures, state_error  # noqa: E402
-from badsel import switches  # noqa: E402
+from badsel import spiral, switches  # noqa: E402
 from badsel.measure import MeasurementError  # noqa: E402
 from badsel.ports import finished_run  # noqa: E402
 
@@ -74,6 +74,67 @@ def with_bit_view(deck: str, bit: str, scale: float) -> str:
     if not placed:
         raise MeasurementError(f"the deck has no spiral in {bit}")
     return "\n".join(lines) + "\n"
+
+
+# Shunt capacitance that each section node needs in the delay state, from the
+# ideal matched values at 13.6 GHz (234 fF times B_N)
+NEEDED = {
+    ("bit_22", "in"): 46.5e-15, ("bit_22", "out"): 46.5e-15,
+    ("bit_45", "in"): 97.0e-15, ("bit_45", "out"): 97.0e-15,
+    ("bit_90", "mid"): 234e-15,
+    ("bit_180", "m1"): 234e-15, ("bit_180", "m2"): 234e-15,
+}
+
+
+# ============================================================================
+# Entry test
+# ============================================================================
+
+def geometries(deck: str) -> list[tuple[str, str, tuple[str, str], spiral.Geometry]]:
+    """Every spiral of a bit with its nodes and geometry."""
+    found, inside = [], None
+    for line in switches.joined_lines(deck):
+        words = line.split()
+        if words[0].lower() == ".subckt":
+            inside = words[1] if words[1].startswith("bit_") else None
+        elif words[0].lower().startswith(".ends"):
+            inside = None
+        elif inside and len(words) > 4 and words[4] == "spiral":
+            values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+            try:
+                geometry = spiral.Geometry(switches.spice_number(values["w"]) * 1e6,
+                                           switches.spice_number(values["s"]) * 1e6,
+                                           switches.spice_number(values["d"]) * 1e6,
+                                           int(values["nr"]))
+            except (KeyError, ValueError) as error:
+                raise MeasurementError(f"{inside} {words[0]}: no geometry in '{line}'") from error
+            found.append((inside, words[0], (words[1], words[2]), geometry))
+    if not found:
+        raise MeasurementError("the deck holds no spiral inside a bit")
+    return found
+
+
+def entry_test(deck: str) -> list[str]:
+    """Drawn spiral capacitance on each node at k = 1 against the section's need.
+
+    A spiral's end holds half its substrate capacitance when both ends are
+    signal nodes and a third when its far end is on vss, and the capacitance
+    between turns is counted once at each end.
+    """
+    held: dict[tuple[str, str], float] = {}
+    for bit, _, nodes, geometry in geometries(deck):
+        share = 1 / 3 if "vss" in nodes else 1 / 2
+        for node in nodes:
+            if node != "vss":
+                held[(bit, node)] = (held.get((bit, node), 0.0) + share * geometry.substrate
+                                     + geometry.between_turns)
+    lines = [f"{'bit':<8} {'node':<5} {'spirals_ff':>10} {'needed_ff':>10}  result"]
+    for (bit, node), farads in held.items():
+        need = NEEDED.get((bit, node))
+        verdict = "no section need" if need is None else ("passes" if farads < need else "fails")
+        need_text = "" if need is None else f"{need * 1e15:10.1f}"
+        lines.append(f"{bit:<8} {node:<5} {farads * 1e15:10.1f} {need_text:>10}  {verdict}")
+    return lines
 
 
 # ============================================================================
@@ -170,6 +231,10 @@ def main() -> int:
         "# 11.25 degrees. Settling, phase_sigma_180, supply current and model agreement are not taken.",
         "# Steps are each bit's relative phase at 13.6 GHz (states 1, 2, 4 and 8). The drawn view's series resistance",
         "# follows TopMetal2's temperature coefficient; the substrate is lossless unless rsub is set.",
+        "",
+        "## Entry test at k = 1",
+        "",
+        *entry_test(trials.decks[("sparams", "tt")]),
         "",
         "## Every spiral at scale k",
         "",

@@ -9,13 +9,13 @@ xcore  in out m1 m2 sh1 sh2 bit vdd vss  core_180
 * still reaches a Q of 15 by its own skin-depth estimate.
 * Two T sections share the middle arm. Each shunt spiral runs from its
 * switch's source to vss and resonates the merged node when the switch is on.
-xlsa   in   m1   vss  spiral  w=8u s=2.1u d=32.21u nr=3       $ 0.5965 nH
+xlsa   in   m1   vss  spiral  w=8u s=2.1u d=72.54u nr=2       $ 0.5965 nH
 xlsm   m1   m2   vss  spiral  w=6u s=2.1u d=57.50u nr=3       $ 1.0231 nH
-xlsb   m2   out  vss  spiral  w=8u s=2.1u d=32.21u nr=3       $ 0.5965 nH
-xlp1   sh1  vss  vss  spiral  w=8u s=2.1u d=35.28u nr=3       $ 0.6443 nH
-xlp2   sh2  vss  vss  spiral  w=8u s=2.1u d=35.28u nr=3       $ 0.6443 nH
-xlfa   in   vss  vss  spiral  w=5u s=2.1u d=52.36u nr=4       $ 1.6460 nH
-xlfb   out  vss  vss  spiral  w=5u s=2.1u d=52.36u nr=4       $ 1.6460 nH
+xlsb   m2   out  vss  spiral  w=8u s=2.1u d=72.54u nr=2       $ 0.5965 nH
+xlp1   sh1  vss  vss  spiral  w=8u s=2.1u d=77.68u nr=2       $ 0.6443 nH
+xlp2   sh2  vss  vss  spiral  w=8u s=2.1u d=77.68u nr=2       $ 0.6443 nH
+xlfa   in   vss  vss  spiral  w=5u s=2.1u d=87.49u nr=3       $ 1.6460 nH
+xlfb   out  vss  vss  spiral  w=5u s=2.1u d=87.49u nr=3       $ 1.6460 nH
 
 * spiral leads and wires to the next bit
 clin   in  vss  10.5f

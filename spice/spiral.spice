@@ -19,10 +19,10 @@
 .param rsp={2*3.14159265*13.6e9*lsp/15}
 
 * substrate: winding, shielded facing edges, leads, underpasses
-.param span={3*wu + 2*su}
-.param csub={k*(wu*len*3.233e-18 + (2*len - face + 0.30*face)*31.175e-18
+.param span={4*wu + 2*su}
+.param csub={k*(wu*len*3.233e-18 + (2*len - face + 0.534*face)*31.175e-18
 +           + 60*(wu*3.233e-18 + 2*31.175e-18)
-+           + (nr-1)*(wu*span*5.649e-18 + 2*(wu+span)*37.383e-18))}
++           + (nr > 1 ? 2*nr-1 : 0)*(wu*span*5.649e-18 + 2*(wu+span)*37.383e-18))}
 
 * between turns, 1/n^2 of the sidewall sum, and the crossing overlaps
 .param ctt={k*(227.323e-18/(su+1.893)*face/2/(nr*nr) + (nr-1)*2*wu*wu*12.965e-18)}

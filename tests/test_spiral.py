@@ -132,3 +132,13 @@ print i(va) i(vc)
     # the 1 mohm substrate resistors of the subcircuit are left out of the equations
     assert values["i(va)"] == pytest.approx(y[0, 0], rel=1e-3)
     assert values["i(vc)"] == pytest.approx(y[1, 0], rel=1e-3)
+
+
+# Magic on the kit's inductor2 cell (spiral cell record, table 1): the whole
+# net, winding, leads and underpasses, at w, drawn d and turns
+@pytest.mark.parametrize("width, inner, turns, magic_ff", [
+    (5, 60.00, 1, 19.875), (5, 60.00, 2, 39.574), (5, 84.76, 3, 76.289),
+    (5, 84.76, 5, 131.847), (10, 91.80, 2, 76.288), (10, 150.12, 3, 163.716),
+])
+def test_substrate_capacitance_near_magic_on_the_kit_cell(width, inner, turns, magic_ff):
+    assert Geometry(width, 2.1, inner, turns).substrate == pytest.approx(magic_ff * 1e-15, rel=0.15)
