@@ -281,10 +281,10 @@ def main() -> int:
         value, row, corner = trials.worst(runs)
         lines.append(f"{bit} closest row {row} at {corner}, margin {100 * value:.2f} %")
 
-    lines += ["", "## Substrate resistance in series with every spiral capacitor, k = 1", "",
-              HEADER]
+    lines += ["", f"## Substrate resistance in series with every spiral capacitor, k = {k_max:.3f}",
+              "", HEADER]
     for ohms in SUBSTRATE:
-        runs = trials.sweep(lambda deck: with_view(deck, 1.0, ohms), f"rsub{ohms:g}")
+        runs = trials.sweep(lambda deck: with_view(deck, k_max, ohms), f"rsub{ohms:g}")
         lines += row_line(f"rsub={ohms:g}", runs)
 
     print("\n".join(lines))
