@@ -239,9 +239,50 @@ def spice_line(name: str, nodes: tuple[str, str], geometry: Geometry) -> str:
             f"s={geometry.spacing:g}u d={geometry.inner:.2f}u nr={geometry.turns}")
 
 
+def netlist_spirals(text: str) -> list[tuple[str, str, tuple[str, str], Geometry]]:
+    """Every spiral instance of a bit netlist with its nodes and geometry."""
+    found, inside = [], None
+    for line in text.splitlines():
+        words = line.split("$")[0].split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            inside = words[1]
+        elif words[0].lower().startswith(".ends"):
+            inside = None
+        elif inside and len(words) > 4 and words[4] == "spiral":
+            values = dict(word.split("=", 1) for word in words[5:] if "=" in word)
+            try:
+                geometry = Geometry(*(float(values[key].rstrip("u")) for key in ("w", "s", "d")),
+                                    int(values["nr"]))
+            except (KeyError, ValueError) as error:
+                raise SpiralError(f"{inside} {words[0]}: no geometry in '{line.strip()}'") from error
+            found.append((inside, words[0], (words[1], words[2]), geometry))
+    return found
+
+
+def table(paths: list[str]) -> list[str]:
+    lines = [f"{'bit':<8} {'spiral':<6} {'nodes':<8} {'w_um':>5} {'s_um':>5} {'d_um':>7} {'turns':>5} "
+             f"{'outer_um':>8} {'l_nh':>7} {'leff_nh':>7} {'q_own':>6} {'c_sub_ff':>8} {'c_turn_ff':>9}"]
+    for path in paths:
+        with open(path) as netlist:
+            for bit, name, nodes, geometry in netlist_spirals(netlist.read()):
+                inductance, _ = effective(geometry)
+                lines.append(
+                    f"{bit:<8} {name:<6} {'-'.join(nodes):<8} {geometry.width:5g} {geometry.spacing:5g} "
+                    f"{geometry.inner:7.2f} {geometry.turns:5d} {geometry.outer:8.1f} "
+                    f"{geometry.inductance * 1e9:7.4f} {inductance * 1e9:7.4f} {geometry.own_q:6.1f} "
+                    f"{geometry.substrate * 1e15:8.1f} {geometry.between_turns * 1e15:9.2f}")
+    return lines
+
+
 def main(argv: list[str]) -> int:
+    if len(argv) > 2 and argv[1] == "table":
+        print("\n".join(table(argv[2:])))
+        return 0
     if len(argv) != 5:
-        print("usage: python3 -m badsel.spiral NH WIDTH SPACING TURNS", file=sys.stderr)
+        print("usage: python3 -m badsel.spiral NH WIDTH SPACING TURNS\n"
+              "       python3 -m badsel.spiral table NETLIST...", file=sys.stderr)
         return 2
     henry, width, spacing, turns = float(argv[1]) * 1e-9, float(argv[2]), float(argv[3]), int(argv[4])
     geometry = Geometry(width, spacing, round(inner_for(henry, width, spacing, turns), 2), turns)

@@ -142,3 +142,25 @@ print i(va) i(vc)
 ])
 def test_substrate_capacitance_near_magic_on_the_kit_cell(width, inner, turns, magic_ff):
     assert Geometry(width, 2.1, inner, turns).substrate == pytest.approx(magic_ff * 1e-15, rel=0.15)
+
+
+NETLIST = """.subckt bit_90 in out bit vdd vss
+xcore  in out mid shm bit vdd vss  core_90
+xlsa   in   mid  vss  spiral  w=8u s=2.1u d=64.32u nr=2       $ 0.5217 nH
+xlp    shm  vss  vss  spiral  w=8u s=2.1u d=71.53u nr=2
+.ends bit_90
+"""
+
+
+def test_netlist_spirals_read_nodes_and_geometry():
+    found = spiral.netlist_spirals(NETLIST)
+    assert [(bit, name, nodes) for bit, name, nodes, _ in found] == [
+        ("bit_90", "xlsa", ("in", "mid")), ("bit_90", "xlp", ("shm", "vss"))]
+    assert found[0][3].inductance == pytest.approx(0.5217e-9, rel=1e-3)
+
+
+def test_netlist_spiral_without_geometry_fails():
+    with pytest.raises(SpiralError):
+        spiral.netlist_spirals(NETLIST.replace("d=71.53u ", ""))
+    with pytest.raises(SpiralError):
+        spiral.netlist_spirals(NETLIST.replace("nr=2\n", "nr=two\n"))
