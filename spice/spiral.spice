@@ -5,7 +5,7 @@
 * k = 0 is the specification's spiral, k = 1 the drawn estimate
 .param spiral_k=0 spiral_rsub=0
 
-.subckt spiral a b vss w=10u s=2.1u d=60u nr=2 k={spiral_k} rsub={spiral_rsub}
+.subckt spiral a b vss w=10u s=2.1u d=60u nr=2 lscale=1 k={spiral_k} rsub={spiral_rsub}
 
 * outline in micrometres
 .param wu={w*1e6} su={s*1e6} du={d*1e6}
@@ -15,7 +15,8 @@
 .param face={8*0.41421356*(2*(nr-1)*(du+2*wu+su) + 2*(wu+su)*(nr-1)*(nr-2))}
 
 * current-sheet inductance, octagon
-.param lsp={4e-7*3.14159265*nr*nr*(du+dout)/2*1e-6*1.07/2*(ln(2.29/fill) + 0.19*fill*fill)}
+* lscale scales L and with it the series resistance, so Q holds
+.param lsp={lscale*4e-7*3.14159265*nr*nr*(du+dout)/2*1e-6*1.07/2*(ln(2.29/fill) + 0.19*fill*fill)}
 .param rsp={2*3.14159265*13.6e9*lsp/15}
 
 * substrate: winding, shielded facing edges, leads, underpasses
