@@ -184,7 +184,7 @@ drift: netlists layout
 	@cat design/drift.txt
 
 # ============================================================================
-# End capacitance each spiral may carry, recorded once
+# End capacitance and inductance range of each spiral, recorded once
 # ============================================================================
 
 # design/spiral_tolerance.py reruns copies of these runs, three at a time

@@ -1,16 +1,17 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# spiral_tolerance.py   Largest end capacitance each spiral may carry
+# spiral_tolerance.py   End capacitance and inductance range of each spiral
 # ----------------------------------------------------------------------------
-"""Bisect the end capacitance of one spiral at a time on the drawn cores.
+"""Bisect the end capacitance and the inductance scale of one spiral at a time.
 
-    spiral_tolerance.py
+    spiral_tolerance.py [--only BIT INSTANCE]
 
 Needs finished runs of `signoff sim signoff/badsel.toml sparams --corner C
 --out build/spiral/base/C/badsel.sim.sparams` at the four corners and of the
 noise bench at ss_hot (`make spiral-tolerance` makes them). Each trial copies
-a run folder, adds the capacitors to the deck and reruns it as the readings
-script does, and the bench's own post gives the figures.
+a run folder, adds the capacitors to the deck or sets the spiral's lscale,
+and reruns it as the readings script does, and the bench's own post gives the
+figures. --only searches one spiral and prints its row alone.
 """
 
 from __future__ import annotations
@@ -24,6 +25,7 @@ import subprocess
 import sys
 import threading
 import tomllib
+from typing import Callable
 
 import numpy as np
 
@@ -34,6 +36,7 @@ import readings  # noqa: E402
 from badsel import measure, switches  # noqa: E402
 from badsel.measure import MeasurementError  # noqa: E402
 from badsel.ports import finished_run  # noqa: E402
+from badsel.spiral import Geometry  # noqa: E402
 from badsel.touchstone import read_s2p  # noqa: E402
 
 BASE         = ROOT / "build" / "spiral" / "base"
@@ -45,7 +48,11 @@ WORKERS      = 3
 TOLERANCE    = 0.02
 FIRST        = 4.0          # fF per nH
 CEILING      = 2000.0       # fF per nH
+FIRST_STEP   = 0.02         # lscale away from 1
+SHORTEST     = 0.9          # lscale 0.1
+LONGEST      = 3.0          # lscale 4
 AGREEMENT    = 1e-5
+GEOMETRY     = ("w", "s", "d", "nr")
 
 # rows judged here: (row of the limits file, bench, figure of the post)
 ROWS = (
@@ -60,16 +67,31 @@ ROWS = (
 TAKEN = (
     "Rows taken: rms_phase_error, rms_amplitude_error and return_loss at tt, ss_cold, ss_hot",
     "and ff_cold, and noise_figure at ss_hot alone (its worst corner). The noise of the other",
-    "corners is not taken. The noise bench runs once a spiral, at its largest passing value,",
+    "corners is not taken. The noise bench runs once a search, at its last passing value,",
     "and the search is repeated with it in every trial should it fail there. The row function",
     "is not simulated. Its stand-in is the worst state error at 13.6 GHz of the sparams run,",
     "held to the same 11.25 degrees. Settling, phase_sigma_180, supply current, model agreement",
     "and the stretch rows are not taken.",
 )
 
+SCALED = (
+    "lscale scales one spiral's inductance and series resistance together, so its Q holds,",
+    "with no capacitance added and every spiral at k = 0. lscale_low and lscale_high are the",
+    "last passing values below and above 1, each within 2 % of its distance from 1 of a failing",
+    f"one. The search stops at lscale {1 - SHORTEST:g} and {1 + LONGEST:g}, and a value held there is marked in how.",
+)
+
+COMMENT   = re.compile(r"(\s\$|;)")
+PARAMETER = re.compile(r"(\w+)\s*=\s*(\{[^{}]*\}|[^\s{}]+)")
+OF_LSP    = re.compile(r"(\s+|[0-9]+\.?[0-9]*(e[-+]?[0-9]+)?|\.[0-9]+(e[-+]?[0-9]+)?|lsp|[-+*/()])+")
+
 
 class ToleranceError(RuntimeError):
     """A search that cannot give a threshold."""
+
+
+class Unbounded(ToleranceError):
+    """Rows that still hold at the ceiling of a search."""
 
 
 # ============================================================================
@@ -81,77 +103,188 @@ class Spiral:
     bit: str
     instance: str
     nodes: tuple[str, str]
-    henry: float
+    geometry: Geometry
 
     @property
     def ends(self) -> tuple[str, ...]:
         return tuple(node for node in self.nodes if node != "vss")
 
     @property
+    def henry(self) -> float:
+        return self.geometry.inductance
+
+    @property
     def nanohenry(self) -> float:
         return self.henry * 1e9
+
+
+def split_comment(line: str) -> tuple[str, str]:
+    """The line's code and its inline comment ($ or ;)."""
+    found = COMMENT.search(line)
+    return (line, "") if found is None else (line[:found.start()], line[found.start():])
+
+
+def parsed_spiral(bit: str, words: list[str]) -> Spiral:
+    """One instance line 'X A B SUBSTRATE spiral w= s= d= nr='."""
+    line = " ".join(words)
+    if len(words) < 5 or words[4].lower() != "spiral" or any("=" in word for word in words[:5]):
+        raise MeasurementError(f"{bit}: '{line}' is not X A B SUBSTRATE spiral w= s= d= nr=")
+    values = {}
+    for word in words[5:]:
+        key, equals, value = word.partition("=")
+        if not equals or key.lower() not in GEOMETRY or key.lower() in values:
+            raise MeasurementError(f"{bit} {words[0]}: '{word}' is not one of w, s, d and nr")
+        values[key.lower()] = value
+    if len(values) != len(GEOMETRY):
+        missing = ", ".join(key for key in GEOMETRY if key not in values)
+        raise MeasurementError(f"{bit} {words[0]}: no {missing} in '{line}'")
+    try:
+        width, spacing, inner = (round(switches.spice_number(values[key]) * 1e6, 9)
+                                 for key in ("w", "s", "d"))
+        turns = switches.spice_number(values["nr"])
+        geometry = Geometry(width, spacing, inner, int(turns) if turns == int(turns) else turns)
+    except (MeasurementError, ValueError) as error:
+        raise MeasurementError(f"{bit} {words[0]}: {error}") from None
+    return Spiral(bit, words[0], (words[1], words[2]), geometry)
 
 
 def spirals(deck: str) -> list[Spiral]:
     """Every spiral instance inside a bit subcircuit of the deck."""
     found, bit = [], None
     for line in switches.joined_lines(deck):
-        words = line.split()
+        words = split_comment(line)[0].split()
+        if not words:
+            continue
         if words[0].lower() == ".subckt":
             bit = words[1] if words[1].startswith("bit_") else None
         elif words[0].lower().startswith(".ends"):
             bit = None
-        elif bit and len(words) == 5 and words[3] == "spiral" and words[0].lower().startswith("x"):
-            if not words[4].startswith("l="):
-                raise MeasurementError(f"{bit} {words[0]}: no inductance in '{line}'")
-            found.append(Spiral(bit, words[0], (words[1], words[2]),
-                                switches.spice_number(words[4][2:])))
+        elif bit and words[0][0] in "xX" and any(word.lower() == "spiral" for word in words):
+            found.append(parsed_spiral(bit, words))
     return found
 
 
-def quality_factor(deck: str, spiral: Spiral) -> float:
-    """Q of the spiral model at 13.6 GHz, from its series resistor."""
-    body, inside = [], False
+def spiral_model(deck: str) -> tuple[list[str], list[str]]:
+    """Words of the spiral subcircuit's header, and its body lines."""
+    header, body, inside, count = [], [], False, 0
     for line in switches.joined_lines(deck):
-        words = line.split()
+        code = split_comment(line)[0]
+        words = code.split()
+        if not words:
+            continue
         if words[0].lower() == ".subckt":
             inside = words[1:2] == ["spiral"]
+            if inside:
+                header, count = words, count + 1
         elif words[0].lower().startswith(".ends"):
             inside = False
         elif inside:
-            body.append(words)
-    resistors = [words for words in body if words[0].lower().startswith("r")]
-    if len(resistors) != 1 or len(resistors[0]) != 4:
-        raise MeasurementError("the deck holds no spiral model with exactly one series resistor")
-    expression = resistors[0][3].strip("{}")
-    if not re.fullmatch(r"[0-9.e*/+\-l() ]+", expression):
-        raise MeasurementError(f"spiral resistance '{expression}' is not a plain expression of l")
-    ohms = eval(expression, {"__builtins__": {}}, {"l": spiral.henry})
+            body.append(code)
+    if count != 1:
+        raise MeasurementError(f"the deck holds {count} spiral subcircuits, not 1")
+    return header, body
+
+
+def quality_factor(deck: str, spiral: Spiral) -> float:
+    """Q of the spiral model at 13.6 GHz, from its resistance expression rsp."""
+    _, body = spiral_model(deck)
+    found = [value for line in body if line.split()[0].lower() == ".param"
+             for name, value in PARAMETER.findall(line) if name.lower() == "rsp"]
+    if len(found) != 1:
+        raise MeasurementError(f"the spiral subcircuit sets rsp {len(found)} times, not once")
+    expression = found[0].removeprefix("{").removesuffix("}")
+    if not OF_LSP.fullmatch(expression):
+        raise MeasurementError(f"spiral resistance rsp = '{expression}' is not a plain expression of lsp")
+    try:
+        ohms = eval(expression, {"__builtins__": {}}, {"lsp": spiral.henry})
+    except (SyntaxError, NameError, TypeError, ArithmeticError) as error:
+        raise MeasurementError(f"spiral resistance rsp = '{expression}': {error}") from None
+    if not (isinstance(ohms, float) and np.isfinite(ohms) and ohms > 0):
+        raise MeasurementError(f"spiral resistance rsp = '{expression}' gives {ohms!r} ohm")
     return 2 * np.pi * measure.CENTRE_HZ * spiral.henry / ohms
+
+
+# ============================================================================
+# Deck edits
+# ============================================================================
+
+def edited(deck: str, spiral: Spiral, change: Callable[[str], list[str]]) -> str:
+    """The deck with the instance line of one spiral replaced by change(line)."""
+    lines = deck.splitlines()
+    result, bit, placed = [], None, 0
+    for index, line in enumerate(lines):
+        words = split_comment(line)[0].split()
+        if words and words[0].lower() == ".subckt":
+            bit = words[1]
+        elif words and words[0].lower().startswith(".ends"):
+            bit = None
+        elif words and bit == spiral.bit and words[0] == spiral.instance:
+            # an added line would split a continued instance
+            if index + 1 < len(lines) and lines[index + 1].lstrip().startswith("+"):
+                raise MeasurementError(f"{spiral.bit} {spiral.instance} continues on the next line")
+            placed += 1
+            result.extend(change(line))
+            continue
+        result.append(line)
+    if placed != 1:
+        raise MeasurementError(f"{spiral.bit} {spiral.instance} found {placed} times in the deck")
+    return "\n".join(result) + "\n"
 
 
 def with_end_capacitance(deck: str, spiral: Spiral, farads: float) -> str:
     """The deck with a capacitor to vss at each hot end of one spiral."""
     if not spiral.ends:
         raise MeasurementError(f"{spiral.bit} {spiral.instance} has both ends on vss")
-    lines, bit, placed = deck.splitlines(), None, 0
-    result = []
-    for line in lines:
-        result.append(line)
-        words = line.split()
-        if not words:
-            continue
-        if words[0].lower() == ".subckt":
-            bit = words[1]
-        elif words[0].lower().startswith(".ends"):
-            bit = None
-        elif bit == spiral.bit and words[0] == spiral.instance:
-            placed += 1
-            result.extend(f"cend_{spiral.instance}_{node} {node} vss {farads:.6g}"
-                          for node in spiral.ends)
-    if placed != 1:
-        raise MeasurementError(f"{spiral.bit} {spiral.instance} found {placed} times in the deck")
-    return "\n".join(result) + "\n"
+    return edited(deck, spiral, lambda line: [line] + [
+        f"cend_{spiral.instance}_{node} {node} vss {farads:.6g}" for node in spiral.ends])
+
+
+def with_inductance_scale(deck: str, spiral: Spiral, scale: float) -> str:
+    """The deck with one spiral's inductance and series resistance times scale."""
+    header, _ = spiral_model(deck)
+    if not any(word.lower().startswith("lscale=") for word in header[2:]):
+        raise MeasurementError("the deck's spiral subcircuit takes no lscale")
+    if not scale > 0:
+        raise MeasurementError(f"lscale {scale} is not above 0")
+
+    def scaled(line: str) -> list[str]:
+        code, comment = split_comment(line)
+        if "lscale=" in code.lower():
+            raise MeasurementError(f"{spiral.bit} {spiral.instance} already sets lscale")
+        return [f"{code.rstrip()} lscale={scale:.6g}" + (f" {comment.lstrip()}" if comment else "")]
+
+    return edited(deck, spiral, scaled)
+
+
+# ============================================================================
+# Searches: each value runs up from 0, the deck as signed off
+# ============================================================================
+
+def end_capacitance(deck: str, spiral: Spiral, per_nh: float) -> str:
+    return with_end_capacitance(deck, spiral, per_nh * spiral.nanohenry * 1e-15)
+
+
+def shorter(deck: str, spiral: Spiral, excursion: float) -> str:
+    return with_inductance_scale(deck, spiral, 1 - excursion)
+
+
+def longer(deck: str, spiral: Spiral, excursion: float) -> str:
+    return with_inductance_scale(deck, spiral, 1 + excursion)
+
+
+@dataclasses.dataclass(frozen=True)
+class Sweep:
+    name: str
+    first: float
+    ceiling: float
+    edit: Callable[[str, Spiral, float], str]
+    ceiling_holds: bool     # rows may still hold at the ceiling
+
+
+CAPACITANCE = Sweep("cend",        FIRST,      CEILING,  end_capacitance, False)
+SHORTER     = Sweep("lscale_low",  FIRST_STEP, SHORTEST, shorter,         True)
+LONGER      = Sweep("lscale_high", FIRST_STEP, LONGEST,  longer,          True)
+SWEEPS      = (CAPACITANCE, SHORTER, LONGER)
 
 
 # ============================================================================
@@ -234,7 +367,7 @@ def threshold(margin_at, first: float = FIRST, tolerance: float = TOLERANCE,
             high, high_margin = value, value_margin
             break
         if value >= ceiling:
-            raise ToleranceError(f"rows still hold at the ceiling {ceiling:g}")
+            raise Unbounded(f"rows still hold at the ceiling {ceiling:g}")
         slope = (low_margin - value_margin) / (value - low)
         guess = value + 1.3 * value_margin / slope if slope > 0 else 8 * value
         low, low_margin = value, value_margin
@@ -310,7 +443,7 @@ class Trials:
                          f" margin {100 * row_margin:.2f} %")
         return lines
 
-    def judge(self, spiral: Spiral, per_nh: float, order: list[str],
+    def judge(self, spiral: Spiral, sweep: Sweep, value: float, order: list[str],
               every: bool = False) -> tuple[float, str, str, dict[str, float]]:
         """Smallest margin over the corners, its row and corner, and the margin of each run.
 
@@ -320,9 +453,9 @@ class Trials:
         deck_keys = order + (["noise"] if every else [])
         worst, margins = None, {}
         for key in deck_keys:
-            deck = with_end_capacitance(self.decks[key], spiral, per_nh * spiral.nanohenry * 1e-15)
+            deck = sweep.edit(self.decks[key], spiral, value)
             bench = "noise" if key == "noise" else "sparams"
-            figures = self.run(key, deck, f"{spiral.bit}.{spiral.instance}.{per_nh:.4g}")
+            figures = self.run(key, deck, f"{spiral.bit}.{spiral.instance}.{sweep.name}{value:.4g}")
             row_margin, row = margin(figures, self.bounds, bench)
             margins[key] = row_margin
             corner = NOISE_CORNER if key == "noise" else key
@@ -337,57 +470,96 @@ class Trials:
 
 
 @dataclasses.dataclass
-class Result:
-    spiral: Spiral
-    quality: float
-    low: float
-    high: float
+class Bound:
+    passing: float
+    failing: float | None   # None where rows hold at the ceiling
     row: str
     corner: str
     noise_margin: float
     how: str
 
 
-def search(trials: Trials, spiral: Spiral, order: list[str]) -> Result:
+def search(trials: Trials, spiral: Spiral, sweep: Sweep, order: list[str]) -> Bound:
     every = False
     while True:
         start = min(margin for key, margin in trials.baseline.items() if every or key != "noise")
-        low, high = threshold(lambda per_nh: trials.judge(spiral, per_nh, order, every)[0],
-                              start=start)
-        row_margin, row, corner, margins = trials.judge(spiral, low, list(CORNERS), every=True)
+        try:
+            low, high = threshold(lambda value: trials.judge(spiral, sweep, value, order, every)[0],
+                                  first=sweep.first, ceiling=sweep.ceiling, start=start)
+            how = "searched"
+        except Unbounded:
+            if not sweep.ceiling_holds:
+                raise
+            low, high, how = sweep.ceiling, None, "held at the ceiling"
+        row_margin, row, corner, margins = trials.judge(spiral, sweep, low, list(CORNERS), every=True)
         if row_margin <= 0:
             if every:
-                raise ToleranceError(f"{spiral.bit} {spiral.instance} fails at {low:.4g} fF/nH,"
-                                     " which the search found to pass")
+                raise ToleranceError(f"{spiral.bit} {spiral.instance} fails at {sweep.name} value"
+                                     f" {low:.4g}, which the search found to pass")
             # the noise row limits first, so search again with it in every trial
             every = True
             continue
-        return Result(spiral, quality_factor(trials.decks["tt"], spiral), low, high, row, corner,
-                      margins["noise"], "searched")
+        return Bound(low, high, row, corner, margins["noise"], how)
 
 
-def check_mirror(trials: Trials, spiral: Spiral, twin: Result, order: list[str]) -> Result:
+def check_mirror(trials: Trials, spiral: Spiral, sweep: Sweep, twin: Spiral, bound: Bound,
+                 order: list[str]) -> Bound:
     """A mirror spiral takes its twin's bracket where it passes and fails there too."""
-    passing = trials.judge(spiral, twin.low, list(CORNERS), every=True)
-    failing = trials.judge(spiral, twin.high, order)
-    if passing[0] > 0 and failing[0] <= 0:
-        return Result(spiral, quality_factor(trials.decks["tt"], spiral), twin.low, twin.high,
-                      passing[1], passing[2], passing[3]["noise"],
-                      f"checked at {twin.spiral.instance}'s bracket")
-    result = search(trials, spiral, order)
-    result.how = f"searched ({twin.spiral.instance}'s bracket did not hold)"
+    passing = trials.judge(spiral, sweep, bound.passing, list(CORNERS), every=True)
+    if passing[0] > 0 and (bound.failing is None
+                           or trials.judge(spiral, sweep, bound.failing, order)[0] <= 0):
+        return Bound(bound.passing, bound.failing, passing[1], passing[2], passing[3]["noise"],
+                     f"checked at {twin.instance}'s bracket")
+    result = search(trials, spiral, sweep, order)
+    result.how = f"{result.how} ({twin.instance}'s bracket did not hold)"
     return result
 
 
 def twin_of(spiral: Spiral, others: list[Spiral]) -> Spiral | None:
     for other in others:
-        if (other.bit == spiral.bit and other.henry == spiral.henry
+        if (other.bit == spiral.bit and other.geometry == spiral.geometry
                 and other.instance[:-1] == spiral.instance[:-1] and other.instance < spiral.instance):
             return other
     return None
 
 
-def main() -> int:
+# ============================================================================
+# Record
+# ============================================================================
+
+HEADER = ("bit      instance  nodes      ends  inductance_nh  q_13g6  end_capacitance_ff"
+          "  ff_per_nh  fails_at_ff_per_nh  limiting_row         corner   noise_margin_pct"
+          "  lscale_low  low_row              low_corner  lscale_high  high_row             high_corner"
+          "  how")
+
+
+def how_of(bounds: dict[str, Bound]) -> str:
+    hows = {bound.how for bound in bounds.values()}
+    if len(hows) == 1:
+        return hows.pop()
+    return "; ".join(f"{name} {bound.how}" for name, bound in bounds.items())
+
+
+def record_line(spiral: Spiral, quality: float, bounds: dict[str, Bound]) -> str:
+    end, low, high = (bounds[sweep.name] for sweep in SWEEPS)
+    return (f"{spiral.bit:<8} {spiral.instance:<9} {'-'.join(spiral.nodes):<10} {len(spiral.ends):4d}"
+            f"  {spiral.nanohenry:13.4f}  {quality:6.2f}"
+            f"  {end.passing * spiral.nanohenry:18.2f}  {end.passing:9.2f}  {end.failing:18.2f}"
+            f"  {end.row:<19}  {end.corner:<7}  {100 * end.noise_margin:16.2f}"
+            f"  {1 - low.passing:10.4f}  {low.row:<19}  {low.corner:<10}"
+            f"  {1 + high.passing:11.4f}  {high.row:<19}  {high.corner:<11}"
+            f"  {how_of(bounds)}")
+
+
+def main(argv: list[str]) -> int:
+    if len(argv) == 4 and argv[1] == "--only":
+        only = (argv[2], argv[3])
+    elif len(argv) == 1:
+        only = None
+    else:
+        print("usage: spiral_tolerance.py [--only BIT INSTANCE]", file=sys.stderr)
+        return 2
+
     shutil.rmtree(OUT, ignore_errors=True)
     OUT.mkdir(parents=True)
     trials = Trials()
@@ -395,16 +567,22 @@ def main() -> int:
     for key, deck in trials.decks.items():
         if spirals(deck) != found:
             raise MeasurementError(f"the {key} run holds other spirals than the tt run")
+    qualities = {spiral: quality_factor(trials.decks["tt"], spiral) for spiral in found}
+    if only is not None:
+        found = [spiral for spiral in found if (spiral.bit, spiral.instance) == only]
+        if not found:
+            raise MeasurementError(f"the deck has no spiral {only[1]} in {only[0]}")
     commit = subprocess.run(["git", "describe", "--always", "--dirty"], cwd=ROOT,
                             capture_output=True, text=True).stdout.strip()
 
-    print(f"# Generated by make spiral-tolerance on {commit}")
-    print("# python3 design/spiral_tolerance.py")
+    command = "python3 design/spiral_tolerance.py" + (f" --only {only[0]} {only[1]}" if only else "")
+    print(f"# Generated by {'make spiral-tolerance' if only is None else command} on {commit}")
+    print(f"# {command}")
     for key, source in trials.sources.items():
         bench, corner = ("noise", NOISE_CORNER) if key == "noise" else ("sparams", key)
         print(f"# signoff sim signoff/badsel.toml {bench} --corner {corner}"
               f" --out {source.parents[2].relative_to(ROOT)}")
-    for line in TAKEN:
+    for line in TAKEN + SCALED:
         print(f"# {line}")
     for line in trials.reproduce():
         print(line)
@@ -415,35 +593,44 @@ def main() -> int:
                                                       | {"max_state_error_deg": state_error(
                                                           trials.sources[corner])},
                                                       trials.bounds, "sparams")[0])
-    firsts = [spiral for spiral in found if twin_of(spiral, found) is None]
-    mirrors = [spiral for spiral in found if twin_of(spiral, found) is not None]
-    results = {}
+    if only is None:
+        firsts = [spiral for spiral in found if twin_of(spiral, found) is None]
+        mirrors = [spiral for spiral in found if twin_of(spiral, found) is not None]
+    else:
+        firsts, mirrors = found, []
+    results = {spiral: {} for spiral in found}
+
+    def searched(task):
+        spiral, sweep = task
+        return search(trials, spiral, sweep, list(order))
+
+    def checked(task):
+        spiral, sweep = task
+        twin = twin_of(spiral, found)
+        return check_mirror(trials, spiral, sweep, twin, results[twin][sweep.name], list(order))
+
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        for spiral, result in zip(firsts, pool.map(lambda s: search(trials, s, list(order)), firsts)):
-            results[spiral] = result
-            print(f"# {spiral.bit} {spiral.instance}: {result.low:.4g} to {result.high:.4g} fF/nH",
+        tasks = [(spiral, sweep) for spiral in firsts for sweep in SWEEPS]
+        for (spiral, sweep), bound in zip(tasks, pool.map(searched, tasks)):
+            results[spiral][sweep.name] = bound
+            print(f"# {spiral.bit} {spiral.instance} {sweep.name}: {bound.passing:.4g} to"
+                  f" {bound.failing if bound.failing is None else f'{bound.failing:.4g}'}",
                   file=sys.stderr, flush=True)
-        checks = pool.map(lambda s: check_mirror(trials, s, results[twin_of(s, found)], list(order)),
-                          mirrors)
-        for spiral, result in zip(mirrors, checks):
-            results[spiral] = result
+        tasks = [(spiral, sweep) for spiral in mirrors for sweep in SWEEPS]
+        for (spiral, sweep), bound in zip(tasks, pool.map(checked, tasks)):
+            results[spiral][sweep.name] = bound
 
     print(f"# {trials.counter} ngspice reruns; a failing trial stops at its first failing corner")
     print("# fF per nH is of the spiral's inductance; every capacitor runs from one end to vss")
     print()
-    print("bit      instance  nodes      ends  inductance_nh  q_13g6  end_capacitance_ff"
-          "  ff_per_nh  fails_at_ff_per_nh  limiting_row         corner   noise_margin_pct  how")
+    print(HEADER)
     for spiral in found:
-        result = results[spiral]
-        print(f"{spiral.bit:<8} {spiral.instance:<9} {'-'.join(spiral.nodes):<10} {len(spiral.ends):4d}"
-              f"  {spiral.nanohenry:13.4f}  {result.quality:6.2f}"
-              f"  {result.low * spiral.nanohenry:18.2f}  {result.low:9.2f}  {result.high:18.2f}"
-              f"  {result.row:<19}  {result.corner:<7}  {100 * result.noise_margin:16.2f}  {result.how}")
+        print(record_line(spiral, qualities[spiral], results[spiral]))
     return 0
 
 
 if __name__ == "__main__":
     try:
-        sys.exit(main())
+        sys.exit(main(sys.argv))
     except (MeasurementError, ToleranceError) as error:
         sys.exit(f"spiral_tolerance: {error}")
