@@ -646,3 +646,77 @@ g3 (on-resistance 6.625 to 7.453 Ω and gate capacitance 128.2 to
 ss_cold, 19.2 at ss_hot and 26.4 at ff_cold against 1.5. LVS matches on the
 patched core (``signoff run signoff/core_90.toml --only drc,lvs``), and the
 idle current at tt stays at 0.0373 µA.
+
+25. Drawn spirals
+=================
+
+Every spiral of the bit netlists is now given as the kit's octagonal cell
+(turn width, spacing, inner diameter, turns). spice/spiral.spice takes a
+scale k on the drawn capacitance: k = 0 is the specification's spiral,
+which sign-off uses, and k = 1 the drawn estimate. Each spiral was given
+the least capacitance at which it still reaches a Q of 15 by its own
+skin-depth estimate, with its inductance kept. The figure of merit is
+k_max, the largest k at which every row taken holds at every corner with
+the bits as signed off.
+
+The shielding between turns was first taken as 0.30 of the edge term, a
+guess. Magic on the kit's own inductor2 cells (``python3
+design/spiral_cells.py`` on c4afd6d, design/spiral_cells.txt) keeps 0.085
+of it on the straight facing sides and nearly all of it on the diagonal
+ones, and one fraction of 0.534 fits both within 2.4 % on spirals of two or
+more turns. The model now uses 0.534, and the hand count of whole cells
+(winding, leads and underpasses) lies 5 to 12 % above Magic. Two traps were
+met in that run. Magic reads the kit's fill-block layers (134/23 and
+126/23) as metal, which drops every edge term, so they must be removed
+before a spiral is extracted. The kit cell also raises the inner diameter
+to its own minimum, so a requested diameter is not always the drawn one.
+
+The attempts to raise k_max are listed below. The first is on main. The
+other two were run on scratch copies and were not landed.
+
+=======  =======================================  =========================================
+Attempt  Change                                   Result
+=======  =======================================  =========================================
+1        Least-capacitance geometry at Q 15 for   k_max = 0.031, limited by rms_phase_error
+         every spiral, inductance kept            at ss_hot (``make spiral-view`` on
+                                                  6e45d02). Sign-off figures unchanged.
+2        Shunt spirals of the T bits widened so   The steps stop moving near 180 fF on the
+         that their hot end balances the inner    90-degree bit (89.6 degrees at k = 1, tt)
+         node, 100 to 260 fF, inductance kept     and near 220 fF on the 180-degree bit,
+                                                  but return loss at k = 1 falls from 8.3
+                                                  to 7.1 dB (90) and from 6.3 to 4.5 dB
+                                                  (180), and the loss rises 0.2 to 1.4 dB.
+3        22.5 and 45-degree bits with the shunt   Both bits keep working to k = 1 (steps
+         switch at the signal node and the end    22.45 to 13.38 and 44.96 to 38.06 degrees
+         spiral from its source to vss, resized   at tt), and recentred at k = 0.5 they stay
+         (7 and 6 units of 10 µm) and retuned on  within about 4 degrees over k. The
+         the schematic cores                      reference state loses 0.9 and 0.5 dB
+                                                  more, and the corner spread of the
+                                                  22.5-degree step grows from 1.4 to
+                                                  5.7 degrees.
+=======  =======================================  =========================================
+
+Attempt 2 was run with the trial script of the spiral-view record on its
+base runs (one bit at k = 1, tt, ss_hot and ff_cold) and was not kept.
+Attempt 3 is ``python3 design/pi_form_study.py`` on ce99931 of a scratch
+clone, run on copies of the schematic cores with M2 and M3 reconnected,
+and was not kept either.
+
+What bounds k_max is the reference state. Every drawn femtofarad on a node
+that a spiral resonates in the reference state detunes that resonance, and
+the present bits have no margin for it. The π bits fail the entry test of
+the plan (89.0 fF of drawn spiral at each end of the 22.5-degree bit
+against the 46.5 fF that its delay state needs), because their end spiral
+runs from the signal node to the shunt switch. In the delay state that
+spiral sits in series with the switch's off-capacitance and its own end
+capacitance near series resonance, so with one bit at k = 1 the
+22.5-degree step reads −11.1 degrees and the 45-degree step −23.9 degrees
+(spiral-view record). The form of attempt 3 removes that resonance, but its
+extra reference loss of about 1.4 dB for the two bits exceeds the noise
+figure's margin of 0.72 dB at ss_hot. The T bits go next: their steps can
+be balanced, but the drawn capacitance at the merged reference node then
+costs return loss, whose margin is 1.5 dB. A bit set that reaches k = 1
+therefore needs the π bits in the form of attempt 3, about 1 dB of loss
+recovered elsewhere, and the reference resonances of every bit retuned at
+k = 0.5 with their return loss held. None of that fits the present cores
+and margins, so k_max stays at 0.031, and it is listed as unmet.

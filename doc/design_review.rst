@@ -482,3 +482,79 @@ covers it.
        corners-record`` on 0d65fa8: slowest 0 to 15 settling 5.59 ns at
        ff_passive_wcs, slowest 15 to 0 6.18 ns at ss_cold, input P1dB
        +1.03 dBm at ss_hot to +2.67 dBm at ss_cold.
+
+8. Findings on the spiral-capacitance plan
+==========================================
+
+Reviewers who had no part in the plan's spiral-capacitance section ran Magic
+on the kit's inductor2 cell and small numerical models of the bits, and
+reported the faults below. Each is kept with its fix and the run that now
+covers it. k_max is the largest scale k of the drawn spiral capacitance at
+which every row taken holds at every corner with the bits as signed off at
+k = 0.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - S1
+     - A π bit whose end spiral runs from the signal node to its shunt
+       switch cannot absorb the spiral's capacitance. The reference state
+       needs the spiral to resonate the node, and such a spiral holds more
+       than the delay state needs at that node.
+     - blocks every row with drawn spirals
+     - Entry test for each bit in the spiral-view record. The π bits were
+       not re-formed, because the form that passes loses about 1.4 dB
+       more in state 0 than the noise figure's margin allows (design
+       notes, section 25, attempt 3).
+     - ``make spiral-view`` on 6e45d02 (design/spiral_view.txt): the
+       22.5-degree bit fails its entry test (89.0 fF against 46.5 fF at
+       each end), and with that bit alone at k = 1 its step reads −11.1
+       degrees. Not met, listed in signoff/pending.
+   * - S2
+     - The capacitance between turns taken as the whole sidewall sum puts
+       28.7 fF across the 180-degree bit's middle arm, against about 3 fF
+       for a winding whose turns differ by 1/n of its voltage.
+     - blocks rms_phase_error with drawn spirals
+     - The drawn view counts the sidewall sum over n² plus the crossing
+       overlaps.
+     - tests/test_spiral.py, a hand count for two turns (8.35 fF) that
+       fails for a factor of 2. The middle arm holds 5.21 fF
+       (design/spirals.txt).
+   * - S3
+     - A blanket ±30 % band exceeds the margins, and in the T bits the
+       inner node and the shunt node move the step in opposite directions.
+     - blocks rms_phase_error and return_loss as a gate
+     - No band gate. The figure of merit is k_max, and the tolerance record
+       gives each spiral's own ranges of capacitance and inductance. The
+       balance of the T bits was tried and not landed, because the
+       balanced steps cost return loss (design notes, section 25, attempt
+       2).
+     - ``make spiral-view`` (k_max 0.031) and ``make spiral-tolerance``
+       (design/spiral_tolerance.txt).
+   * - S4
+     - Resonating drawn capacitance in state 0 costs loss through the Q-15
+       spirals, and state 0 sets the noise figure. A lossless substrate
+       makes that optimistic.
+     - blocks noise_figure with drawn spirals
+     - The spiral-view record takes the noise bench at every corner and
+       sweeps a resistance in series with every spiral capacitor.
+     - ``make spiral-view``: at k = 0.031 the noise figure at ss_hot reads
+       12.09 dB against 11.78 at k = 0, and 0 to 1 kΩ of substrate
+       resistance moves it by 0.01 dB.
+   * - S5
+     - The lumped C/2–L–C/2 form misstates a winding with spread
+       capacitance. Its series reactance falls by about ω²LC/6, and a
+       grounded spiral's hot end holds C/3.
+     - risks rms_phase_error with drawn spirals
+     - The drawn view is a ladder of four sections, and the datasheet
+       gives each spiral's effective series inductance at 13.6 GHz.
+     - tests/test_spiral.py: the hot end of a grounded ladder holds
+       between 0.32 and 0.35 of C, and one turn's series inductance falls
+       within a factor of 2 of ω²LC/6. The ngspice subcircuit matches the
+       equations to 0.1 %.
