@@ -150,7 +150,7 @@ Input P1dB (stretch)                ≥ +5 dBm     +1.26 dBm   tt only          
 RMS phase error (stretch)           ≤ 5°         3.90°       6.02° ff_cold     extracted  sparams
 ==================================  ===========  ==========  ================  =========  =========
 
-The two stretch rows are missed (section 13). Further figures without a
+The two stretch rows are missed (section 14). Further figures without a
 limit are listed below.
 
 ==================================  ================  ==================  =========  =========
@@ -287,6 +287,12 @@ ends of the sweep.
 
    Phase error of the 16 states at tt and RMS phase error at each corner,
    model, 9.6 to 17.6 GHz. The shaded band is 13.4 to 13.8 GHz.
+
+Each state's error is drawn continuously over frequency and lies within
+±180 degrees at 13.6 GHz, so states 14 and 15 run past 180 degrees near
+17 GHz. The RMS curves take the errors wrapped into ±180 degrees, as the
+row defines them (plot drawn by ``python3 design/plots.py sweep`` on
+commit df4484a, picked onto main as e0e1e10).
 
 The same run compared the model with the transistors at both ends of the
 sweep (design/sweep_check.txt). The worst difference of relative phase over
@@ -446,7 +452,46 @@ today (design notes, section 21). The series arms of the 90 and
 next. The spirals' own series resistance was held at the Q of 15, and no
 substrate loss was added to the end capacitance.
 
-12. Model
+12. Temperature drift
+=====================
+
+The relative phase and the loss of every state move with temperature,
+because the on-resistance, the junctions and the rhigh gate resistors do.
+The table below gives them at 13.6 GHz on the extracted cores at the tt
+process and 1.20 V (``make drift`` on commit b63abb7, design/drift.txt).
+The phase is that behind state 0, and the change is the value at 85 C
+less that at −40 C.
+
+=====  ========  ========  ========  =======  =======  =======  =======  =======
+State  Phase (degrees)                        Loss (dB)
+-----  -------------------------------------  ----------------------------------
+\      −40 C     27 C      85 C      Change   −40 C    27 C     85 C     Change
+=====  ========  ========  ========  =======  =======  =======  =======  =======
+0          0.00      0.00      0.00    +0.00     8.34     8.91     9.62    +1.28
+1         21.81     21.38     20.97    -0.84     7.75     8.40     9.18    +1.43
+2         44.67     44.62     44.55    -0.12     8.07     8.62     9.29    +1.22
+3         65.95     65.52     65.10    -0.85     7.46     8.07     8.81    +1.35
+4         89.58     89.97     90.37    +0.80     7.91     8.35     8.89    +0.98
+5        111.90    111.89    111.92    +0.03     7.29     7.78     8.39    +1.10
+6        135.23    135.85    136.53    +1.30     7.66     8.03     8.50    +0.84
+7        158.13    158.31    158.56    +0.43     7.07     7.51     8.05    +0.98
+8        178.39    179.05    179.88    +1.48     7.80     8.15     8.58    +0.77
+9        202.43    202.77    203.28    +0.85     6.95     7.32     7.79    +0.85
+10       224.19    224.87    225.67    +1.48     7.50     7.83     8.23    +0.73
+11       247.61    247.99    248.54    +0.94     6.61     6.96     7.39    +0.78
+12       267.31    268.49    269.86    +2.55     7.51     7.79     8.12    +0.60
+13       291.93    292.85    294.03    +2.10     6.62     6.90     7.25    +0.63
+14       311.76    313.04    314.58    +2.82     7.31     7.50     7.74    +0.43
+15       337.04    338.05    339.34    +2.30     6.44     6.66     6.94    +0.50
+=====  ========  ========  ========  =======  =======  =======  =======  =======
+
+Over the 125 C the relative phase moves between −0.85 degrees (state 3) and
++2.82 degrees (state 14), and the loss of every state rises, by 0.43 dB
+(state 14) to 1.43 dB (state 1). The RMS phase error over 13.4 to 13.8 GHz
+is 4.44 degrees at −40 C, 3.89 at 27 C and 4.48 at 85 C. A beamformer that
+calibrates at one temperature keeps this drift.
+
+13. Model
 =========
 
 The model is a Verilog-A switch (model/switch.va, module
@@ -514,7 +559,7 @@ function. The 16 states at tt are also written as Touchstone files by
 ``make touchstone`` (build/touchstone/state00.s2p to state15.s2p), from the
 transistor sparams bench on the extracted cores.
 
-13. Open items
+14. Open items
 ==============
 
 Two items are open, and they stand in signoff/pending with their reasons.

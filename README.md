@@ -105,10 +105,17 @@ each bit alone) at every corner; their figures feed doc/error_budget.rst.
 `make crossings` and `make corners-record` (compression and settling in
 both directions at the four sign-off corners) are recorded runs outside
 CI, whose results are committed in design/ with the command and commit that
-made them. `make spiral-tolerance` searches the largest end capacitance
-that each spiral may carry (design/spiral_tolerance.txt, about 40 minutes
-on three processes), which the datasheet gives as the integrator's
-requirement on the spirals.
+made them. `make drift` gives every state's phase and loss at −40, 27 and
+85 C (design/drift.txt). Every spiral is given as the PDK's octagonal cell
+(`python3 -m badsel.spiral table spice/bit_*.spice`, design/spirals.txt),
+and its drawn capacitance is scaled by k (k = 0, the specification's
+spiral, is what sign-off uses). `make spiral-view` runs the sparams and
+noise benches at every corner with k from 0 to 1 and finds k_max
+(design/spiral_view.txt, about 15 minutes), and `make spiral-tolerance`
+searches each spiral's largest end capacitance and its range of inductance
+(design/spiral_tolerance.txt, about an hour on four processes).
+`python3 design/spiral_cells.py` extracts the PDK's spiral cells with
+Magic for the capacitance model (design/spiral_cells.txt).
 `make plots` runs the benches that the datasheet plots need and draws them
 into doc/plots (design/plots.py), and its sweep plot reads design/sweep.csv.
 Neither it nor the targets below runs in CI. Three scripts in design/ read
@@ -130,7 +137,7 @@ targets below.
 | `make sweep`      | the model from 9.6 to 17.6 GHz at the four corners, design/sweep.csv and design/sweep_check.txt |
 | `make yield`      | a seeded Monte Carlo of RMS phase error on the model at tt, global process from the PDK's statistical libraries and per-switch mismatch, design/yield.txt |
 
-Section 12 of the datasheet shows how a deck uses the model. `make sweep`
+Section 13 of the datasheet shows how a deck uses the model. `make sweep`
 and `make yield` are recorded runs, whose records name the commit that
 made them.
 
