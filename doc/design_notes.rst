@@ -720,3 +720,13 @@ therefore needs the π bits in the form of attempt 3, about 1 dB of loss
 recovered elsewhere, and the reference resonances of every bit retuned at
 k = 0.5 with their return loss held. None of that fits the present cores
 and margins, so k_max stays at 0.031, and it is listed as unmet.
+
+26. Vertical jumps in the sweep plot
+====================================
+
+The sweep plot drew vertical lines near 17 GHz, where the errors of states
+14 and 15 pass 180 degrees and were wrapped to −180. Each state's error is
+now unwrapped along frequency and kept within ±180 degrees at 13.6 GHz
+(design/plots.py, with a test of a state that passes 180 degrees), so the
+curves run on to about 205 degrees. The RMS panel still takes the wrapped
+errors, as the row defines them.
