@@ -1,13 +1,14 @@
 # ----------------------------------------------------------------------------
-# function.py   Function bench: Gray sweep in four decks
+# function.py   Function bench: every code in its own deck
 # ----------------------------------------------------------------------------
-"""Phase of the 16 codes in transient, run as four decks.
+"""Phase of the 16 codes in transient, one deck a code.
 
-Each deck takes four consecutive codes of the Gray sequence. Its operating
-point is solved with the pins at the code before them, and a lead-in hold
-on that code lets the 13.6 GHz network start before the first edge. The
-tone of every deck starts at t = 0 with the same phase, so the phases of
-different decks compare directly.
+Each deck holds the pins at its code from t = 0 and starts from that code's
+operating point. The 13.6 GHz tone starts at t = 0 with the same phase in
+every deck, and the phase is taken over the same window after a short
+lead-in, so the phases of different decks compare directly. Edges between
+codes are left to the switching bench, which steps the word from 0 to 15
+and back.
 """
 
 from __future__ import annotations
@@ -15,9 +16,9 @@ from __future__ import annotations
 import dataclasses
 import os
 import pathlib
+import resource
 import signal
 import sys
-import time
 
 import numpy as np
 
@@ -27,69 +28,54 @@ from badsel.rawfile import RawFileError, read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-DECKS          = 4
-HOLD           = 8e-9
-EDGE           = 100e-12
+PROCESSES      = 4
 STEP           = 1.2e-12
 WINDOW_PERIODS = 13
 PINS           = ("v(p0)", "v(p1)", "v(p2)", "v(p3)")
 VECTORS        = ("v(rfout)",) + PINS
 
-# At the four start codes (tt, extracted cores) the output tone comes within
-# 0.1 degree of its final phase 0.6 ns after t = 0, and within 0.01 degree
-# and 0.1 % of its amplitude by 1.1 ns. The lead-in needs at least that, and
-# twice it leaves room for slower cores.
-LEAD = 2e-9
+# From its operating point the output tone of every code comes within 0.025
+# degree of its final phase 0.5 ns after t = 0, and within 0.002 degree and
+# 0.003 % of its amplitude by 1 ns, at all four corners (lead_in bench of
+# design/records.toml, 4 ns lead-in). A network twice as slow would still
+# come within 0.025 degree by 1 ns.
+LEAD = 1e-9
 
 
 @dataclasses.dataclass
 class Deck:
-    index: int
-    start: int
-    codes: tuple[int, ...]
+    code: int
+    lead: float = LEAD
 
     @property
     def name(self) -> str:
-        return f"function{self.index}"
+        return f"function{self.code:02d}"
 
     @property
     def stop(self) -> float:
-        return LEAD + len(self.codes) * HOLD
+        return self.lead + WINDOW_PERIODS / measure.CENTRE_HZ
 
 
-def decks() -> list[Deck]:
-    """Four codes a deck, each deck starting at the code before its first."""
-    size = measure.STATES // DECKS
-    return [Deck(index, measure.GRAY[index * size - 1], measure.GRAY[index * size:(index + 1) * size])
-            for index in range(DECKS)]
+def decks(lead: float = LEAD) -> list[Deck]:
+    return [Deck(code, lead) for code in range(measure.STATES)]
 
 
 # ============================================================================
 # Decks
 # ============================================================================
 
-def pin_source(bit: int, start: int, codes, vdd: float, lead: float = LEAD) -> str:
-    """PWL of one pin: the start code through the lead-in, then each code a hold."""
-    level = lambda code: vdd if code >> bit & 1 else 0.0
-    points = [(0.0, level(start))]
-    previous = start
-    for position, code in enumerate(codes):
-        edge = lead + position * HOLD
-        if level(code) != level(previous):
-            points += [(edge, level(previous)), (edge + EDGE, level(code))]
-        previous = code
-    points.append((lead + len(codes) * HOLD, level(previous)))
-    return " ".join(f"{moment:.6g} {value:.6g}" for moment, value in points)
+def pin_source(bit: int, code: int, vdd: float, stop: float) -> str:
+    """PWL of one pin, at its level of the code from t = 0 to stop."""
+    level = vdd if code >> bit & 1 else 0.0
+    return f"0 {level:.6g} {stop:.6g} {level:.6g}"
 
 
-def deck_text(header: str, netlist: pathlib.Path, vdd: float, deck: Deck,
-              lead: float = LEAD) -> str:
-    stop = lead + len(deck.codes) * HOLD
+def deck_text(header: str, netlist: pathlib.Path, vdd: float, deck: Deck) -> str:
     sources = "\n".join(
-        f"vb{bit}   p{bit} 0  pwl({pin_source(bit, deck.start, deck.codes, vdd, lead)})"
+        f"vb{bit}   p{bit} 0  pwl({pin_source(bit, deck.code, vdd, deck.stop)})"
         for bit in range(4))
     vectors = " ".join(VECTORS)
-    return f"""* {deck.name}: codes {' '.join(map(str, deck.codes))} after {deck.start}
+    return f"""* {deck.name}: code {deck.code} from its operating point
 {header}
 .include {netlist}
 .include {ROOT / 'spice' / 'badsel.spice'}
@@ -117,7 +103,7 @@ xdut  rfin rfout b0 b1 b2 b3 vdd 0 badsel
 set num_threads=1
 set filetype=binary
 save {vectors}
-tran {STEP:.6g} {stop:.6g}
+tran {STEP:.6g} {deck.stop:.6g}
 write {deck.name}.raw {vectors}
 .endc
 .end
@@ -131,23 +117,10 @@ write {deck.name}.raw {vectors}
 def run_decks(texts: dict[str, str], folder: pathlib.Path) -> dict[str, float]:
     """Run every deck as its own ngspice process; wall time of each.
 
-    The decks run one after another. Sign-off already runs the four corners
-    side by side, and four processes a corner on top of that cost half as
-    much CPU time again (128 CPU-minutes for .ci/run on 0e6e65a).
+    Every deck must start from a converged operating point, because a failed
+    one leaves the start wherever ngspice's pseudo-transient fallback put it.
     """
-    seconds, failures = {}, []
-    for name, text in texts.items():
-        (folder / f"{name}.sp").write_text(text)
-        (folder / f"{name}.raw").unlink(missing_ok=True)
-        started = time.monotonic()
-        try:
-            ngspice.run(name, folder)
-        except MeasurementError as error:
-            failures.append(str(error))
-        seconds[name] = time.monotonic() - started
-    if failures:
-        raise MeasurementError("\n".join(failures))
-    return seconds
+    return ngspice.run_decks(texts, folder, PROCESSES)
 
 
 def waveforms(folder: pathlib.Path, deck: Deck) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
@@ -171,14 +144,15 @@ def waveforms(folder: pathlib.Path, deck: Deck) -> tuple[np.ndarray, np.ndarray,
     return moments, output, pins
 
 
-def deck_phases(moments, output, pins, vdd: float, deck: Deck) -> dict[int, float]:
-    """Output phase of each code of a deck; the lead-in hold is only checked."""
+def deck_phase(moments, output, pins, vdd: float, deck: Deck) -> dict[int, float]:
+    """Output phase of a deck's code over the window at the end of the run."""
     found = measure.holds(moments, pins, vdd)
-    measure.check_words(found, (deck.start, *deck.codes))
-    if found[0][1] != moments[0]:
-        raise MeasurementError(f"{deck.name}: the pins do not rest at code {deck.start} from t = 0")
-    return {word: measure.hold_phase_deg(moments, output, measure.CENTRE_HZ, start, stop, WINDOW_PERIODS)
-            for word, start, stop in found[1:]}
+    measure.check_words(found, (deck.code,))
+    (word, start, stop), = found
+    if start != moments[0] or stop != moments[-1]:
+        raise MeasurementError(f"{deck.name}: the pins do not rest at code {deck.code}"
+                               " through the whole run")
+    return {word: measure.hold_phase_deg(moments, output, measure.CENTRE_HZ, start, stop, WINDOW_PERIODS)}
 
 
 def sweep_phases(per_deck: list[dict[int, float]]) -> np.ndarray:
@@ -196,15 +170,69 @@ def sweep_phases(per_deck: list[dict[int, float]]) -> np.ndarray:
 
 
 # ============================================================================
+# Lead-in study
+# ============================================================================
+
+STUDY_LEAD  = 4e-9
+STUDY_LEADS = (0.5e-9, 0.75e-9, 1e-9, 1.25e-9, 1.5e-9, 2e-9, 2.5e-9, 3e-9)
+
+
+def lead_in_error(moments, output, leads) -> tuple[np.ndarray, np.ndarray]:
+    """Phase (degrees) and amplitude (relative) of the window after each
+    lead-in, less those of the last window of the run."""
+    stop = float(moments[-1])
+    window = WINDOW_PERIODS / measure.CENTRE_HZ
+    final_phase = measure.tone_phase_deg(moments, output, measure.CENTRE_HZ, stop - window, stop)
+    final_amplitude = measure.tone_amplitude(moments, output, measure.CENTRE_HZ, stop - window, stop)
+    phase, amplitude = [], []
+    for lead in leads:
+        if lead + window > stop - window:
+            raise MeasurementError(f"the window after {lead * 1e9:.3g} ns overlaps the last one")
+        phase.append(measure.wrap_180(
+            measure.tone_phase_deg(moments, output, measure.CENTRE_HZ, lead, lead + window) - final_phase))
+        amplitude.append(
+            measure.tone_amplitude(moments, output, measure.CENTRE_HZ, lead, lead + window) / final_amplitude - 1)
+    return np.array(phase), np.array(amplitude)
+
+
+def lead_in_study(header: str, netlist: pathlib.Path, vdd: float, folder: pathlib.Path) -> None:
+    """Every code run with a long lead-in, and the error of each shorter one."""
+    sweep = decks(STUDY_LEAD)
+    run_decks({deck.name: deck_text(header, netlist, vdd, deck) for deck in sweep}, folder)
+    phase, amplitude = [], []
+    for deck in sweep:
+        moments, output, pins = waveforms(folder, deck)
+        deck_phase(moments, output, pins, vdd, deck)
+        found = lead_in_error(moments, output, STUDY_LEADS)
+        phase.append(found[0])
+        amplitude.append(found[1])
+    phase, amplitude = np.abs(phase), np.abs(amplitude)
+
+    print(f"lead_ns  worst_phase_deg  code  worst_amplitude_pct  code"
+          f"  (against {STUDY_LEAD * 1e9:.3g} ns)")
+    for column, lead in enumerate(STUDY_LEADS):
+        worst_phase = int(np.argmax(phase[:, column]))
+        worst_amplitude = int(np.argmax(amplitude[:, column]))
+        print(f"{lead * 1e9:7.3g}  {phase[worst_phase, column]:15.4f}  {worst_phase:4d}"
+              f"  {100 * amplitude[worst_amplitude, column]:19.4f}  {worst_amplitude:4d}")
+    column = STUDY_LEADS.index(LEAD)
+    print(f"lead_in_phase_deg = {phase[:, column].max():.6g}")
+
+
+# ============================================================================
 # Command
 # ============================================================================
 
 def _terminate(signum, frame):
+    ngspice.stop_all()
     raise SystemExit(f"function: stopped by signal {signum}")
 
 
-def main() -> int:
+def main(arguments: list[str]) -> int:
     signal.signal(signal.SIGTERM, _terminate)
+    if arguments not in ([], ["lead-in"]):
+        print("usage: python3 -m badsel.function [lead-in]", file=sys.stderr)
+        return 2
     try:
         header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
@@ -214,19 +242,28 @@ def main() -> int:
         print(f"function: missing {error}: run under the sign-off tool", file=sys.stderr)
         return 2
 
+    if arguments:
+        try:
+            lead_in_study(header, netlist, vdd, folder)
+        except MeasurementError as error:
+            print(f"function: {error}", file=sys.stderr)
+            return 1
+        return 0
+
     try:
         sweep = decks()
         seconds = run_decks({deck.name: deck_text(header, netlist, vdd, deck) for deck in sweep}, folder)
-        per_deck = [deck_phases(*waveforms(folder, deck), vdd, deck) for deck in sweep]
+        per_deck = [deck_phase(*waveforms(folder, deck), vdd, deck) for deck in sweep]
         phase = sweep_phases(per_deck)
         relative, error = measure.state_error_deg(phase)
     except MeasurementError as error:
         print(f"function: {error}", file=sys.stderr)
         return 1
 
-    for deck in sweep:
-        print(f"{deck.name}: codes {' '.join(map(str, deck.codes))} after {deck.start},"
-              f" {seconds[deck.name]:.1f} s")
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"{len(sweep)} decks, {PROCESSES} at a time, lead-in {LEAD * 1e9:.6g} ns:"
+          f" {max(seconds.values()):.1f} s the longest,"
+          f" ngspice CPU {used.ru_utime + used.ru_stime:.1f} s")
 
     # state table
     print("state  phase_deg  error_deg  (13.6 GHz, transient)")
@@ -238,4 +275,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

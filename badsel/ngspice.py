@@ -4,10 +4,13 @@
 
 from __future__ import annotations
 
+import concurrent.futures
 import os
 import pathlib
 import re
 import subprocess
+import threading
+import time
 
 from badsel.measure import MeasurementError
 
@@ -16,6 +19,16 @@ from badsel.measure import MeasurementError
 # like these on either stream
 TROUBLE = re.compile(r"error|abort|fail|skipp|no such|not found|not available|unknown|cannot|"
                      r"can't|too small|singular|interrupt", re.IGNORECASE)
+
+# When gmin and source stepping fail, ngspice 45 solves the start of a
+# transient by a pseudo-transient ("Note: Transient op started") and, if that
+# ends, prints the initial solution and runs on with no word of trouble
+SOLVED   = "Initial Transient Solution"
+FALLBACK = re.compile(r"transient op", re.IGNORECASE)
+
+_running: set[subprocess.Popen] = set()
+_stopped = threading.Event()
+_lock = threading.RLock()
 
 
 def trouble(text: str) -> list[str]:
@@ -31,14 +44,87 @@ def check(name: str, returncode: int, stdout: str, stderr: str) -> None:
         raise MeasurementError("ngspice reported trouble\n" + "\n".join(found[:40]))
 
 
-def run(name: str, folder: pathlib.Path, environment: dict | None = None) -> str:
-    """Run NAME.sp in folder, keep both streams in NAME.log, return stdout."""
+def check_operating_points(name: str, text: str, count: int) -> None:
+    """Fail unless each of count transients started from a converged operating point."""
+    fallback = [line.strip() for line in text.splitlines() if FALLBACK.search(line)]
+    if fallback:
+        raise MeasurementError(f"{name}: the operating point failed and ngspice fell back"
+                               f" to a transient start ({fallback[0]})")
+    solved = sum(line.strip() == SOLVED for line in text.splitlines())
+    if solved != count:
+        raise MeasurementError(f"{name}: {solved} converged operating points in the log,"
+                               f" expected {count}")
+
+
+def run(name: str, folder: pathlib.Path, environment: dict | None = None,
+        operating_points: int = 0) -> str:
+    """Run NAME.sp in folder, keep both streams in NAME.log, return stdout.
+
+    With operating_points, the log must show that many transients started
+    from a converged operating point.
+    """
     try:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder,
-                              env=dict(os.environ) if environment is None else environment,
-                              capture_output=True, text=True, stdin=subprocess.DEVNULL)
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder,
+                                   env=dict(os.environ) if environment is None else environment,
+                                   stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True,
+                                   stdin=subprocess.DEVNULL)
     except FileNotFoundError:
         raise MeasurementError("ngspice is not installed") from None
-    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
-    check(name, done.returncode, done.stdout, done.stderr)
-    return done.stdout
+    with _lock:
+        _running.add(process)
+        if _stopped.is_set():
+            process.kill()
+    try:
+        stdout, stderr = process.communicate()
+    finally:
+        with _lock:
+            _running.discard(process)
+    (folder / f"{name}.log").write_text(stdout + stderr)
+    check(name, process.returncode, stdout, stderr)
+    if operating_points:
+        check_operating_points(name, stdout + stderr, operating_points)
+    return stdout
+
+
+def run_all(names, folder: pathlib.Path, processes: int, environment: dict | None = None,
+            operating_points: int = 0) -> dict[str, float]:
+    """Run every NAME.sp in folder, at most processes at once; wall time of each.
+
+    Every run finishes before a failure is raised, and all failures are named.
+    """
+    def timed(name):
+        started = time.monotonic()
+        run(name, folder, environment, operating_points)
+        return time.monotonic() - started
+
+    seconds, failures = {}, []
+    pool = concurrent.futures.ThreadPoolExecutor(max_workers=processes)
+    try:
+        futures = {name: pool.submit(timed, name) for name in names}
+        for name, future in futures.items():
+            try:
+                seconds[name] = future.result()
+            except MeasurementError as error:
+                failures.append(str(error))
+    finally:
+        pool.shutdown(wait=True, cancel_futures=True)
+    if failures:
+        raise MeasurementError("\n".join(failures))
+    return seconds
+
+
+def run_decks(texts: dict[str, str], folder: pathlib.Path, processes: int) -> dict[str, float]:
+    """Write each deck to NAME.sp and run them all, at most processes at
+    once; each must hold one transient from a converged operating point."""
+    for name, text in texts.items():
+        (folder / f"{name}.sp").write_text(text)
+        (folder / f"{name}.raw").unlink(missing_ok=True)
+    return run_all(texts, folder, processes, operating_points=1)
+
+
+def stop_all() -> None:
+    """Kill every ngspice run still going and start no other, as on a signal."""
+    with _lock:
+        _stopped.set()
+        for process in _running:
+            process.kill()
