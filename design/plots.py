@@ -28,9 +28,8 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
-import linearity_post  # noqa: E402
 import switching_post  # noqa: E402
-from badsel import measure  # noqa: E402
+from badsel import linearity, measure  # noqa: E402
 from badsel.model import SWEEP_COLUMNS  # noqa: E402
 from badsel.ports import networks, stack  # noqa: E402
 from badsel.rawfile import RawFileError, read_raw  # noqa: E402
@@ -263,22 +262,12 @@ def switching(out):
 
 
 def compression(out):
-    plot, = run_plots("linearity", "tt", 1)
-    deck = (run_folder("linearity", "tt") / "run.sp").read_text()
-    code = re.search(r"^\.param code=(\d+)\s*$", deck, re.MULTILINE)
+    folder = run_folder("linearity", "tt")
+    title = (folder / f"{linearity.decks()[0].name}.sp").read_text().partition("\n")[0]
+    code = re.search(r": state (\d+),", title)
     if not code:
-        raise PlotError("linearity run.sp sets no code")
-    time, level, source, output = (plot.vector(name).real
-                                   for name in ("time", "v(dbm)", "v(s1)", "v(rfout)"))
-
-    window = linearity_post.WINDOW_PERIODS / measure.CENTRE_HZ
-    pin, pout = [], []
-    for _, _, stop in linearity_post.plateaus(time, level):
-        emf = measure.tone_amplitude(time, source, measure.CENTRE_HZ, stop - window, stop)
-        swing = measure.tone_amplitude(time, output, measure.CENTRE_HZ, stop - window, stop)
-        pin.append(linearity_post.dbm(emf**2 / (8 * linearity_post.Z0)))
-        pout.append(linearity_post.dbm(swing**2 / (2 * linearity_post.Z0)))
-    pin, pout = np.array(pin), np.array(pout)
+        raise PlotError(f"linearity deck title '{title}' names no state")
+    pin, pout, _ = linearity.read_folder(folder)
     p1db = measure.input_p1db_dbm(pin, pout)
 
     figure, power = plt.subplots(figsize=SIZE_IN, layout="constrained")
