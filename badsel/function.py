@@ -28,7 +28,10 @@ from badsel.rawfile import RawFileError, read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-PROCESSES      = 4
+# Sign-off runs the four corners side by side, so two decks at a time keep
+# the bench to eight processes on eight cores. At tt four at a time took
+# 58 s and 207 s of CPU, two at a time 89 s and 164 s.
+PROCESSES      = 2
 STEP           = 1.2e-12
 WINDOW_PERIODS = 13
 PINS           = ("v(p0)", "v(p1)", "v(p2)", "v(p3)")
