@@ -130,9 +130,11 @@ the last commit that changed a netlist, deck or model of the circuit, and
 .ci/run on the final commit gave the same figures (design review, R9).
 Phase error is taken against ideal steps relative to state 0, amplitude
 error about the mean loss of the 16 states, and every error is untrimmed.
-The function bench runs the Gray sequence as four decks of four codes.
-Every code, state 0 included, is entered from the code before it and held
-8 ns, and its phase is taken over the last 13 periods of its hold.
+The function bench runs every code in its own deck, with the pins held at
+that code from the operating point on, and takes its phase over 13 periods
+after a 1 ns lead-in. A deck whose operating point failed fails the bench.
+The transitions between codes are timed by the switching bench, in both
+directions.
 
 ==================================  ===========  ==========  ================  =========  =========
 Parameter                           Limit        Typical     Worst corner      Source     Bench

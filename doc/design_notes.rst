@@ -529,8 +529,9 @@ model and is stated in the datasheet.
   but took 128.5 CPU-minutes against 120. Sign-off ran the four corners of
   the function bench side by side, each with its four decks in parallel,
   so twenty ngspice processes shared eight cores and every deck ran five
-  times as long as alone. The decks now run one after another inside
-  their bench (design review, R9 and section 6).
+  times as long as alone. The decks then ran one after another inside
+  their bench (design review, R9 and section 6), and later each code got
+  its own short deck (section 27).
 * After the resize the control-bus patch of core_90 still applied, but
   only with a fuzz of two lines, because the gate resistor comments beside
   its hunks had changed. It was drawn again against the present schematic
@@ -730,3 +731,35 @@ now unwrapped along frequency and kept within ±180 degrees at 13.6 GHz
 (design/plots.py, with a test of a state that passes 180 degrees), so the
 curves run on to about 205 degrees. The RMS panel still takes the wrapped
 errors, as the row defines them.
+
+27. Function and linearity benches within the time budget
+=========================================================
+
+The function bench ran four decks of four Gray codes, each code held 8 ns,
+and took 14 to 18 minutes a corner. A 32-state top would have doubled that
+and could not fit the CI budget. Every code now runs in its own deck, with
+the pins held at the code from the operating point on, a 1 ns lead-in and a
+13-period window, two decks at a time. A lead-in study bench (``signoff sim
+design/records.toml lead_in``, four corners, on the tree of dc7563f) puts
+every code within 0.0017 degrees and 0.003 % of its phase and amplitude
+after a 4 ns lead-in at 1 ns, and within 0.023 degrees at 0.5 ns.
+
+The change also showed that the old figure was biased. After the 8 to 0
+edge, state 0 was still moving 0.15 degrees per nanosecond at the end of
+its 8 ns hold at tt (−109.03 degrees at 9 ns, −108.88 at 10 ns), while from
+its own operating point it sits at −108.56. That put a common offset of
+about 0.3 degrees on every state error at tt and 0.05 to 0.09 degrees at
+ff_cold. The worst state error now reads 1.93 degrees at tt and 5.76 at
+ff_cold against 2.24 and 5.81 before (``signoff sim signoff/badsel.toml
+function --corner C`` on 9a00518's tree before it was picked, and on
+23e0935). A failed operating point is a second hazard. ngspice 45 then falls
+back to a pseudo-transient start and still prints its "Initial Transient
+Solution" line with no error, so each deck's log must hold exactly one such
+line and no "Transient op" line, or the bench fails.
+
+The linearity bench splits its staircase into four decks run side by side.
+Each starts from the operating point, holds its first power for a 3 ns
+lead-in, and checks in every run that the lead-in has settled to 0.02 dB.
+Steps, hold, ramp, time step and window are unchanged. Input P1dB at tt
+reads +1.26365 dBm against +1.26435 before, in about 4 minutes against 13.5
+to 17, with 6 to 13 % more CPU time for the lead-ins.

@@ -118,10 +118,12 @@ below.
        take minutes per corner, and the RF card makes every transient point
        about four times as costly (R28).
      - risks CI time
-     - Units of 10 µm (8 µm in the small shunt switches of core_22), codes
-       held 8 ns in the function bench, which runs as four decks of four
-       codes one after another, an AC mismatch bench, and a time budget for
-       each stage of .ci/run (section 6).
+     - Units of 10 µm (8 µm in the small shunt switches of core_22), an AC
+       mismatch bench, and a time budget for each stage of .ci/run
+       (section 6). The function bench now runs each code in its own deck
+       from its operating point, with a 1 ns lead-in and a 13-period
+       window, two decks at a time, and the linearity bench runs its
+       staircase as four decks side by side.
      - .ci/run in a clean clone with an empty HOME on 9caa2d1: 18 min 4 s
        and 81.0 CPU-minutes, every configuration SIGNOFF PASS. The first
        run, on 0e6e65a with the four decks in parallel, passed in 28 min
