@@ -740,7 +740,8 @@ and took 14 to 18 minutes a corner. A 32-state top would have doubled that
 and could not fit the CI budget. Every code now runs in its own deck, with
 the pins held at the code from the operating point on, a 1 ns lead-in and a
 13-period window, two decks at a time. A lead-in study bench (``signoff sim
-design/records.toml lead_in``, four corners, on the tree of dc7563f) puts
+design/records.toml lead_in``, four corners, on b5d4c35, picked onto main
+as dc7563f) puts
 every code within 0.0017 degrees and 0.003 % of its phase and amplitude
 after a 4 ns lead-in at 1 ns, and within 0.023 degrees at 0.5 ns.
 
@@ -751,7 +752,7 @@ its own operating point it sits at −108.56. That put a common offset of
 about 0.3 degrees on every state error at tt and 0.05 to 0.09 degrees at
 ff_cold. The worst state error now reads 1.93 degrees at tt and 5.76 at
 ff_cold against 2.24 and 5.81 before (``signoff sim signoff/badsel.toml
-function --corner C`` on 9a00518's tree before it was picked, and on
+function --corner C`` on ce85d06, picked onto main as 9a00518, and on
 23e0935). A failed operating point is a second hazard. ngspice 45 then falls
 back to a pseudo-transient start and still prints its "Initial Transient
 Solution" line with no error, so each deck's log must hold exactly one such
