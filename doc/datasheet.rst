@@ -402,57 +402,77 @@ core_180   3801 µm²    394 fF       2.72° ff_cold
 11. Spirals
 ===========
 
-The spirals are outside the IP. The integrator draws them, and every figure
-of this datasheet holds for the lumped spirals of the specification, a
-series inductance and resistance with a Q of 15 at 13.6 GHz and no
-capacitance. A drawn spiral has capacitance to the substrate at both ends,
-and the table below gives, for each spiral, the largest capacitance to vss
-that it may carry at each end (the same at both ends, and at the hot end
-alone for a spiral with one end on vss). Each value was searched with every
-other spiral ideal, on the extracted cores, to 2 % (``make
-spiral-tolerance``, design/spiral_tolerance.txt, on 6ee4714, a commit on
-0d65fa8 that was picked onto main as d333c8c, with the same netlists and
-decks). It holds at every
-corner for rms_phase_error, rms_amplitude_error and return_loss and at
-ss_hot for noise_figure. The function row was held through its stand-in,
-the worst state error at 13.6 GHz from the AC data, and the other rows were
-not taken. The limiting row is the first that reaches its limit as the
-capacitance grows.
+The spirals are outside the IP, and the integrator draws them as the PDK's
+octagonal inductor2 cells on TopMetal2, all with a spacing of 2.1 µm. Every
+figure of this datasheet holds for the specification's spirals, a series
+inductance and resistance with a Q of 15 at 13.6 GHz and no capacitance.
+The netlists give each spiral by its cell geometry, whose inductance is the
+current-sheet expression of Mohan, Hershenson, Boyd and Lee ("Simple
+accurate expressions for planar spiral inductances"). Each geometry is the
+one with the least capacitance that still reaches a Q of 15 by its own
+skin-depth estimate (TopMetal2 at 11 mΩ per square, 3 µm thick).
 
-=====  ========  ========  ==========  =========  ==========  =============================
-Bit    Spiral    Nodes     L           Q          Largest C   Limiting row and corner
-                           (nH)        13.6 GHz   each end
-=====  ========  ========  ==========  =========  ==========  =============================
-22.5   xls       in-out    0.2142      15         47.7 fF     return_loss, ss_hot
-22.5   xlpa      in-sha    4.333       15         4.09 fF     rms_phase_error, ss_hot
-22.5   xlpb      out-shb   4.333       15         4.37 fF     rms_phase_error, ss_hot
-45     xls       in-out    0.303       15         78.8 fF     return_loss, ff_cold
-45     xlpa      in-sha    2.331       15         7.38 fF     rms_phase_error, ss_hot
-45     xlpb      out-shb   2.331       15         6.27 fF     rms_phase_error, ss_hot
-90     xlsa      in-mid    0.5217      15         27.9 fF     rms_phase_error, ss_hot
-90     xlsb      mid-out   0.5217      15         30.3 fF     rms_phase_error, ss_hot
-90     xlp       shm-vss   0.5872      15         37.2 fF     rms_phase_error, ff_cold
-90     xlfa      in-vss    0.9889      15         98.8 fF     rms_amplitude_error, ss_hot
-90     xlfb      out-vss   0.9889      15         110.1 fF    return_loss, ss_hot
-180    xlsa      in-m1     0.5964      15         25.8 fF     rms_phase_error, ss_hot
-180    xlsm      m1-m2     1.023       15         10.3 fF     rms_phase_error, ss_hot
-180    xlsb      m2-out    0.5964      15         19.1 fF     rms_phase_error, ss_hot
-180    xlp1      sh1-vss   0.6443      15         32.8 fF     rms_phase_error, ff_cold
-180    xlp2      sh2-vss   0.6443      15         35.2 fF     rms_phase_error, ff_cold
-180    xlfa      in-vss    1.646       15         66.7 fF     return_loss, ss_hot
-180    xlfb      out-vss   1.646       15         98.4 fF     rms_amplitude_error, ss_hot
-=====  ========  ========  ==========  =========  ==========  =============================
+A drawn spiral also has capacitance to the substrate along its length and
+between its turns. The drawn view of spice/spiral.spice estimates it from
+the kit's Magic coefficients, with the shielding between turns fitted to
+Magic's extraction of the kit's own cells (design/spiral_cells.txt), and
+spreads it over a ladder of four sections. It is scaled by k, where k = 0
+is the specification's spiral and k = 1 the estimate, and its series
+resistance then follows TopMetal2's temperature coefficient of 3800 ppm/K.
+The table below gives each spiral's geometry, its inductance L, its series
+inductance L_eff at 13.6 GHz in the drawn view (from −1/Y21), its own Q,
+its estimated capacitance to the substrate C, and the ranges over which
+every row taken holds with every other spiral as specified (``make
+spiral-tolerance`` on e523e27, design/spiral_tolerance.txt, searched to
+2 %). The largest C is a capacitor to vss at each end (at the hot end
+alone for a spiral with one end on vss), and the inductance scale
+multiplies L and its series resistance together. A scale marked + held at
+the search's ceiling. The geometry columns come from ``python3 -m
+badsel.spiral table spice/bit_*.spice`` (design/spirals.txt).
 
-These values are the integrator's requirement on each spiral. They hold for
-one spiral at a time, and capacitance on several spirals adds up, so a
-layout must keep every spiral well below its own value. The end spirals of
-the 22.5-degree bit are the tightest, at 4.1 and 4.4 fF (0.94 and 1.01 fF
-per nH of their 4.333 nH). A spiral of that inductance drawn on TopMetal2 holds
-far more than that, so those two spirals can't be built as drawn cells
-today (design notes, section 21). The series arms of the 90 and
-180-degree bits and the middle arm of the 180-degree bit (10.3 fF) come
-next. The spirals' own series resistance was held at the Q of 15, and no
-substrate loss was added to the end capacitance.
+=====  ======  ========  =======  ======  ======  ======  =====  ======  =======  =============
+Bit    Spiral  Nodes     w (µm)   d (µm)  L       L_eff   Q      C       Largest  Inductance
+                         / turns          (nH)    (nH)    own    (fF)    C (fF)   scale
+=====  ======  ========  =======  ======  ======  ======  =====  ======  =======  =============
+22.5   xls     in-out    13 / 1    95.04  0.2142  0.2119   15.4    43.6    47.72  0.50 to 1.53 
+22.5   xlpa    in-sha    4 / 5     86.72  4.3336  2.2279   18.0   124.2     4.07  0.40 to 1.33 
+22.5   xlpb    out-shb   4 / 5     86.72  4.3336  2.2279   18.0   124.2     4.35  0.31 to 1.35 
+45     xls     in-out    12 / 1   125.79  0.3030  0.2976   15.8    52.3    78.84  0.82 to 1.17 
+45     xlpa    in-sha    5 / 4     73.37  2.3309  1.8854   17.5    99.7     7.36  0.41 to 1.49 
+45     xlpb    out-shb   5 / 4     73.37  2.3309  1.8854   17.5    99.7     6.26  0.41 to 1.43 
+90     xlsa    in-mid    8 / 2     64.32  0.5217  0.5136   15.2    60.4    27.78  0.90 to 1.10 
+90     xlsb    mid-out   8 / 2     64.32  0.5217  0.5136   15.2    60.4    30.19  0.91 to 1.09 
+90     xlp     shm-vss   8 / 2     71.53  0.5872  0.5763   15.7    63.9    37.31  0.84 to 1.19 
+90     xlfa    in-vss    6 / 3     55.67  0.9890  0.9440   15.2    70.8    98.80  0.62 to 3.32 
+90     xlfb    out-vss   6 / 3     55.67  0.9890  0.9440   15.2    70.8   110.06  0.51 to 4.00+
+180    xlsa    in-m1     8 / 2     72.54  0.5965  0.5851   15.8    64.4    25.68  0.92 to 1.08 
+180    xlsm    m1-m2     6 / 3     57.50  1.0231  0.9739   15.4    71.9    10.25  0.95 to 1.04 
+180    xlsb    m2-out    8 / 2     72.54  0.5965  0.5851   15.8    64.4    19.11  0.93 to 1.08 
+180    xlp1    sh1-vss   8 / 2     77.68  0.6443  0.6305   16.1    66.9    32.93  0.84 to 1.18 
+180    xlp2    sh2-vss   8 / 2     77.68  0.6443  0.6305   16.1    66.9    35.37  0.83 to 1.20 
+180    xlfa    in-vss    5 / 3     87.49  1.6460  1.4913   15.4    81.8    66.69  0.66 to 4.00+
+180    xlfb    out-vss   5 / 3     87.49  1.6460  1.4913   15.4    81.8    98.41  0.49 to 4.00+
+=====  ======  ========  =======  ======  ======  ======  =====  ======  =======  =============
+
+The rows taken are rms_phase_error, rms_amplitude_error and return_loss at
+every corner and noise_figure at ss_hot. The function row was taken through
+its stand-in, the worst state error at 13.6 GHz of the AC data, and the
+other rows were not taken. The ranges hold for one spiral at a time, and
+errors on several spirals add up.
+
+The drawn capacitance of every spiral exceeds these ranges. The largest k at
+which every row holds at every corner, k_max, is 0.031 (``make
+spiral-view`` on 6e45d02, design/spiral_view.txt), and rms_phase_error at
+ss_hot fails first. The 22.5-degree bit sets it: its end spirals run from
+the signal node to the shunt switch, they hold 124 fF each against the
+4.07 fF that each end tolerates, and with that bit alone at k = 1 its step
+reads −11.1 degrees. A resistance of up to 1 kΩ in series with every spiral
+capacitor, as a lossy substrate would give, moves the figures at k_max by
+less than 0.1 degree and 0.03 dB. The design notes (section 25) give the
+three attempts made to raise k_max and what bounds it. Until the bits are
+re-formed, the spirals must be drawn with the capacitance that the table
+allows, which the kit's cells cannot give for the end spirals of the two
+small bits.
 
 12. Temperature drift
 =====================
