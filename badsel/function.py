@@ -85,11 +85,7 @@ def deck_text(header: str, netlist: pathlib.Path, vdd: float, deck: Deck) -> str
 
 * word on b3 b2 b1 b0 through 100 ohm
 {sources}
-rb0   p0 b0 100
-rb1   p1 b1 100
-rb2   p2 b2 100
-rb3   p3 b3 100
-vsup  vdd 0 {vdd:.6g}
+{ngspice.pin_network(vdd)}
 
 * -10 dBm available at 13.6 GHz into 50-ohm ports
 vrf   s1 0     sin(0 0.2 13.6g)
@@ -102,13 +98,7 @@ xdut  rfin rfout b0 b1 b2 b3 vdd 0 badsel
 * steps of 1.2 ps come within 0.7 degree of the AC phases.
 .options method=trap reltol=1e-4
 
-.control
-set num_threads=1
-set filetype=binary
-save {vectors}
-tran {STEP:.6g} {deck.stop:.6g}
-write {deck.name}.raw {vectors}
-.endc
+{ngspice.transient_control(STEP, deck.stop, deck.name, vectors)}
 .end
 """
 

@@ -109,11 +109,7 @@ def deck_text(header: str, netlist: pathlib.Path, vdd: float, code: int, deck: D
 
 * pins through 100 ohm, code {code} on b3 b2 b1 b0
 {pins}
-rb0   p0 b0 100
-rb1   p1 b1 100
-rb2   p2 b2 100
-rb3   p3 b3 100
-vsup  vdd 0 {vdd:.6g}
+{ngspice.pin_network(vdd)}
 
 * available power in dBm
 vdbm  dbm 0  pwl({power_source(deck)})
@@ -127,13 +123,7 @@ xdut  rfin rfout b0 b1 b2 b3 vdd 0 badsel
 
 .options method=trap reltol=1e-4
 
-.control
-set num_threads=1
-set filetype=binary
-save {vectors}
-tran {STEP:.6g} {deck.stop:.6g}
-write {deck.name}.raw {vectors}
-.endc
+{ngspice.transient_control(STEP, deck.stop, deck.name, vectors)}
 .end
 """
 

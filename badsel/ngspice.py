@@ -128,3 +128,24 @@ def stop_all() -> None:
         _stopped.set()
         for process in _running:
             process.kill()
+
+
+# ============================================================================
+# Deck pieces shared by the transient benches
+# ============================================================================
+
+def pin_network(vdd: float) -> str:
+    """The four state pins through 100 ohm and the supply."""
+    return "\n".join([f"rb{bit}   p{bit} b{bit} 100" for bit in range(4)]
+                     + [f"vsup  vdd 0 {vdd:.6g}"])
+
+
+def transient_control(step: float, stop: float, name: str, vectors: str) -> str:
+    """The control block of a transient bench, one thread, binary raw file."""
+    return f""".control
+set num_threads=1
+set filetype=binary
+save {vectors}
+tran {step:.6g} {stop:.6g}
+write {name}.raw {vectors}
+.endc"""
