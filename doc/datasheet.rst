@@ -125,9 +125,11 @@ ff_cold    ff       1.32 V  −40 °C   bcs, bcs
 
 The table below gives every row of the specification with its limit, its
 typical figure (tt) and its worst corner. Every figure comes from
-``signoff sim signoff/badsel.toml BENCH --corner CORNER`` on commit b42f0c1,
-the last commit that changed a netlist, deck or model of the circuit, and
-.ci/run on the final commit gave the same figures (design review, R9).
+.ci/run (``signoff run signoff/badsel.toml``) on commit 0ef0019 in a clean
+clone. The spirals of that commit are given by their cell geometry, which
+moved their inductances by at most 0.02 %, and the function bench runs
+each code from its own operating point, so these figures differ from
+those of b42f0c1 in the last digits and in the function row.
 Phase error is taken against ideal steps relative to state 0, amplitude
 error about the mean loss of the 16 states, and every error is untrimmed.
 The function bench runs every code in its own deck, with the pins held at
@@ -139,8 +141,8 @@ directions.
 ==================================  ===========  ==========  ================  =========  =========
 Parameter                           Limit        Typical     Worst corner      Source     Bench
 ==================================  ===========  ==========  ================  =========  =========
-RMS phase error, 13.4 to 13.8 GHz   ≤ 8°         3.90°       6.02° ff_cold     extracted  sparams
-Worst state error, transient        ≤ 11.25°     2.24°       5.81° ff_cold     extracted  function
+RMS phase error, 13.4 to 13.8 GHz   ≤ 8°         3.89°       6.02° ff_cold     extracted  sparams
+Worst state error, transient        ≤ 11.25°     1.93°       5.75° ff_cold     extracted  function
 RMS amplitude error, 13.6 GHz       ≤ 1.2 dB     0.614 dB    1.003 dB ss_hot   extracted  sparams
 Noise figure, worst state, 85 °C    ≤ 12.5 dB    10.46 dB    11.78 dB ss_hot   extracted  noise
 Return loss, every state, band      ≥ 9 dB       10.5 dB     10.49 dB ss_cold  extracted  sparams
@@ -149,7 +151,7 @@ Sigma of state 8, 30 samples        ≤ 2°         0.015°      tt only        
 Static supply current               ≤ 1 µA       0.037 µA    tt only           extracted  idle
 Model against transistors, phase    ≤ 1.5°       0.65°       0.86° ss_hot      model      model
 Input P1dB (stretch)                ≥ +5 dBm     +1.26 dBm   tt only           extracted  linearity
-RMS phase error (stretch)           ≤ 5°         3.90°       6.02° ff_cold     extracted  sparams
+RMS phase error (stretch)           ≤ 5°         3.89°       6.02° ff_cold     extracted  sparams
 ==================================  ===========  ==========  ================  =========  =========
 
 The two stretch rows are missed (section 14). Further figures without a
@@ -584,16 +586,20 @@ transistor sparams bench on the extracted cores.
 14. Open items
 ==============
 
-Two items are open, and they stand in signoff/pending with their reasons.
-Both are stretch rows, which gate nothing.
+Three items are open, and they stand in signoff/pending with their
+reasons. Two are stretch rows, which gate nothing, and the third is the
+drawn spirals' figure of merit.
 
 * Input P1dB is +1.26 dBm at tt against +5 dBm, for state 15. Off switches
   conduct once their drain-source swing nears twice the threshold, and no
   switch is stacked.
-* The RMS phase error of 5 degrees is met at tt and ss_cold (3.90 and
-  3.92 degrees) and missed at ss_hot and ff_cold (5.58 and 6.02 degrees),
+* The RMS phase error of 5 degrees is met at tt and ss_cold (3.89 and
+  3.93 degrees) and missed at ss_hot and ff_cold (5.58 and 6.02 degrees),
   because the junctions of the RF units move the T bits' steps over the
   corners.
+* The bits absorb the estimated capacitance of drawn spirals only up to
+  k_max = 0.031 against an aim of 1 (section 11). Three attempts are
+  recorded in the design notes (section 25).
 
 The later work of the specification, a five-bit mode with an 11.25-degree
 bit and a 180-degree bit built from two cascaded 90-degree sections, is not
@@ -602,5 +608,5 @@ built yet, and both stand in signoff/pending.
 Note that the spirals are lumped models with a Q of 15 outside the drawn
 cores. Their layout and its extraction are not part of this IP, and the
 yield holds them at their typical values. The end spirals of the
-22.5-degree bit tolerate less capacitance than a drawn spiral of their
-inductance holds (section 11).
+22.5 and 45-degree bits tolerate far less capacitance than a drawn spiral
+of their inductance holds (section 11).

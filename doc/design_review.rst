@@ -385,26 +385,27 @@ unless a row says otherwise.
 =========================
 
 .ci/run must finish within 30 minutes on 8 cores and 120 CPU-minutes in
-all. The budget of each stage and what .ci/run on commits 9caa2d1 and
-5e1526d took in a clean clone with an empty HOME are listed below. The CPU
+all. The budget of each stage and what .ci/run on commits 9caa2d1,
+5e1526d and 0ef0019 took in a clean clone with an empty HOME are listed
+below. The CPU
 time is the user and system time of .ci/run and its children
 (``/usr/bin/time -v``). On 5e1526d the first and last stages are the
 remainder of the wall time after the stages that .ci/run times itself.
 
-==============================  ===========  ===========  ===========
-Stage                           Budget       9caa2d1      5e1526d
-==============================  ===========  ===========  ===========
-install, netlists, layout,      1 min        6 s          about 5 s
+==============================  ===========  ===========  ===========  ===========
+Stage                           Budget       9caa2d1      5e1526d      0ef0019
+==============================  ===========  ===========  ===========  ===========
+install, netlists, layout,      1 min        6 s          about 5 s    about 5 s
 model
-make blocks (bits and switch    4 min        135 s        93 s
+make blocks (bits and switch    4 min        135 s        93 s         89 s
 benches, four corners)
-pytest                          1 min        3 s          3 s
-signoff/badsel.toml, spec       20 min       875 s        943 s
-signoff/badsel.toml, faults     2 min        32 s         23 s
-four core configurations        2 min        about 35 s   about 25 s
-whole run, wall                 30 min       18 min 4 s   18 min 12 s
-whole run, CPU                  120 min      81.0 min     88.0 min
-==============================  ===========  ===========  ===========
+pytest                          1 min        3 s          3 s          4 s
+signoff/badsel.toml, spec       20 min       875 s        943 s        577 s
+signoff/badsel.toml, faults     2 min        32 s         23 s         39 s
+four core configurations        2 min        about 35 s   about 25 s   about 30 s
+whole run, wall                 30 min       18 min 4 s   18 min 12 s  12 min 29 s
+whole run, CPU                  120 min      81.0 min     88.0 min     68.9 min
+==============================  ===========  ===========  ===========  ===========
 
 Sign-off starts the benches in the order of the rows of the locked limits,
 so the linearity bench (the last row, about 14 minutes on the RF card)
@@ -417,8 +418,32 @@ about 20 s and noise about 10 s a corner. The first .ci/run on 0e6e65a ran
 the four function decks of each corner in parallel. With four corners that
 put twenty ngspice processes on eight cores, every deck took about 780 s
 and the run took 128.5 CPU-minutes, where the single runs add up to about
-89. The function decks now run one after another inside their bench, and
-sign-off still runs the corners side by side.
+89. On 0ef0019 every code of the function bench runs in its own deck from
+its operating point (1 ns lead-in, 13 periods), two decks at a time, and
+the linearity staircase runs as four decks side by side. Single runs on a
+loaded machine took about 1.5 minutes and under 3 CPU-minutes a corner for
+the function bench (14 to 18 minutes before) and about 4 minutes at tt for
+linearity (13.5 to 17 before), so the spec group fell from 943 to 577 s.
+
+A five-bit top (badsel5, 32 states) doubles the states of each bench. The
+estimate below scales the single runs of ce85d06 (picked onto main as
+9a00518) by the state count and by 1.15 for the added core. It is an
+estimate, not a run.
+
+==============================  ==================  ==================
+Stage                           badsel alone        badsel and badsel5
+==============================  ==================  ==================
+function, four corners          6 min / 11 CPU-min  12 min / 36 CPU-min
+switching, four corners         3.4 / 13            7 / 29
+linearity, tt                   4 / 15              8 / 32
+other benches and faults        2 / 8               4 / 19
+whole run                       13 / 69 (measured)  about 21 / 120 to 127
+==============================  ==================  ==================
+
+The wall time has room, but the CPU budget does not once badsel5 lands,
+so before it does the switching or linearity bench must become cheaper
+(for example a function lead-in of 0.75 ns, within 0.006 degrees, saves
+about 13 % of the function bench).
 
 7. Findings on the figures and records
 ======================================

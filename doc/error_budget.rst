@@ -219,17 +219,17 @@ Z0·ΣCg/τ, is 0.020 at ss_hot against the 0.06 line.
 8. Cascade
 ==========
 
-The cascade figures over the corners are given below (benches ``sparams``
-and ``noise``, extracted cores).
+The cascade figures over the corners are given below (benches ``sparams``,
+``noise`` and ``function``, extracted cores, .ci/run on 0ef0019).
 
 =========  ==========  ==========  ===========  ===========  ============  ============
 Corner     RMS phase   RMS ampl.   Return loss  Worst loss   Noise figure  Function,
            error       error                    13.6 GHz     at 85 C       worst state
 =========  ==========  ==========  ===========  ===========  ============  ============
-tt         3.90°       0.614 dB    10.5 dB      8.91 dB      10.46 dB      2.24°
-ss_cold    3.92°       0.733 dB    10.5 dB      9.48 dB      11.73 dB      3.96°
-ss_hot     5.58°       1.003 dB    10.6 dB      10.92 dB     11.78 dB      3.85°
-ff_cold    6.02°       0.493 dB    10.5 dB      7.79 dB      9.84 dB       5.81°
+tt         3.89°       0.614 dB    10.5 dB      8.91 dB      10.46 dB      1.93°
+ss_cold    3.93°       0.733 dB    10.5 dB      9.48 dB      11.73 dB      2.34°
+ss_hot     5.58°       1.003 dB    10.6 dB      10.92 dB     11.78 dB      4.07°
+ff_cold    6.02°       0.493 dB    10.5 dB      7.79 dB      9.84 dB       5.75°
 =========  ==========  ==========  ===========  ===========  ============  ============
 
 The RMS phase error is worst at the band edges at every corner. At ss_hot

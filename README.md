@@ -40,10 +40,8 @@ behind state 0.
 
 ## 2. Results
 
-The figures below are from `signoff sim signoff/badsel.toml BENCH --corner
-CORNER` on commit b42f0c1, the last commit that changed the circuit, and
-.ci/run (`signoff run signoff/badsel.toml` in `make check`) gave the same
-on the final commit. The four cores are drawn and extracted, so every
+The figures below are from .ci/run (`signoff run signoff/badsel.toml` in
+`make check`) on commit 0ef0019 in a clean clone. The four cores are drawn and extracted, so every
 figure comes from the extracted cores, one device of the PDK's RF
 transistor model for each ringed single-finger unit with Magic's wiring
 capacitance, and the spirals, their leads and the wires between bits as
@@ -52,9 +50,9 @@ with those transistors. The worst corner is given with the typical one.
 
 | Row                         | Limit       | tt        | Worst            | Bench     | Source    | Status  |
 |-----------------------------|-------------|-----------|------------------|-----------|-----------|---------|
-| function_typical            | ≤ 11.25°    | 2.24°     | tt only          | function  | extracted | met     |
-| function                    | ≤ 11.25°    | 2.24°     | 5.81° ff_cold    | function  | extracted | met     |
-| rms_phase_error             | ≤ 8°        | 3.90°     | 6.02° ff_cold    | sparams   | extracted | met     |
+| function_typical            | ≤ 11.25°    | 1.93°     | tt only          | function  | extracted | met     |
+| function                    | ≤ 11.25°    | 1.93°     | 5.75° ff_cold    | function  | extracted | met     |
+| rms_phase_error             | ≤ 8°        | 3.89°     | 6.02° ff_cold    | sparams   | extracted | met     |
 | rms_amplitude_error         | ≤ 1.2 dB    | 0.614 dB  | 1.003 dB ss_hot  | sparams   | extracted | met     |
 | noise_figure (85 C)         | ≤ 12.5 dB   | 10.46 dB  | 11.78 dB ss_hot  | noise     | extracted | met     |
 | return_loss                 | ≥ 9 dB      | 10.5 dB   | 10.49 dB ss_cold | sparams   | extracted | met     |
@@ -63,7 +61,7 @@ with those transistors. The worst corner is given with the typical one.
 | supply_current              | ≤ 1 µA      | 0.037 µA  | tt only          | idle      | extracted | met     |
 | model_agreement             | ≤ 1.5°      | 0.65°     | 0.86° ss_hot     | model     | model     | met     |
 | input_p1db (stretch)        | ≥ +5 dBm    | +1.26 dBm | tt only          | linearity | extracted | missed  |
-| rms_phase_error (stretch)   | ≤ 5°        | 3.90°     | 6.02° ff_cold    | sparams   | extracted | missed at ss_hot and ff_cold |
+| rms_phase_error (stretch)   | ≤ 5°        | 3.89°     | 6.02° ff_cold    | sparams   | extracted | missed at ss_hot and ff_cold |
 
 The insertion loss at 13.6 GHz and tt is 6.7 to 8.9 dB over the 16 states
 (sparams). The datasheet gives the spread of these figures between the
