@@ -235,16 +235,18 @@ def tune(bit: Bit, scale: float = 0.0, corner: str = "tt") -> tuple[Bit, dict[st
     return tuned, run(tuned, corner, scale)
 
 
+def tune_units(bit: Bit, units: int, end_start: float) -> tuple[Bit, dict[str, float]]:
+    start = dataclasses.replace(bit, form="switch_first", units=units,
+                                end=dataclasses.replace(bit.end, henry=end_start))
+    return tune(start)
+
+
 def best_units(bit: Bit, counts, end_start: float) -> tuple[Bit, list]:
     """Tune every unit count, then keep the lowest loss that is matched to
     20 dB in both states, or the best match if none is."""
-    def job(units):
-        start = dataclasses.replace(bit, form="switch_first", units=units,
-                                    end=dataclasses.replace(bit.end, henry=end_start))
-        return tune(start)
-
     with concurrent.futures.ProcessPoolExecutor(WORKERS) as pool:
-        results = list(pool.map(job, counts))
+        results = list(pool.map(tune_units, [bit] * len(counts), counts,
+                                [end_start] * len(counts)))
 
     def match(figures):
         return min(figures["return_loss_reference_db"], figures["return_loss_delay_db"])
