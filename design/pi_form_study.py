@@ -127,14 +127,17 @@ def core_netlist(bit: Bit) -> str:
     return "\n".join(lines) + "\n"
 
 
-def bit_netlist(bit: Bit, scale: float) -> str:
+def bit_netlist(bit: Bit, scale: float, arm_scale: float | None = None) -> str:
+    """The bit with its end spirals at scale k and its arm at arm_scale,
+    which is k unless given."""
     arm, end = bit.arm.geometry(), bit.end.geometry()
+    arm_scale = scale if arm_scale is None else arm_scale
     far = ("sha", "shb") if bit.form == "present" else ("vss", "vss")
     near = ("in", "out") if bit.form == "present" else ("sha", "shb")
     return "\n".join([
         f".subckt bit_under_test in out bit vdd vss",
         f"xcore  in out sha shb bit vdd vss  {bit.cell}",
-        spiral.spice_line("xls", ("in", "out"), arm) + f" k={scale:g}",
+        spiral.spice_line("xls", ("in", "out"), arm) + f" k={arm_scale:g}",
         spiral.spice_line("xlpa", (near[0], far[0]), end) + f" k={scale:g}",
         spiral.spice_line("xlpb", (near[1], far[1]), end) + f" k={scale:g}",
         "clin   in  vss  10.5f",
@@ -145,10 +148,10 @@ def bit_netlist(bit: Bit, scale: float) -> str:
         ""])
 
 
-def deck(bit: Bit, corner: str, scale: float) -> str:
+def deck(bit: Bit, corner: str, scale: float, arm_scale: float | None = None) -> str:
     process, vdd, temperature, res, cap, hbt = CORNER_SET[corner]
     header = [
-        f"* {bit.name} at {corner}, k = {scale:g}",
+        f"* {bit.name} at {corner}, k = {scale:g}, arm at {arm_scale}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{process}",
         f".lib {MODELS}/cornerMOShv.lib mos_{process}",
         f".lib {MODELS}/cornerRES.lib res_{res}",
@@ -162,7 +165,7 @@ def deck(bit: Bit, corner: str, scale: float) -> str:
     ]
     return "\n".join(header) + "\n" + core_netlist(bit) + (
         f".include {ROOT}/spice/spiral.spice\n"
-        + bit_netlist(bit, scale)
+        + bit_netlist(bit, scale, arm_scale)
         + f".include {ROOT}/benches/bit_fixture.inc\n.end\n")
 
 
@@ -170,14 +173,15 @@ def deck(bit: Bit, corner: str, scale: float) -> str:
 # Runs
 # ============================================================================
 
-def run(bit: Bit, corner: str, scale: float) -> dict[str, float]:
-    folder = OUT / bit.name / f"{corner}_k{scale:g}"
+def run(bit: Bit, corner: str, scale: float, arm_scale: float | None = None) -> dict[str, float]:
+    arm = "" if arm_scale is None else f"_arm{arm_scale:g}"
+    folder = OUT / bit.name / f"{corner}_k{scale:g}{arm}"
     raw = folder / "bit.raw"
     if raw.exists():
         raw.unlink()
     folder.mkdir(parents=True, exist_ok=True)
     (folder / ".spiceinit").write_text(SPICEINIT)
-    (folder / "run.sp").write_text(deck(bit, corner, scale))
+    (folder / "run.sp").write_text(deck(bit, corner, scale, arm_scale))
     with open(folder / "run.log", "w") as log:
         code = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder,
                               stdout=log, stderr=subprocess.STDOUT).returncode
@@ -313,6 +317,16 @@ def main() -> int:
         for (bit, corner, scale), found in zip(jobs, figures):
             label = f"{name} {'present' if bit.form == 'present' else f'switch n={bit.units}'}"
             print(row(label, corner, scale, found))
+        print()
+
+    print("## Drawn view on the arm alone (arm) or on the end spirals alone (ends), tt, k = 1\n")
+    print(title())
+    for name in scans:
+        for bit in (PRESENT[name], tuned[name]):
+            label = f"{name} {'present' if bit.form == 'present' else f'switch n={bit.units}'}"
+            jobs = [(bit, "tt", 0.0, 1.0), (bit, "tt", 1.0, 0.0)]
+            for (_, corner, scale, arm_scale), found in zip(jobs, run_many(jobs)):
+                print(row(f"{label} {'arm' if arm_scale else 'ends'}", corner, 1.0, found))
         print()
 
     print("## Switch-first form recentred at tt, k = 0.5\n")
