@@ -673,7 +673,7 @@ before a spiral is extracted. The kit cell also raises the inner diameter
 to its own minimum, so a requested diameter is not always the drawn one.
 
 The attempts to raise k_max are listed below. The first is on main. The
-other two were run on scratch copies and were not landed.
+other two were run on copies and their circuits were not landed.
 
 =======  =======================================  =========================================
 Attempt  Change                                   Result
@@ -699,9 +699,13 @@ Attempt  Change                                   Result
 
 Attempt 2 was run with the trial script of the spiral-view record on its
 base runs (one bit at k = 1, tt, ss_hot and ff_cold) and was not kept.
-Attempt 3 is ``python3 design/pi_form_study.py`` on ce99931 of a scratch
-clone, run on copies of the schematic cores with M2 and M3 reconnected,
-and was not kept either.
+Attempt 3 is ``python3 design/pi_form_study.py`` on ce99931, picked onto
+main as c6591f8 (design/pi_form_study.txt). It builds copies of the
+schematic cores with M2 and M3 reconnected under build/study, so its
+figures are those of schematic cores, and the drawn cores in that form do
+not exist. On the same schematic cores the present 22.5-degree bit reads
+17.03 degrees at tt against 23.38 on the extracted core, so the study
+compares the two forms with each other, not with the signed-off figures.
 
 What bounds k_max is the reference state. Every drawn femtofarad on a node
 that a spiral resonates in the reference state detunes that resonance, and
