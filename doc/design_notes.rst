@@ -672,6 +672,14 @@ met in that run. Magic reads the kit's fill-block layers (134/23 and
 before a spiral is extracted. The kit cell also raises the inner diameter
 to its own minimum, so a requested diameter is not always the drawn one.
 
+The inductance was not checked against the measured inductors of the
+paper that gives the current-sheet expression, because its table could not
+be read here. tests/test_spiral.py holds it instead against a hand count
+of one geometry and against the paper's modified Wheeler expression within
+5 % on five geometries. The capacitance is held against a hand count and
+against Magic on six of the kit's cells within 15 %, and the ngspice
+subcircuit against the Python equations within 0.1 %.
+
 The attempts to raise k_max are listed below. The first is on main. The
 other two were run on copies and their circuits were not landed.
 
