@@ -185,13 +185,40 @@ class Trials:
     def worst(self, runs) -> tuple[float, str, str]:
         """Smallest relative margin of the judged rows, its row and corner."""
         result = None
-        for (bench, corner), figures in runs.items():
-            value, row = margin(figures, self.bounds, bench)
+        for corner, (value, row) in self.by_corner(runs).items():
             if result is None or value < result[0]:
                 result = (value, row, corner)
         if result is None:
             raise MeasurementError("no row was judged")
         return result
+
+    def by_corner(self, runs) -> dict[str, tuple[float, str]]:
+        """Smallest relative margin of each corner's judged rows, and its row."""
+        result: dict[str, tuple[float, str]] = {}
+        for (bench, corner), figures in runs.items():
+            value, row = margin(figures, self.bounds, bench)
+            if corner not in result or value < result[corner][0]:
+                result[corner] = (value, row)
+        return result
+
+
+def corner_limits(tested: dict[float, dict[str, tuple[float, str]]]) -> list[str]:
+    """Each corner's largest tested k below its first failing one."""
+    lines = []
+    for corner in CORNERS:
+        passing, failing = None, None
+        for scale in sorted(tested):
+            value, row = tested[scale][corner]
+            if value >= 0 and failing is None:
+                passing = scale
+            elif value < 0 and failing is None:
+                failing = (scale, row)
+        if passing is None:
+            raise MeasurementError(f"{corner} fails at k = 0")
+        text = "holds at every k tested" if failing is None else \
+            f"fails at k = {failing[0]:.4g} ({failing[1]})"
+        lines.append(f"{corner:<8} holds to k = {passing:.4g}, {text}")
+    return lines
 
 
 # ============================================================================
@@ -241,11 +268,12 @@ def main() -> int:
         HEADER,
     ]
 
-    passing, failing, margins = None, None, {}
+    passing, failing, margins, tested = None, None, {}, {}
     for scale in SCALES:
         runs = trials.sweep(lambda deck: with_view(deck, scale), f"k{scale:g}")
         lines += row_line(f"k={scale:g}", runs)
         margins[scale] = trials.worst(runs)
+        tested[scale] = trials.by_corner(runs)
         if margins[scale][0] >= 0 and failing is None:
             passing = scale
         elif failing is None:
@@ -260,6 +288,7 @@ def main() -> int:
             middle = (low + high) / 2
             runs = trials.sweep(lambda deck: with_view(deck, middle), f"k{middle:.4g}")
             margins[middle] = trials.worst(runs)
+            tested[middle] = trials.by_corner(runs)
             if margins[middle][0] >= 0:
                 low = middle
             else:
@@ -273,6 +302,9 @@ def main() -> int:
               for scale, (value, row, corner) in sorted(margins.items())]
     lines += ["", f"k_max = {k_max:.3f}" + ("" if failing is None else
               f" (first failing k {k_max + RESOLUTION:.3f} or less: {limiting[1]} at {limiting[2]})")]
+
+    lines += ["", "## k_max at each corner, among the scales tested above", ""]
+    lines += corner_limits(tested)
 
     lines += ["", "## One bit at k = 1, the rest at k = 0", "", HEADER]
     for bit in BITS:
