@@ -464,8 +464,9 @@ errors on several spirals add up.
 
 The drawn capacitance of every spiral exceeds these ranges. The largest k at
 which every row holds at every corner, k_max, is 0.031 (``make
-spiral-view`` on 6e45d02, design/spiral_view.txt), and rms_phase_error at
-ss_hot fails first. The 22.5-degree bit sets it: its end spirals run from
+spiral-view`` on cf2217f, design/spiral_view.txt), and rms_phase_error at
+ss_hot fails first. Taken corner by corner, rms_phase_error holds to
+k = 0.039 at tt and ss_cold, 0.031 at ss_hot and 0.047 at ff_cold. The 22.5-degree bit sets it: its end spirals run from
 the signal node to the shunt switch, they hold 124 fF each against the
 4.07 fF that each end tolerates, and with that bit alone at k = 1 its step
 reads −11.1 degrees. A resistance of up to 1 kΩ in series with every spiral

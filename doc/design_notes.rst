@@ -688,7 +688,7 @@ Attempt  Change                                   Result
 =======  =======================================  =========================================
 1        Least-capacitance geometry at Q 15 for   k_max = 0.031, limited by rms_phase_error
          every spiral, inductance kept            at ss_hot (``make spiral-view`` on
-                                                  6e45d02). Sign-off figures unchanged.
+                                                  cf2217f). Sign-off figures unchanged.
 2        Shunt spirals of the T bits widened so   The steps stop moving near 180 fF on the
          that their hot end balances the inner    90-degree bit (89.6 degrees at k = 1, tt)
          node, 100 to 260 fF, inductance kept     and near 220 fF on the 180-degree bit,

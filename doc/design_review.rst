@@ -539,7 +539,7 @@ k = 0.
        not re-formed, because the form that passes loses about 1.4 dB
        more in state 0 than the noise figure's margin allows (design
        notes, section 25, attempt 3).
-     - ``make spiral-view`` on 6e45d02 (design/spiral_view.txt): the
+     - ``make spiral-view`` on cf2217f (design/spiral_view.txt): the
        22.5-degree bit fails its entry test (89.0 fF against 46.5 fF at
        each end), and with that bit alone at k = 1 its step reads −11.1
        degrees. Not met, listed in signoff/pending.
