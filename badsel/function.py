@@ -14,17 +14,14 @@ and back.
 from __future__ import annotations
 
 import dataclasses
-import os
 import pathlib
 import resource
-import signal
 import sys
 
 import numpy as np
 
 from badsel import measure, ngspice
 from badsel.measure import MeasurementError
-from badsel.rawfile import RawFileError, read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -118,23 +115,8 @@ def run_decks(texts: dict[str, str], folder: pathlib.Path) -> dict[str, float]:
 
 def waveforms(folder: pathlib.Path, deck: Deck) -> tuple[np.ndarray, np.ndarray, np.ndarray]:
     """Time, output and pins of one deck's raw file, checked for a whole transient."""
-    path = folder / f"{deck.name}.raw"
-    try:
-        plots = read_raw(path)
-        if len(plots) != 1:
-            raise MeasurementError(f"{path.name} holds {len(plots)} analyses, expected 1")
-        plot, = plots
-        if not plot.plotname.lower().startswith("transient"):
-            raise MeasurementError(f"{path.name} holds '{plot.plotname}', expected a transient")
-        moments = plot.vector("time").real
-        output = plot.vector("v(rfout)").real
-        pins = np.array([plot.vector(name).real for name in PINS])
-    except RawFileError as error:
-        raise MeasurementError(str(error)) from None
-    if moments[0] != 0 or moments[-1] < deck.stop - STEP:
-        raise MeasurementError(f"{path.name} runs from {moments[0] * 1e9:.4g} to"
-                               f" {moments[-1] * 1e9:.4g} ns, expected 0 to {deck.stop * 1e9:.4g} ns")
-    return moments, output, pins
+    moments, output, *pins = ngspice.transient(folder / f"{deck.name}.raw", VECTORS, deck.stop, STEP)
+    return moments, output, np.array(pins)
 
 
 def deck_phase(moments, output, pins, vdd: float, deck: Deck) -> dict[int, float]:
@@ -216,21 +198,13 @@ def lead_in_study(header: str, netlist: pathlib.Path, vdd: float, folder: pathli
 # Command
 # ============================================================================
 
-def _terminate(signum, frame):
-    ngspice.stop_all()
-    raise SystemExit(f"function: stopped by signal {signum}")
-
-
 def main(arguments: list[str]) -> int:
-    signal.signal(signal.SIGTERM, _terminate)
+    ngspice.stop_on_sigterm("function")
     if arguments not in ([], ["lead-in"]):
         print("usage: python3 -m badsel.function [lead-in]", file=sys.stderr)
         return 2
     try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, vdd, folder = ngspice.bench_inputs()
     except KeyError as error:
         print(f"function: missing {error}: run under the sign-off tool", file=sys.stderr)
         return 2

@@ -18,14 +18,12 @@ import math
 import os
 import pathlib
 import resource
-import signal
 import sys
 
 import numpy as np
 
 from badsel import measure, ngspice, posts
 from badsel.measure import MeasurementError
-from badsel.rawfile import RawFileError, read_raw
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
@@ -134,22 +132,7 @@ xdut  rfin rfout b0 b1 b2 b3 vdd 0 badsel
 
 def waveforms(folder: pathlib.Path, deck: Deck) -> tuple[np.ndarray, ...]:
     """Time, power level, source and output of one deck, checked for a whole run."""
-    path = folder / f"{deck.name}.raw"
-    try:
-        plots = read_raw(path)
-        if len(plots) != 1:
-            raise MeasurementError(f"{path.name} holds {len(plots)} analyses, expected 1")
-        plot, = plots
-        if not plot.plotname.lower().startswith("transient"):
-            raise MeasurementError(f"{path.name} holds '{plot.plotname}', expected a transient")
-        found = tuple(plot.vector(name).real for name in ("time",) + VECTORS)
-    except RawFileError as error:
-        raise MeasurementError(str(error)) from None
-    moments = found[0]
-    if moments[0] != 0 or moments[-1] < deck.stop - STEP:
-        raise MeasurementError(f"{path.name} runs from {moments[0] * 1e9:.4g} to"
-                               f" {moments[-1] * 1e9:.4g} ns, expected 0 to {deck.stop * 1e9:.4g} ns")
-    return found
+    return ngspice.transient(folder / f"{deck.name}.raw", VECTORS, deck.stop, STEP)
 
 
 def lead_in_drift_db(moments, level, output, deck: Deck) -> float:
@@ -212,18 +195,10 @@ def state_code(text: str | None) -> int:
 # Command
 # ============================================================================
 
-def _terminate(signum, frame):
-    ngspice.stop_all()
-    raise SystemExit(f"linearity: stopped by signal {signum}")
-
-
 def main() -> int:
-    signal.signal(signal.SIGTERM, _terminate)
+    ngspice.stop_on_sigterm("linearity")
     try:
-        header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = pathlib.Path(os.environ["SIGNOFF_NETLIST"])
-        vdd = float(os.environ["SIGNOFF_VDD"])
-        folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+        header, netlist, vdd, folder = ngspice.bench_inputs()
     except KeyError as error:
         print(f"linearity: missing {error}: run under the sign-off tool", file=sys.stderr)
         return 2

@@ -8,11 +8,15 @@ import concurrent.futures
 import os
 import pathlib
 import re
+import signal
 import subprocess
 import threading
 import time
 
+import numpy as np
+
 from badsel.measure import MeasurementError
+from badsel.rawfile import RawFileError, read_raw
 
 # ngspice exits 0 after many failed or skipped commands (a failed alterparam
 # among them, which leaves the old value in place), and says so in words
@@ -128,6 +132,46 @@ def stop_all() -> None:
         _stopped.set()
         for process in _running:
             process.kill()
+
+
+def stop_on_sigterm(bench: str) -> None:
+    """On SIGTERM, kill the runs of this process and exit naming the bench."""
+    def terminate(signum, frame):
+        stop_all()
+        raise SystemExit(f"{bench}: stopped by signal {signum}")
+    signal.signal(signal.SIGTERM, terminate)
+
+
+# ============================================================================
+# Command benches under sign-off
+# ============================================================================
+
+def bench_inputs() -> tuple[str, pathlib.Path, float, pathlib.Path]:
+    """Header text, netlist, supply and run folder that sign-off gives a
+    command bench; a missing variable raises KeyError naming it."""
+    return (pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text(),
+            pathlib.Path(os.environ["SIGNOFF_NETLIST"]),
+            float(os.environ["SIGNOFF_VDD"]),
+            pathlib.Path(os.environ["SIGNOFF_DIR"]))
+
+
+def transient(path: pathlib.Path, vectors, stop: float, step: float) -> tuple[np.ndarray, ...]:
+    """Time and the named vectors of a raw file holding one whole transient."""
+    try:
+        plots = read_raw(path)
+        if len(plots) != 1:
+            raise MeasurementError(f"{path.name} holds {len(plots)} analyses, expected 1")
+        plot, = plots
+        if not plot.plotname.lower().startswith("transient"):
+            raise MeasurementError(f"{path.name} holds '{plot.plotname}', expected a transient")
+        found = tuple(plot.vector(name).real for name in ("time", *vectors))
+    except RawFileError as error:
+        raise MeasurementError(str(error)) from None
+    moments = found[0]
+    if moments[0] != 0 or moments[-1] < stop - step:
+        raise MeasurementError(f"{path.name} runs from {moments[0] * 1e9:.4g} to"
+                               f" {moments[-1] * 1e9:.4g} ns, expected 0 to {stop * 1e9:.4g} ns")
+    return found
 
 
 # ============================================================================
