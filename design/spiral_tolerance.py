@@ -340,6 +340,19 @@ def printed_figures(folder: pathlib.Path) -> dict[str, float]:
 # Threshold search
 # ============================================================================
 
+def check_reproduced(source: pathlib.Path, figures: dict[str, float]) -> dict[str, float]:
+    """The figures that the finished run printed, each of which the rerun
+    of its unmodified copy must give again."""
+    printed = printed_figures(source)
+    if not printed:
+        raise MeasurementError(f"{source}/post.log prints no figure")
+    for name, value in printed.items():
+        if abs(figures.get(name, np.nan) - value) > AGREEMENT * max(abs(value), 1e-12):
+            raise MeasurementError(f"the unmodified copy of {source} gives {name} ="
+                                   f" {figures.get(name)}, the finished run {value}")
+    return printed
+
+
 def threshold(margin_at, first: float = FIRST, tolerance: float = TOLERANCE,
               ceiling: float = CEILING, start: float | None = None) -> tuple[float, float]:
     """Largest passing and smallest failing value, within tolerance of each other.
@@ -429,13 +442,7 @@ class Trials:
         lines = []
         for key, source in self.sources.items():
             figures = reruns[key]
-            printed = printed_figures(source)
-            if not printed:
-                raise MeasurementError(f"{source}/post.log prints no figure")
-            for name, value in printed.items():
-                if abs(figures.get(name, np.nan) - value) > AGREEMENT * max(abs(value), 1e-12):
-                    raise MeasurementError(f"the unmodified copy of {source} gives {name} ="
-                                           f" {figures.get(name)}, the finished run {value}")
+            printed = check_reproduced(source, figures)
             bench = "noise" if key == "noise" else "sparams"
             row_margin, row = margin(figures, self.bounds, bench)
             self.baseline[key] = row_margin

@@ -21,13 +21,12 @@ import subprocess
 import sys
 import threading
 
-import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "design"))
 import readings  # noqa: E402
-from spiral_tolerance import limits, margin, printed_figures, state_error  # noqa: E402
+from spiral_tolerance import check_reproduced, limits, margin, state_error  # noqa: E402
 from badsel import spiral, switches  # noqa: E402
 from badsel.measure import MeasurementError  # noqa: E402
 from badsel.ports import finished_run  # noqa: E402
@@ -40,7 +39,6 @@ RESOLUTION = 0.01
 SUBSTRATE  = (0.0, 100.0, 300.0, 1000.0)
 BITS       = ("bit_22", "bit_45", "bit_90", "bit_180")
 WORKERS    = 3
-AGREEMENT  = 1e-5
 PARAMETER  = re.compile(r"^\.param spiral_k=\S+ spiral_rsub=\S+$", re.MULTILINE)
 
 
@@ -173,13 +171,7 @@ class Trials:
     def reproduce(self) -> list[str]:
         runs = self.sweep(lambda deck: deck, "unmodified")
         for key, figures in runs.items():
-            printed = printed_figures(self.sources[key])
-            if not printed:
-                raise MeasurementError(f"{self.sources[key]}/post.log prints no figure")
-            for name, value in printed.items():
-                if abs(figures.get(name, np.nan) - value) > AGREEMENT * max(abs(value), 1e-12):
-                    raise MeasurementError(f"the unmodified copy of {self.sources[key]} gives "
-                                           f"{name} = {figures.get(name)}, the run {value}")
+            check_reproduced(self.sources[key], figures)
         return [f"# {bench:<7} {corner:<7} reproduced" for bench, corner in self.keys]
 
     def worst(self, runs) -> tuple[float, str, str]:
