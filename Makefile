@@ -188,20 +188,26 @@ drift: netlists layout
 # End capacitance and inductance range of each spiral, recorded once
 # ============================================================================
 
-# design/spiral_tolerance.py reruns copies of these runs, three at a time
+# Base runs of a spiral record in build/FOLDER/base, then its script:
+# $(1) folder, $(2) runs as bench.corner, $(3) script and record name
+define spiral_record
+	@rm -rf build/$(1); mkdir -p build/$(1)/base
+	@for run in $(2); do \
+	    bench=$${run%.*}; corner=$${run#*.}; \
+	    signoff sim signoff/badsel.toml $$bench --corner $$corner \
+	        --out build/$(1)/base/$$corner/badsel.sim.$$bench \
+	        > build/$(1)/base/$$run.log 2>&1 || { cat build/$(1)/base/$$run.log; exit 1; }; \
+	done
+	$(PYTHON) design/$(3).py > build/$(3).txt
+	@mv build/$(3).txt design/$(3).txt
+	@cat design/$(3).txt
+endef
+
+# design/spiral_tolerance.py reruns copies of these runs, four at a time
 SPIRAL_RUNS := $(CORNERS:%=sparams.%) noise.ss_hot
 
 spiral-tolerance: netlists layout model
-	@rm -rf build/spiral; mkdir -p build/spiral/base
-	@for run in $(SPIRAL_RUNS); do \
-	    bench=$${run%.*}; corner=$${run#*.}; \
-	    signoff sim signoff/badsel.toml $$bench --corner $$corner \
-	        --out build/spiral/base/$$corner/badsel.sim.$$bench \
-	        > build/spiral/base/$$run.log 2>&1 || { cat build/spiral/base/$$run.log; exit 1; }; \
-	done
-	$(PYTHON) design/spiral_tolerance.py > build/spiral_tolerance.txt
-	@mv build/spiral_tolerance.txt design/spiral_tolerance.txt
-	@cat design/spiral_tolerance.txt
+	$(call spiral_record,spiral,$(SPIRAL_RUNS),spiral_tolerance)
 
 # ============================================================================
 # Rows with the drawn view of every spiral, recorded once
@@ -211,16 +217,7 @@ spiral-tolerance: netlists layout model
 VIEW_RUNS := $(foreach corner,$(CORNERS),sparams.$(corner) noise.$(corner))
 
 spiral-view: netlists layout model
-	@rm -rf build/spiralview; mkdir -p build/spiralview/base
-	@for run in $(VIEW_RUNS); do \
-	    bench=$${run%.*}; corner=$${run#*.}; \
-	    signoff sim signoff/badsel.toml $$bench --corner $$corner \
-	        --out build/spiralview/base/$$corner/badsel.sim.$$bench \
-	        > build/spiralview/base/$$run.log 2>&1 || { cat build/spiralview/base/$$run.log; exit 1; }; \
-	done
-	$(PYTHON) design/spiral_view.py > build/spiral_view.txt
-	@mv build/spiral_view.txt design/spiral_view.txt
-	@cat design/spiral_view.txt
+	$(call spiral_record,spiralview,$(VIEW_RUNS),spiral_view)
 
 # ============================================================================
 # Model records: wide sweep and Monte Carlo yield, recorded once
