@@ -426,7 +426,7 @@ inductance L_eff at 13.6 GHz in the drawn view (from −1/Y21), its own Q,
 its estimated capacitance to the substrate C, and the ranges over which
 every row taken holds with every other spiral as specified (``make
 spiral-tolerance`` on e523e27, design/spiral_tolerance.txt, searched to
-2 %). The largest C is a capacitor to vss at each end (at the hot end
+2 %, extracted cores with every switch unit on the RF card). The largest C is a capacitor to vss at each end (at the hot end
 alone for a spiral with one end on vss), and the inductance scale
 multiplies L and its series resistance together. A scale marked + held at
 the search's ceiling. The geometry columns come from ``python3 -m
@@ -464,7 +464,8 @@ errors on several spirals add up.
 
 The drawn capacitance of every spiral exceeds these ranges. The largest k at
 which every row holds at every corner, k_max, is 0.031 (``make
-spiral-view`` on cf2217f, design/spiral_view.txt), and rms_phase_error at
+spiral-view`` on cf2217f, design/spiral_view.txt, extracted cores on the RF
+card), and rms_phase_error at
 ss_hot fails first. Taken corner by corner, rms_phase_error holds to
 k = 0.039 at tt and ss_cold, 0.031 at ss_hot and 0.047 at ff_cold. The 22.5-degree bit sets it: its end spirals run from
 the signal node to the shunt switch, they hold 124 fF each against the
@@ -482,8 +483,8 @@ small bits.
 
 The relative phase and the loss of every state move with temperature,
 because the on-resistance, the junctions and the rhigh gate resistors do.
-The table below gives them at 13.6 GHz on the extracted cores at the tt
-process and 1.20 V (``make drift`` on commit b63abb7, design/drift.txt).
+The table below gives them at 13.6 GHz on the extracted cores, every
+switch unit on the RF card, at the tt process and 1.20 V (``make drift`` on commit b63abb7, design/drift.txt).
 The phase is that behind state 0, and the change is the value at 85 C
 less that at −40 C.
 

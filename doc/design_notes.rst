@@ -680,7 +680,9 @@ of one geometry and against the paper's modified Wheeler expression within
 against Magic on six of the kit's cells within 15 %, and the ngspice
 subcircuit against the Python equations within 0.1 %.
 
-The attempts to raise k_max are listed below. The first is on main. The
+The attempts to raise k_max are listed below, all with the switch units
+on the RF card. The first two run on the extracted cores, the third on the
+schematic cores. The first is on main. The
 other two were run on copies and their circuits were not landed.
 
 =======  =======================================  =========================================
@@ -775,4 +777,10 @@ Each starts from the operating point, holds its first power for a 3 ns
 lead-in, and checks in every run that the lead-in has settled to 0.02 dB.
 Steps, hold, ramp, time step and window are unchanged. Input P1dB at tt
 reads +1.26365 dBm against +1.26435 before, in about 4 minutes against 13.5
-to 17, with 6 to 13 % more CPU time for the lead-ins.
+to 17, with 6 to 13 % more CPU time for the lead-ins. Both figures are
+from the extracted cores on the RF card.
+
+The compression plot of design/plots.py had stopped working before this
+change, because it still called helpers of the old linearity post that no
+longer existed. It now reads the new decks, and it was drawn once from a tt
+run to check it.

@@ -440,6 +440,10 @@ other benches and faults        2 / 8               4 / 19
 whole run                       13 / 69 (measured)  about 21 / 120 to 127
 ==============================  ==================  ==================
 
+A second .ci/run on ac6ff5d, which changed documents, records and design
+scripts only, took 10 min 56 s and 59.9 CPU-minutes (spec 498 s, faults
+27 s, blocks 85 s), every configuration SIGNOFF PASS.
+
 The wall time has room, but the CPU budget does not once badsel5 lands,
 so before it does the switching or linearity bench must become cheaper
 (for example a function lead-in of 0.75 ns, within 0.006 degrees, saves
