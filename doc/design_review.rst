@@ -442,7 +442,10 @@ whole run                       13 / 69 (measured)  about 21 / 120 to 127
 
 A second .ci/run on ac6ff5d, which changed documents, records and design
 scripts only, took 10 min 56 s and 59.9 CPU-minutes (spec 498 s, faults
-27 s, blocks 85 s), every configuration SIGNOFF PASS.
+27 s, blocks 85 s), every configuration SIGNOFF PASS. A third on 7397e46,
+after the command benches took their shared pieces from badsel/ngspice.py,
+took 9 min 37 s and 51.9 CPU-minutes (spec 417 s, faults 24 s, blocks
+99 s), every configuration SIGNOFF PASS.
 
 The wall time has room, but the CPU budget does not once badsel5 lands,
 so before it does the switching or linearity bench must become cheaper
