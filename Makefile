@@ -5,7 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-CORES    := core_22 core_45 core_90 core_180
+CORES    := core_11 core_22 core_45 core_90 core_180
 CORNERS  := tt ss_cold ss_hot ff_cold
 BLOCKS   := bits $(CORES:core_%=switches_%)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
