@@ -6,9 +6,12 @@
 * switch on and capacitive through its off-capacitance with it off.
 .subckt bit_11 in out bit vdd vss
 xcore  in sh bit vdd vss  core_11
-vthru  in out  dc 0
 
 xlsh   sh   vss  vss  spiral  w=6u s=2.1u d=76.92u nr=3       $ 1.4000 nH
+
+* line through the bit, 30 um of 6 um TopMetal2
+rline  in   tap  0.05
+lline  tap  out  25p
 
 * spiral lead and wire to the port
 clin   in  vss  10.5f
