@@ -21,7 +21,7 @@ xbit11   n4   rfout b0 vdd vss  bit_11
 xcore  in out sha shb bit vdd vss  core_22
 
 * pi arm and end spirals
-xls    in   out  vss  spiral  w=13u s=2.1u d=95.04u nr=1      $ 0.2142 nH
+xls    in   out  vss  spiral  w=13u s=2.1u d=79.85u nr=1      $ 0.1747 nH
 xlpa   in   sha  vss  spiral  w=4u s=2.1u d=86.72u nr=5       $ 4.3336 nH
 xlpb   out  shb  vss  spiral  w=4u s=2.1u d=86.72u nr=5       $ 4.3336 nH
 
@@ -37,9 +37,9 @@ xcore  in out m1 m2 sh1 sh2 bit vdd vss  core_180
 
 * Two T sections share the middle arm. Each shunt spiral runs from its
 * switch's source to vss and resonates the merged node when the switch is on.
-xlsa   in   m1   vss  spiral  w=8u s=2.1u d=72.54u nr=2       $ 0.5965 nH
-xlsm   m1   m2   vss  spiral  w=6u s=2.1u d=57.50u nr=3       $ 1.0231 nH
-xlsb   m2   out  vss  spiral  w=8u s=2.1u d=72.54u nr=2       $ 0.5965 nH
+xlsa   in   m1   vss  spiral  w=8u s=2.1u d=73.37u nr=2       $ 0.6042 nH
+xlsm   m1   m2   vss  spiral  w=6u s=2.1u d=58.20u nr=3       $ 1.0362 nH
+xlsb   m2   out  vss  spiral  w=8u s=2.1u d=73.37u nr=2       $ 0.6042 nH
 xlp1   sh1  vss  vss  spiral  w=8u s=2.1u d=77.68u nr=2       $ 0.6443 nH
 xlp2   sh2  vss  vss  spiral  w=8u s=2.1u d=77.68u nr=2       $ 0.6443 nH
 xlfa   in   vss  vss  spiral  w=5u s=2.1u d=87.49u nr=3       $ 1.6460 nH
@@ -58,8 +58,8 @@ clsh2  sh2 vss  4f
 xcore  in out mid shm bit vdd vss  core_90
 
 * T arms, shunt spiral from the switch's source to vss, port spirals
-xlsa   in   mid  vss  spiral  w=8u s=2.1u d=64.32u nr=2       $ 0.5217 nH
-xlsb   mid  out  vss  spiral  w=8u s=2.1u d=64.32u nr=2       $ 0.5217 nH
+xlsa   in   mid  vss  spiral  w=8u s=2.1u d=64.08u nr=2       $ 0.5195 nH
+xlsb   mid  out  vss  spiral  w=8u s=2.1u d=64.08u nr=2       $ 0.5195 nH
 xlp    shm  vss  vss  spiral  w=8u s=2.1u d=71.53u nr=2       $ 0.5872 nH
 xlfa   in   vss  vss  spiral  w=6u s=2.1u d=55.67u nr=3       $ 0.9890 nH
 xlfb   out  vss  vss  spiral  w=6u s=2.1u d=55.67u nr=3       $ 0.9890 nH
@@ -75,7 +75,7 @@ clshm  shm vss  4f
 xcore  in out sha shb bit vdd vss  core_45
 
 * pi arm and end spirals
-xls    in   out  vss  spiral  w=12u s=2.1u d=125.79u nr=1     $ 0.3030 nH
+xls    in   out  vss  spiral  w=12u s=2.1u d=126.62u nr=1     $ 0.3054 nH
 xlpa   in   sha  vss  spiral  w=5u s=2.1u d=73.37u nr=4       $ 2.3309 nH
 xlpb   out  shb  vss  spiral  w=5u s=2.1u d=73.37u nr=4       $ 2.3309 nH
 

@@ -7,7 +7,7 @@
 .subckt bit_11 in out bit vdd vss
 xcore  in sh bit vdd vss  core_11
 
-xlsh   sh   vss  vss  spiral  w=6u s=2.1u d=76.92u nr=3       $ 1.4000 nH
+xlsh   sh   vss  vss  spiral  w=6u s=2.1u d=56.26u nr=3       $ 0.9999 nH
 
 * line through the bit, 30 um of 6 um TopMetal2
 rline  in   tap  0.05
