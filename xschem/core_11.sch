@@ -37,8 +37,8 @@ T {15.1k for 86 fF} 120 120 0 0 0.25 0.25 {}
 T {driver and bypass} 1200 -380 0 0 0.25 0.25 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1240 -260 0 0 {name=MP1
 l=0.13u
-w=4u
-ng=1
+w=8u
+ng=2
 m=1
 model=sg13_lv_pmos
 spiceprefix=X
@@ -49,7 +49,7 @@ C {devices/lab_pin.sym} 1260 -290 0 0 {name=l21 lab=vdd}
 C {devices/lab_pin.sym} 1260 -260 0 0 {name=l22 lab=vdd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1240 -140 0 0 {name=MN1
 l=0.13u
-w=2u
+w=4u
 ng=1
 m=1
 model=sg13_lv_nmos
