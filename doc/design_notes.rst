@@ -784,3 +784,42 @@ The compression plot of design/plots.py had stopped working before this
 change, because it still called helpers of the old linearity post that no
 longer existed. It now reads the new decks, and it was drawn once from a tt
 run to check it.
+
+28. The 11.25-degree bit
+========================
+
+The fifth bit is a shunt branch on the line at rfout: core_11's switch from
+the line to node sh, and a spiral from sh to vss. With b0 low the switch is
+on and the branch is the spiral, which leads. With b0 high the branch is
+the off-capacitance in series with the spiral, which lags. The figures
+below are from ``signoff sim signoff/core_11.toml bit --corner C``, with the
+unit count and the spiral edited in a copy of 070651d for the scans, and on
+35898b9 for the drawn core.
+
+The first cut, six 10 µm units and a 1.4 nH spiral, gave a step of 8.98
+degrees at tt on the schematic core, 2.3 degrees short. A scan of three to
+twelve units and 1.0 to 1.4 nH showed that the step is set by the spiral
+alone (13.1 degrees at 1.0 nH for three, six and twelve units), because the
+off state stays close to the bare line. More units only lower the
+reference loss, by about 0.2 dB from three to six units at 1.0 nH. The
+spiral is now 1.0 nH and the core keeps six units.
+
+The branch was also tried with the order turned round, the spiral from the
+line to the switch and the switch's source on vss. It loses less (0.21 dB
+in the reference state at tt with four units and 2.4 nH, against 0.61 dB),
+but the off state then sits close to the series resonance of the spiral
+and the switch's off and drain-junction capacitance. With the drawn
+spiral's capacitance at half its estimate (k = 0.5) the step jumps from
+12.5 to 28.4 degrees and the return loss falls to 5.2 dB, and at k = 1 the
+step is lost. The switch-first order moves only from 11.8 to 8.4 degrees
+over the same range, so it stays.
+
+The first drawing of core_11 failed LVS. The single row is narrower than
+the driver and C1 side by side, so the driver's Metal2 landed under the
+gate resistor and the control bus never reached the inverter. The driver
+now stands west of the gate strap and C1 east of it. The first inverter,
+4 µm and 2 µm in one finger each, could not be drawn by the T cores'
+driver script, so core_11 takes the T cores' driver (8 µm in two fingers
+and 4 µm). The drawn bit reads 12.73 to 13.62 degrees over the four
+corners, with 0.47 to 0.56 dB in the reference state and 17.1 dB or more of
+return loss.
