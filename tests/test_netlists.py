@@ -8,7 +8,7 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-TOPS = ["spice/badsel.spice", "spice/badsel5.spice"]
+TOPS = ["spice/badsel.spice", "spice/badsel5.spice", "spice/badsel_cascade.spice"]
 
 
 # ngspice keeps the first of two subcircuits of one name and says nothing,
