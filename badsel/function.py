@@ -1,14 +1,14 @@
 # ----------------------------------------------------------------------------
 # function.py   Function bench: every code in its own deck
 # ----------------------------------------------------------------------------
-"""Phase of the 16 codes in transient, one deck a code.
+"""Phase of every code of a top in transient, one deck a code.
 
 Each deck holds the pins at its code from t = 0 and starts from that code's
 operating point. The 13.6 GHz tone starts at t = 0 with the same phase in
 every deck, and the phase is taken over the same window after a short
 lead-in, so the phases of different decks compare directly. Edges between
-codes are left to the switching bench, which steps the word from 0 to 15
-and back.
+codes are left to the switching bench, which steps the word from 0 to all
+ones and back.
 """
 
 from __future__ import annotations
@@ -20,7 +20,7 @@ import sys
 
 import numpy as np
 
-from badsel import measure, ngspice
+from badsel import measure, ngspice, tops
 from badsel.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -31,7 +31,7 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 PROCESSES      = 2
 STEP           = 1.2e-12
 WINDOW_PERIODS = 13
-PINS           = ("v(p0)", "v(p1)", "v(p2)", "v(p3)")
+PINS           = tuple(f"v(p{pin})" for pin in range(ngspice.PINS))
 VECTORS        = ("v(rfout)",) + PINS
 
 # From its operating point the output tone of every code comes within 0.025
@@ -56,8 +56,8 @@ class Deck:
         return self.lead + WINDOW_PERIODS / measure.CENTRE_HZ
 
 
-def decks(lead: float = LEAD) -> list[Deck]:
-    return [Deck(code, lead) for code in range(measure.STATES)]
+def decks(states: int, lead: float = LEAD) -> list[Deck]:
+    return [Deck(code, lead) for code in range(measure.state_count(states))]
 
 
 # ============================================================================
@@ -70,17 +70,18 @@ def pin_source(bit: int, code: int, vdd: float, stop: float) -> str:
     return f"0 {level:.6g} {stop:.6g} {level:.6g}"
 
 
-def deck_text(header: str, netlist: pathlib.Path, vdd: float, deck: Deck) -> str:
+def deck_text(header: str, netlist: pathlib.Path, vdd: float, deck: Deck,
+              top: str = tops.DEFAULT) -> str:
     sources = "\n".join(
         f"vb{bit}   p{bit} 0  pwl({pin_source(bit, deck.code, vdd, deck.stop)})"
-        for bit in range(4))
+        for bit in range(ngspice.PINS))
     vectors = " ".join(VECTORS)
-    return f"""* {deck.name}: code {deck.code} from its operating point
+    return f"""* {deck.name}: code {deck.code} of {top} from its operating point
 {header}
 .include {netlist}
-.include {ROOT / 'spice' / 'badsel.spice'}
+.include {tops.wrapper(top)}
 
-* word on b3 b2 b1 b0 through 100 ohm
+* word on b4 b3 b2 b1 b0 through 100 ohm
 {sources}
 {ngspice.pin_network(vdd)}
 
@@ -89,7 +90,7 @@ vrf   s1 0     sin(0 0.2 13.6g)
 rsrc  s1 rfin  50
 rload rfout 0  50
 
-xdut  rfin rfout b0 b1 b2 b3 vdd 0 badsel
+xdut  rfin rfout b0 b1 b2 b3 b4 vdd 0 dut
 
 * Gear steps of 1.8 ps read the 180-degree states 3 degrees late; trapezoidal
 * steps of 1.2 ps come within 0.7 degree of the AC phases.
@@ -130,15 +131,15 @@ def deck_phase(moments, output, pins, vdd: float, deck: Deck) -> dict[int, float
     return {word: measure.hold_phase_deg(moments, output, measure.CENTRE_HZ, start, stop, WINDOW_PERIODS)}
 
 
-def sweep_phases(per_deck: list[dict[int, float]]) -> np.ndarray:
-    """Phases of the 16 codes from the decks, each code exactly once."""
-    phase = np.full(measure.STATES, np.nan)
+def sweep_phases(per_deck: list[dict[int, float]], states: int) -> np.ndarray:
+    """Phases of every code from the decks, each code exactly once."""
+    phase = np.full(measure.state_count(states), np.nan)
     for found in per_deck:
         for word, value in found.items():
             if not np.isnan(phase[word]):
                 raise MeasurementError(f"code {word} is measured in two decks")
             phase[word] = value
-    missing = [code for code in range(measure.STATES) if np.isnan(phase[code])]
+    missing = [code for code in range(states) if np.isnan(phase[code])]
     if missing:
         raise MeasurementError(f"no deck measured the codes {missing}")
     return phase
@@ -170,10 +171,11 @@ def lead_in_error(moments, output, leads) -> tuple[np.ndarray, np.ndarray]:
     return np.array(phase), np.array(amplitude)
 
 
-def lead_in_study(header: str, netlist: pathlib.Path, vdd: float, folder: pathlib.Path) -> None:
+def lead_in_study(header: str, netlist: pathlib.Path, vdd: float, folder: pathlib.Path,
+                  top: str = tops.DEFAULT) -> None:
     """Every code run with a long lead-in, and the error of each shorter one."""
-    sweep = decks(STUDY_LEAD)
-    run_decks({deck.name: deck_text(header, netlist, vdd, deck) for deck in sweep}, folder)
+    sweep = decks(2 ** tops.top_bits(top), STUDY_LEAD)
+    run_decks({deck.name: deck_text(header, netlist, vdd, deck, top) for deck in sweep}, folder)
     phase, amplitude = [], []
     for deck in sweep:
         moments, output, pins = waveforms(folder, deck)
@@ -200,8 +202,17 @@ def lead_in_study(header: str, netlist: pathlib.Path, vdd: float, folder: pathli
 
 def main(arguments: list[str]) -> int:
     ngspice.stop_on_sigterm("function")
-    if arguments not in ([], ["lead-in"]):
-        print("usage: python3 -m badsel.function [lead-in]", file=sys.stderr)
+    study = arguments[-1:] == ["lead-in"]
+    if study:
+        arguments = arguments[:-1]
+    if len(arguments) > 1:
+        print("usage: python3 -m badsel.function [TOP] [lead-in]", file=sys.stderr)
+        return 2
+    top = arguments[0] if arguments else tops.DEFAULT
+    try:
+        bits = tops.top_bits(top)
+    except MeasurementError as error:
+        print(f"function: {error}", file=sys.stderr)
         return 2
     try:
         header, netlist, vdd, folder = ngspice.bench_inputs()
@@ -209,35 +220,35 @@ def main(arguments: list[str]) -> int:
         print(f"function: missing {error}: run under the sign-off tool", file=sys.stderr)
         return 2
 
-    if arguments:
+    if study:
         try:
-            lead_in_study(header, netlist, vdd, folder)
+            lead_in_study(header, netlist, vdd, folder, top)
         except MeasurementError as error:
             print(f"function: {error}", file=sys.stderr)
             return 1
         return 0
 
     try:
-        sweep = decks()
-        seconds = run_decks({deck.name: deck_text(header, netlist, vdd, deck) for deck in sweep}, folder)
+        sweep = decks(2**bits)
+        seconds = run_decks({deck.name: deck_text(header, netlist, vdd, deck, top) for deck in sweep}, folder)
         per_deck = [deck_phase(*waveforms(folder, deck), vdd, deck) for deck in sweep]
-        phase = sweep_phases(per_deck)
-        relative, error = measure.state_error_deg(phase)
+        phase = sweep_phases(per_deck, 2**bits)
+        relative, error = measure.state_error_deg(phase, bits)
     except MeasurementError as error:
         print(f"function: {error}", file=sys.stderr)
         return 1
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"{len(sweep)} decks, {PROCESSES} at a time, lead-in {LEAD * 1e9:.6g} ns:"
+    print(f"{top}, {bits} bits: {len(sweep)} decks, {PROCESSES} at a time, lead-in {LEAD * 1e9:.6g} ns:"
           f" {max(seconds.values()):.1f} s the longest,"
           f" ngspice CPU {used.ru_utime + used.ru_stime:.1f} s")
 
     # state table
     print("state  phase_deg  error_deg  (13.6 GHz, transient)")
-    for state in range(measure.STATES):
+    for state in range(2**bits):
         print(f"{state:5d}  {relative[state]:9.3f}  {error[state]:9.3f}")
 
-    print(f"max_state_error_deg = {measure.max_state_error_deg(phase):.6g}")
+    print(f"max_state_error_deg = {measure.max_state_error_deg(phase, bits):.6g}")
     return 0
 
 

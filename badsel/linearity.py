@@ -22,14 +22,17 @@ import sys
 
 import numpy as np
 
-from badsel import measure, ngspice, posts
+from badsel import measure, ngspice, posts, tops
 from badsel.measure import MeasurementError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# State 15 is the worst of the 16 at tt in the make compression record
-# (2.21 dBm against 11.85 for state 0), and state 11 lies 0.16 dB above it.
-CODE = 15
+# State 15 is the worst of the four-bit top's 16 at tt in the make
+# compression record (2.21 dBm against 11.85 for state 0), and state 11
+# lies 0.16 dB above it. Every top is run at its all-ones state, which is
+# that state for the four-bit top.
+def all_ones(bits: int) -> int:
+    return 2**bits - 1
 
 START_DBM      = -10.0
 STEP_DB        = 1.0
@@ -97,15 +100,17 @@ def pin_level(bit: int, code: int, vdd: float) -> float:
     return vdd if code >> bit & 1 else 0.0
 
 
-def deck_text(header: str, netlist: pathlib.Path, vdd: float, code: int, deck: Deck) -> str:
-    pins = "\n".join(f"vb{bit}   p{bit} 0  {pin_level(bit, code, vdd):.6g}" for bit in range(4))
+def deck_text(header: str, netlist: pathlib.Path, vdd: float, code: int, deck: Deck,
+              top: str = tops.DEFAULT) -> str:
+    pins = "\n".join(f"vb{bit}   p{bit} 0  {pin_level(bit, code, vdd):.6g}"
+                      for bit in range(ngspice.PINS))
     vectors = " ".join(VECTORS)
-    return f"""* {deck.name}: state {code}, steps {deck.first} to {deck.last - 1}
+    return f"""* {deck.name}: state {code} of {top}, steps {deck.first} to {deck.last - 1}
 {header}
 .include {netlist}
-.include {ROOT / 'spice' / 'badsel.spice'}
+.include {tops.wrapper(top)}
 
-* pins through 100 ohm, code {code} on b3 b2 b1 b0
+* pins through 100 ohm, code {code} on b4 b3 b2 b1 b0
 {pins}
 {ngspice.pin_network(vdd)}
 
@@ -117,7 +122,7 @@ brf   s1 0     v = 2*sqrt(0.1*pwr(10, v(dbm)/10)) * sin(2*pi*13.6e9*time)
 rsrc  s1 rfin  50
 rload rfout 0  50
 
-xdut  rfin rfout b0 b1 b2 b3 vdd 0 badsel
+xdut  rfin rfout b0 b1 b2 b3 b4 vdd 0 dut
 
 .options method=trap reltol=1e-4
 
@@ -178,16 +183,16 @@ def read_folder(folder: pathlib.Path) -> tuple[np.ndarray, np.ndarray, list[floa
     return (*sweep(per_deck), [found[2] for found in per_deck])
 
 
-def state_code(text: str | None) -> int:
-    """The state under test: the sign-off tool's code parameter, or CODE."""
+def state_code(text: str | None, bits: int = 4) -> int:
+    """The state under test: the sign-off tool's code parameter, or all ones."""
     if text is None:
-        return CODE
+        return all_ones(bits)
     try:
         number = float(text)
     except ValueError:
         raise MeasurementError(f"code '{text}' is not a number") from None
-    if number != int(number) or not 0 <= number < measure.STATES:
-        raise MeasurementError(f"code {text} is not a state from 0 to {measure.STATES - 1}")
+    if number != int(number) or not 0 <= number <= all_ones(bits):
+        raise MeasurementError(f"code {text} is not a state from 0 to {all_ones(bits)}")
     return int(number)
 
 
@@ -195,8 +200,17 @@ def state_code(text: str | None) -> int:
 # Command
 # ============================================================================
 
-def main() -> int:
+def main(arguments: list[str]) -> int:
     ngspice.stop_on_sigterm("linearity")
+    if len(arguments) > 1:
+        print("usage: python3 -m badsel.linearity [TOP]", file=sys.stderr)
+        return 2
+    top = arguments[0] if arguments else tops.DEFAULT
+    try:
+        bits = tops.top_bits(top)
+    except MeasurementError as error:
+        print(f"linearity: {error}", file=sys.stderr)
+        return 2
     try:
         header, netlist, vdd, folder = ngspice.bench_inputs()
     except KeyError as error:
@@ -204,8 +218,8 @@ def main() -> int:
         return 2
 
     try:
-        code = state_code(os.environ.get("SIGNOFF_CODE"))
-        texts = {deck.name: deck_text(header, netlist, vdd, code, deck) for deck in decks()}
+        code = state_code(os.environ.get("SIGNOFF_CODE"), bits)
+        texts = {deck.name: deck_text(header, netlist, vdd, code, deck, top) for deck in decks()}
         seconds = ngspice.run_decks(texts, folder, PROCESSES)
         input_dbm, output_dbm, drift = read_folder(folder)
         p1db = measure.input_p1db_dbm(input_dbm, output_dbm)
@@ -214,7 +228,7 @@ def main() -> int:
         return 1
 
     used = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"state {code}, {len(PARTS)} decks, {PROCESSES} at a time, lead-in {LEAD * 1e9:.6g} ns:")
+    print(f"{top} state {code}, {len(PARTS)} decks, {PROCESSES} at a time, lead-in {LEAD * 1e9:.6g} ns:")
     for deck, moved in zip(decks(), drift):
         print(f"  {deck.name}: steps {deck.first} to {deck.last - 1}, lead-in drift {moved:+.4f} dB,"
               f" {seconds[deck.name]:.1f} s")
@@ -228,4 +242,4 @@ def main() -> int:
 
 
 if __name__ == "__main__":
-    sys.exit(main())
+    sys.exit(main(sys.argv[1:]))

@@ -1,7 +1,12 @@
 # ----------------------------------------------------------------------------
 # measure.py   Phase, loss and noise figures of the shifter
 # ----------------------------------------------------------------------------
-"""Figures of merit of the 16-state shifter from S-parameters and waveforms."""
+"""Figures of merit of the shifter from S-parameters and waveforms.
+
+The state count is taken from the data: n bits give 2**n states, 360/2**n
+degrees apart. A caller that knows the deck's bits passes them, so that a
+run short of states fails instead of being read on a coarser grid.
+"""
 
 from __future__ import annotations
 
@@ -9,12 +14,11 @@ import math
 
 import numpy as np
 
+# Four-bit top, which the model and drift benches still assume
 STATES    = 16
 STEP_DEG  = 22.5
 CENTRE_HZ = 13.6e9          # band centre, and the tone of the transient benches
 BOLTZMANN = 1.380649e-23
-
-_IDEAL_DEG = STEP_DEG * np.arange(STATES)
 
 # Gray order of the codes, which wraps from 8 to 0 with one bit changing
 GRAY = tuple(code ^ (code >> 1) for code in range(STATES))
@@ -43,20 +47,48 @@ def _array(values, name: str, dtype) -> np.ndarray:
     return array
 
 
-def _states(values, name: str, dtype=np.complex128, ndims=(1, 2)) -> np.ndarray:
+def state_count(count, bits=None) -> int:
+    """Check a number of states: a power of two of at least 2, and 2**bits
+    when the deck's bits are known."""
+    if isinstance(count, bool) or not isinstance(count, (int, np.integer)):
+        raise MeasurementError(f"state count {count!r} is not a whole number")
+    count = int(count)
+    if count < 2 or count & (count - 1):
+        raise MeasurementError(f"{count} states is not a power of two, so no whole bits give it")
+    if bits is not None:
+        if isinstance(bits, bool) or not isinstance(bits, (int, np.integer)) or bits < 1:
+            raise MeasurementError(f"bits {bits!r} is not a whole number of at least 1")
+        if count != 2 ** int(bits):
+            raise MeasurementError(f"{count} states in the data, but the deck has {bits} bits"
+                                   f" and so {2 ** int(bits)} states")
+    return count
+
+
+def state_step_deg(count) -> float:
+    """Ideal step between neighbouring states, 360 degrees over the count."""
+    return 360.0 / state_count(count)
+
+
+def ideal_phase_deg(count) -> np.ndarray:
+    """Ideal relative phase of each state, n times the step."""
+    return state_step_deg(count) * np.arange(count)
+
+
+def _states(values, name: str, dtype=np.complex128, ndims=(1, 2), bits=None) -> np.ndarray:
     array = _array(values, name, dtype)
     if array.ndim not in ndims:
-        shapes = " or ".join("(16,)" if n == 1 else "(16, nfreq)" for n in ndims)
+        shapes = " or ".join("(states,)" if n == 1 else "(states, nfreq)" for n in ndims)
         raise MeasurementError(f"{name}: shape {array.shape}, expected {shapes}")
-    if array.shape[0] != STATES:
-        raise MeasurementError(
-            f"{name}: holds {array.shape[0]} states along its first axis, the shifter has {STATES}"
-        )
+    try:
+        state_count(array.shape[0], bits)
+    except MeasurementError as error:
+        raise MeasurementError(f"{name}: holds {array.shape[0]} states along its first axis;"
+                               f" {error}") from None
     return array
 
 
-def _transmission(values, name: str, ndims=(1, 2)) -> np.ndarray:
-    array = _states(values, name, ndims=ndims)
+def _transmission(values, name: str, ndims=(1, 2), bits=None) -> np.ndarray:
+    array = _states(values, name, ndims=ndims, bits=bits)
     if np.any(array == 0):
         states = sorted({int(i) for i in np.nonzero(array == 0)[0]})
         raise MeasurementError(f"{name}: zero transmission in states {states}, phase undefined")
@@ -64,7 +96,7 @@ def _transmission(values, name: str, ndims=(1, 2)) -> np.ndarray:
 
 
 def _ideal(shape) -> np.ndarray:
-    return _IDEAL_DEG.reshape((STATES,) + (1,) * (len(shape) - 1))
+    return ideal_phase_deg(shape[0]).reshape((shape[0],) + (1,) * (len(shape) - 1))
 
 
 def _wrap_360(degrees):
@@ -83,22 +115,22 @@ def wrap_180(degrees):
 # Phase
 # ============================================================================
 
-def relative_phase_deg(s21) -> np.ndarray:
+def relative_phase_deg(s21, bits=None) -> np.ndarray:
     """Phase of state 0 minus phase of each state, in [0, 360)."""
-    s21 = _transmission(s21, "s21")
+    s21 = _transmission(s21, "s21", bits=bits)
     angle = np.degrees(np.angle(s21))
     return _wrap_360(angle[0] - angle)
 
 
-def phase_error_deg(s21) -> np.ndarray:
-    """Relative phase minus n*22.5, in (-180, 180]."""
-    relative = relative_phase_deg(s21)
+def phase_error_deg(s21, bits=None) -> np.ndarray:
+    """Relative phase minus n times the step, in (-180, 180]."""
+    relative = relative_phase_deg(s21, bits)
     return wrap_180(relative - _ideal(relative.shape))
 
 
-def rms_phase_error_deg(s21) -> tuple[float, int]:
+def rms_phase_error_deg(s21, bits=None) -> tuple[float, int]:
     """Worst RMS phase error over frequency, and its frequency index."""
-    error = phase_error_deg(s21)
+    error = phase_error_deg(s21, bits)
     if error.ndim == 1:
         error = error[:, np.newaxis]
     rms = np.sqrt(np.mean(error**2, axis=0))
@@ -128,38 +160,39 @@ def step_deg(reference, delayed) -> np.ndarray:
     return _wrap_360(np.degrees(np.angle(reference) - np.angle(delayed)))
 
 
-def state_error_deg(phase_deg) -> tuple[np.ndarray, np.ndarray]:
-    """Relative phase and its error for 16 absolute output phases in degrees."""
-    phase = _states(phase_deg, "phase_deg", dtype=np.float64, ndims=(1,))
+def state_error_deg(phase_deg, bits=None) -> tuple[np.ndarray, np.ndarray]:
+    """Relative phase and its error for the absolute output phases of every
+    state, in degrees."""
+    phase = _states(phase_deg, "phase_deg", dtype=np.float64, ndims=(1,), bits=bits)
     relative = _wrap_360(phase[0] - phase)
-    return relative, wrap_180(relative - _IDEAL_DEG)
+    return relative, wrap_180(relative - ideal_phase_deg(phase.size))
 
 
-def max_state_error_deg(phase_deg) -> float:
-    """Largest |phase error| from 16 absolute output phases in degrees."""
-    return float(np.max(np.abs(state_error_deg(phase_deg)[1])))
+def max_state_error_deg(phase_deg, bits=None) -> float:
+    """Largest |phase error| from the absolute output phases of every state."""
+    return float(np.max(np.abs(state_error_deg(phase_deg, bits)[1])))
 
 
 # ============================================================================
 # Amplitude and match
 # ============================================================================
 
-def amplitude_error_db(s21_at_f) -> np.ndarray:
-    """Each state's |S21| in dB minus the mean over the 16 states."""
-    s21 = _transmission(s21_at_f, "s21_at_f", ndims=(1,))
+def amplitude_error_db(s21_at_f, bits=None) -> np.ndarray:
+    """Each state's |S21| in dB minus the mean over the states."""
+    s21 = _transmission(s21_at_f, "s21_at_f", ndims=(1,), bits=bits)
     gain_db = 20.0 * np.log10(np.abs(s21))
     return gain_db - np.mean(gain_db)
 
 
-def rms_amplitude_error_db(s21_at_f) -> float:
-    """RMS of the amplitude error over the 16 states."""
-    return float(np.sqrt(np.mean(amplitude_error_db(s21_at_f) ** 2)))
+def rms_amplitude_error_db(s21_at_f, bits=None) -> float:
+    """RMS of the amplitude error over the states."""
+    return float(np.sqrt(np.mean(amplitude_error_db(s21_at_f, bits) ** 2)))
 
 
-def return_loss_db(s11, s22) -> float:
+def return_loss_db(s11, s22, bits=None) -> float:
     """Smallest return loss over states, ports and frequencies."""
-    s11 = _states(s11, "s11")
-    s22 = _states(s22, "s22")
+    s11 = _states(s11, "s11", bits=bits)
+    s22 = _states(s22, "s22", bits=bits)
     if s11.shape != s22.shape:
         raise MeasurementError(f"s11 has shape {s11.shape} but s22 has {s22.shape}")
     worst = max(float(np.max(np.abs(s11))), float(np.max(np.abs(s22))))

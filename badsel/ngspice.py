@@ -178,9 +178,14 @@ def transient(path: pathlib.Path, vectors, stop: float, step: float) -> tuple[np
 # Deck pieces shared by the transient benches
 # ============================================================================
 
+# Every top has five state pins, and a top with fewer bits leaves the last
+# ones on their pin resistors
+PINS = 5
+
+
 def pin_network(vdd: float) -> str:
-    """The four state pins through 100 ohm and the supply."""
-    return "\n".join([f"rb{bit}   p{bit} b{bit} 100" for bit in range(4)]
+    """The state pins through 100 ohm and the supply."""
+    return "\n".join([f"rb{bit}   p{bit} b{bit} 100" for bit in range(PINS)]
                      + [f"vsup  vdd 0 {vdd:.6g}"])
 
 

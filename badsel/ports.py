@@ -11,8 +11,9 @@ import pathlib
 import numpy as np
 import skrf
 
-from badsel.measure import MeasurementError, STATES
+from badsel.measure import MeasurementError, STATES, state_count
 from badsel.rawfile import read_raw
+from badsel.tops import run_bits
 
 Z0 = 50.0
 
@@ -43,6 +44,21 @@ def run_plots(filename: str, count: int) -> list:
     if len(plots) != count:
         raise MeasurementError(f"{filename} holds {len(plots)} analyses, expected {count}")
     return plots
+
+
+def run_states(filename: str, per_state: int = 1) -> tuple[list, int]:
+    """The analyses of a raw file written state by state, and the state
+    count, which must agree with the bits of the run's deck."""
+    folder = run_folder()
+    plots = read_raw(folder / filename)
+    if len(plots) % per_state:
+        raise MeasurementError(f"{filename} holds {len(plots)} analyses, not {per_state} a state")
+    bits = run_bits(folder)
+    try:
+        count = state_count(len(plots) // per_state, bits)
+    except MeasurementError as error:
+        raise MeasurementError(f"{filename}: {error}") from None
+    return plots, count
 
 
 def networks(plots, states=STATES, ports=("v(rfin)", "v(rfout)")) -> list[skrf.Network]:

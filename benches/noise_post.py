@@ -4,13 +4,12 @@
 
 import sys
 
-from badsel import measure
-from badsel.ports import run_plots
+from badsel.ports import run_states
 from badsel.posts import state_noise_figures_db, worst_state
 
 
 def main() -> int:
-    plots = run_plots("noise.raw", measure.STATES)
+    plots, _ = run_states("noise.raw")
 
     figures = state_noise_figures_db([plot.vector("inoise_spectrum") for plot in plots])
     for state, figure in enumerate(figures):

@@ -57,7 +57,7 @@ def deck_record(deck, phase, swap=None, stuck=None, early=90.0):
     only at the end of the lead-in."""
     t = uneven_grid(deck.stop)
     pins = np.array([pwl(t, function.pin_source(bit, deck.code, VDD, deck.stop))
-                     for bit in range(4)])
+                     for bit in range(len(function.PINS))])
     if swap is not None:
         pins[list(swap)] = pins[list(reversed(swap))]
     if stuck is not None:
@@ -74,19 +74,29 @@ def ideal(code):
 # Decks
 # ============================================================================
 
-def test_one_deck_a_code():
-    decks = function.decks()
-    assert [deck.code for deck in decks] == list(range(STATES))
-    assert len({deck.name for deck in decks}) == STATES
+@pytest.mark.parametrize("states", [16, 32])
+def test_one_deck_a_code(states):
+    decks = function.decks(states)
+    assert [deck.code for deck in decks] == list(range(states))
+    assert len({deck.name for deck in decks}) == states
     for deck in decks:
         assert deck.stop == pytest.approx(function.LEAD + 13 / F0, rel=1e-12)
 
 
-@pytest.mark.parametrize("code, levels", [(1, (VDD, 0, 0, 0)), (8, (0, 0, 0, VDD)),
-                                          (6, (0, VDD, VDD, 0)), (0, (0, 0, 0, 0))])
-def test_deck_holds_its_code_from_its_operating_point(code, levels):
+def test_deck_count_that_is_no_power_of_two_fails():
+    with pytest.raises(MeasurementError, match="power of two"):
+        function.decks(24)
+
+
+@pytest.mark.parametrize("top, code, levels", [
+    ("badsel", 1, (VDD, 0, 0, 0, 0)), ("badsel", 8, (0, 0, 0, VDD, 0)),
+    ("badsel", 6, (0, VDD, VDD, 0, 0)), ("badsel", 0, (0, 0, 0, 0, 0)),
+    ("badsel5", 16, (0, 0, 0, 0, VDD)), ("badsel5", 31, (VDD,) * 5)])
+def test_deck_holds_its_code_from_its_operating_point(top, code, levels):
     deck = function.Deck(code)
-    text = function.deck_text("* header", pathlib.Path("cells.spice"), VDD, deck)
+    text = function.deck_text("* header", pathlib.Path("cells.spice"), VDD, deck, top)
+    assert re.search(rf"^\.include .*/spice/tops/{top}\.spice$", text, re.MULTILINE)
+    assert re.search(r"^xdut +rfin rfout b0 b1 b2 b3 b4 vdd 0 dut$", text, re.MULTILINE)
     for bit, level in enumerate(levels):
         source, = re.findall(rf"^vb{bit} +p{bit} 0 +pwl\(([^)]*)\)$", text, re.MULTILINE)
         assert pwl(np.array([0.0, deck.stop / 2, deck.stop]), source) == pytest.approx([level] * 3)
@@ -140,17 +150,30 @@ def test_sweep_gives_back_the_phase_of_every_code():
     error = np.zeros(STATES)
     error[7], error[12] = 1.25, -0.5
     per_deck = [function.deck_phase(*deck_record(deck, ideal(deck.code) - error[deck.code]), VDD, deck)
-                for deck in function.decks()]
-    relative, found = state_error_deg(function.sweep_phases(per_deck))
+                for deck in function.decks(STATES)]
+    relative, found = state_error_deg(function.sweep_phases(per_deck, STATES), bits=4)
     assert found == pytest.approx(error, abs=0.01)
     assert relative == pytest.approx(STEP_DEG * STATE + error, abs=0.01)
 
 
+def test_sweep_of_32_codes_on_11p25_degree_steps():
+    error = np.zeros(32)
+    error[1], error[30] = 0.75, -2.0
+    per_deck = [function.deck_phase(*deck_record(deck, 17.0 - 11.25 * deck.code - error[deck.code]),
+                                    VDD, deck)
+                for deck in function.decks(32)]
+    relative, found = state_error_deg(function.sweep_phases(per_deck, 32), bits=5)
+    assert found == pytest.approx(error, abs=0.01)
+    assert relative == pytest.approx(11.25 * np.arange(32) + error, abs=0.01)
+
+
 def test_code_measured_twice_or_never_fails():
     with pytest.raises(MeasurementError, match="two decks"):
-        function.sweep_phases([{code: 0.0} for code in range(STATES)] + [{3: 0.0}])
+        function.sweep_phases([{code: 0.0} for code in range(STATES)] + [{3: 0.0}], STATES)
     with pytest.raises(MeasurementError, match=r"\[5\]"):
-        function.sweep_phases([{code: 0.0} for code in range(STATES) if code != 5])
+        function.sweep_phases([{code: 0.0} for code in range(STATES) if code != 5], STATES)
+    with pytest.raises(MeasurementError, match=r"\[16"):
+        function.sweep_phases([{code: 0.0} for code in range(STATES)], 32)
 
 
 # ============================================================================
@@ -192,7 +215,7 @@ def fake(tmp_path, monkeypatch):
 
 
 def texts():
-    return {deck.name: f"* {deck.name}\n.end\n" for deck in function.decks()}
+    return {deck.name: f"* {deck.name}\n.end\n" for deck in function.decks(STATES)}
 
 
 def test_converged_decks_pass(fake):

@@ -67,10 +67,14 @@ def test_power_source_holds_the_first_step_through_the_lead_in():
     assert deck.stop == pytest.approx(linearity.LEAD + 5 * 3e-9)
 
 
-@pytest.mark.parametrize("code, levels", [(15, (VDD,) * 4), (1, (VDD, 0, 0, 0)), (8, (0, 0, 0, VDD))])
-def test_deck_holds_its_state_from_its_operating_point(code, levels):
+@pytest.mark.parametrize("top, code, levels", [
+    ("badsel", 15, (VDD,) * 4 + (0,)), ("badsel", 1, (VDD, 0, 0, 0, 0)),
+    ("badsel", 8, (0, 0, 0, VDD, 0)), ("badsel5", 31, (VDD,) * 5)])
+def test_deck_holds_its_state_from_its_operating_point(top, code, levels):
     deck = linearity.decks()[2]
-    text = linearity.deck_text("* header", pathlib.Path("cells.spice"), VDD, code, deck)
+    text = linearity.deck_text("* header", pathlib.Path("cells.spice"), VDD, code, deck, top)
+    assert re.search(rf"^\.include .*/spice/tops/{top}\.spice$", text, re.MULTILINE)
+    assert re.search(r"^xdut +rfin rfout b0 b1 b2 b3 b4 vdd 0 dut$", text, re.MULTILINE)
     for bit, level in enumerate(levels):
         value, = re.findall(rf"^vb{bit} +p{bit} 0 +(\S+)$", text, re.MULTILINE)
         assert float(value) == level
@@ -120,15 +124,16 @@ def test_missing_deck_fails():
         linearity.sweep(per_deck)
 
 
-@pytest.mark.parametrize("text, code", [(None, 15), ("3.0", 3), ("15", 15), ("0", 0)])
-def test_state_from_the_code_parameter(text, code):
-    assert linearity.state_code(text) == code
+@pytest.mark.parametrize("text, bits, code", [(None, 4, 15), ("3.0", 4, 3), ("15", 4, 15), ("0", 4, 0),
+                                              (None, 5, 31), ("16", 5, 16)])
+def test_state_from_the_code_parameter(text, bits, code):
+    assert linearity.state_code(text, bits) == code
 
 
-@pytest.mark.parametrize("text", ["16", "2.5", "-1", "fifteen"])
-def test_code_that_is_no_state_fails(text):
+@pytest.mark.parametrize("text, bits", [("16", 4), ("2.5", 4), ("-1", 4), ("fifteen", 4), ("32", 5)])
+def test_code_that_is_no_state_fails(text, bits):
     with pytest.raises(MeasurementError):
-        linearity.state_code(text)
+        linearity.state_code(text, bits)
 
 
 # ============================================================================
@@ -152,7 +157,7 @@ def test_deck_whose_operating_point_failed_fails_the_bench(tmp_path, monkeypatch
         monkeypatch.setenv(name, str(value))
     monkeypatch.delenv("SIGNOFF_CODE", raising=False)
 
-    assert linearity.main() == 1
+    assert linearity.main([]) == 1
     error = capsys.readouterr().err
     assert "linearity2: the operating point failed" in error
     assert "linearity0" not in error

@@ -19,11 +19,15 @@ from badsel.measure import (
     max_state_error_deg,
     noise_figure_db,
     phase_error_deg,
+    ideal_phase_deg,
     relative_phase_deg,
     return_loss_db,
     rms_amplitude_error_db,
     rms_phase_error_deg,
     settling_time_ns,
+    state_count,
+    state_error_deg,
+    state_step_deg,
     step_deg,
     tone_amplitude,
     tone_phase_deg,
@@ -140,11 +144,11 @@ def pi_section(theta_deg, frequency):
     return abcd
 
 
-def shifter_states(frequency, sections=4):
+def shifter_states(frequency, sections=4, states=STATES):
     """Each state is a chain of equal pi sections, each well short of 180 degrees."""
     networks = []
-    for n in range(STATES):
-        section = pi_section((25.0 + STEP_DEG * n) / sections, frequency)
+    for n in range(states):
+        section = pi_section((25.0 + 360.0 / states * n) / sections, frequency)
         s = a2s(np.linalg.matrix_power(section, sections), Z0)
         networks.append(skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="Hz"),
                                      s=s, z0=Z0))
@@ -389,6 +393,72 @@ def test_input_p1db_refuses_bad_sweeps():
         input_p1db_dbm(pin[::-1], pout[::-1])
     with pytest.raises(MeasurementError, match="one length"):
         input_p1db_dbm(pin, pout[:-1])
+
+
+# ============================================================================
+# Five bits
+# ============================================================================
+
+@pytest.mark.parametrize("states, step", [(2, 180.0), (16, 22.5), (32, 11.25)])
+def test_step_follows_the_state_count(states, step):
+    assert state_count(states) == states
+    assert state_step_deg(states) == step
+    assert ideal_phase_deg(states) == pytest.approx(step * np.arange(states))
+
+
+def test_32_pi_chains_on_11p25_degree_steps():
+    networks = shifter_states(np.array([F0]), sections=6, states=32)
+    s21 = np.array([network.s[:, 1, 0] for network in networks])
+    s11 = np.array([network.s[:, 0, 0] for network in networks])
+    s22 = np.array([network.s[:, 1, 1] for network in networks])
+
+    assert relative_phase_deg(s21, bits=5)[:, 0] == pytest.approx(11.25 * np.arange(32), abs=1e-9)
+    assert phase_error_deg(s21, bits=5) == pytest.approx(np.zeros((32, 1)), abs=1e-9)
+    assert rms_phase_error_deg(s21, bits=5)[0] == pytest.approx(0.0, abs=1e-9)
+    assert return_loss_db(s11, s22, bits=5) > 60
+
+
+def test_one_of_32_states_off_by_two_degrees():
+    theta = 200.0 + 11.25 * np.arange(32)
+    theta[21] += 2.0
+    s21 = line(theta)
+
+    error = phase_error_deg(s21, bits=5)
+    assert error[21] == pytest.approx(2.0, abs=1e-9)
+    assert np.delete(error, 21) == pytest.approx(np.zeros(31), abs=1e-9)
+    assert rms_phase_error_deg(s21)[0] == pytest.approx(math.sqrt(4 / 32), abs=1e-9)
+    assert max_state_error_deg(-theta, bits=5) == pytest.approx(2.0, abs=1e-9)
+    assert state_error_deg(-theta)[0][21] == pytest.approx(11.25 * 21 + 2.0, abs=1e-9)
+
+
+def test_amplitude_error_of_one_lossy_state_in_32():
+    s21 = np.full(32, 0.5, dtype=complex)
+    s21[9] *= 10 ** (-1.6 / 20)
+    expected = math.sqrt((1.55**2 + 31 * 0.05**2) / 32)
+    assert rms_amplitude_error_db(s21, bits=5) == pytest.approx(expected, abs=1e-9)
+
+
+@pytest.mark.parametrize("count", [1, 3, 24, 48])
+def test_count_that_is_no_power_of_two_fails(count):
+    with pytest.raises(MeasurementError, match="not a power of two"):
+        state_count(count)
+    with pytest.raises(MeasurementError, match=f"holds {count} states"):
+        phase_error_deg(line(11.25 * np.arange(count)))
+
+
+@pytest.mark.parametrize("count, bits", [(32, 4), (16, 5), (16, 3)])
+def test_count_that_disagrees_with_the_bits_fails(count, bits):
+    s21 = line(360.0 / count * np.arange(count))
+    with pytest.raises(MeasurementError, match=f"the deck has {bits} bits"):
+        phase_error_deg(s21, bits=bits)
+    with pytest.raises(MeasurementError, match=f"the deck has {bits} bits"):
+        return_loss_db(s21, s21, bits=bits)
+
+
+def test_bits_that_are_no_whole_number_fail():
+    for bits in (0, 4.0, True):
+        with pytest.raises(MeasurementError, match="bits"):
+            state_count(16, bits)
 
 
 # ============================================================================
