@@ -93,6 +93,14 @@ S-parameters of all 16 states at tt as a table:
 
     make setup sparams
 
+The five-bit top badsel5 (spice/badsel5.spice) is judged in its own
+configuration, signoff/badsel5.toml, by the same benches over its 32 states.
+Each top's wrapper in spice/tops/ sets its bit count, from which the decks,
+posts and command benches take the number of states. The 11.25-degree core
+is not drawn yet, so the five-bit benches run on the schematic for now:
+
+    signoff sim signoff/badsel5.toml sparams --corner tt --schematic
+
 The tests run pytest, then `signoff run` on each configuration in signoff/:
 
     make check
@@ -146,7 +154,8 @@ made them.
 | xschem/core_*.sch       | leaf cores: switches, gate resistors, inverter, bypass  |
 | layout/                 | Magic scripts of the four cores, GDS post-processing    |
 | spice/                  | spiral, the four bits with their leads, the cascade     |
-| benches/                | ngspice testbenches and their Python posts              |
+| spice/tops/             | each top as the benches see it (dut, its bits alone, bits) |
+| benches/                | testbench bodies (.inc), the decks of each top, Python posts |
 | badsel/                 | measurement package (numpy, scikit-rf)                  |
 | model/                  | Verilog-A switch and inverter, model cores              |
 | design/                 | sensitivity and noise scripts, crossing corners, records |
