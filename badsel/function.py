@@ -23,8 +23,6 @@ import numpy as np
 from badsel import measure, ngspice, tops
 from badsel.measure import MeasurementError
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-
 # Sign-off runs the four corners side by side, so two decks at a time keep
 # the bench to eight processes on eight cores. At tt four at a time took
 # 58 s and 207 s of CPU, two at a time 89 s and 164 s.

@@ -25,8 +25,6 @@ import numpy as np
 from badsel import measure, ngspice, posts, tops
 from badsel.measure import MeasurementError
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
-
 # State 15 is the worst of the four-bit top's 16 at tt in the make
 # compression record (2.21 dBm against 11.85 for state 0), and state 11
 # lies 0.16 dB above it. Every top is run at its all-ones state, which is
