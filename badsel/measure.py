@@ -43,20 +43,20 @@ def _array(values, name: str, dtype) -> np.ndarray:
     return array
 
 
-def _states(values, name: str, dtype=np.complex128, ndims=(1, 2)) -> np.ndarray:
+def _states(values, name: str, dtype=np.complex128, ndims=(1, 2), states: int = STATES) -> np.ndarray:
     array = _array(values, name, dtype)
     if array.ndim not in ndims:
         shapes = " or ".join("(16,)" if n == 1 else "(16, nfreq)" for n in ndims)
         raise MeasurementError(f"{name}: shape {array.shape}, expected {shapes}")
-    if array.shape[0] != STATES:
+    if array.shape[0] != states:
         raise MeasurementError(
-            f"{name}: holds {array.shape[0]} states along its first axis, the shifter has {STATES}"
+            f"{name}: holds {array.shape[0]} states along its first axis, the shifter has {states}"
         )
     return array
 
 
-def _transmission(values, name: str, ndims=(1, 2)) -> np.ndarray:
-    array = _states(values, name, ndims=ndims)
+def _transmission(values, name: str, ndims=(1, 2), states: int = STATES) -> np.ndarray:
+    array = _states(values, name, ndims=ndims, states=states)
     if np.any(array == 0):
         states = sorted({int(i) for i in np.nonzero(array == 0)[0]})
         raise MeasurementError(f"{name}: zero transmission in states {states}, phase undefined")
@@ -64,7 +64,8 @@ def _transmission(values, name: str, ndims=(1, 2)) -> np.ndarray:
 
 
 def _ideal(shape) -> np.ndarray:
-    return _IDEAL_DEG.reshape((STATES,) + (1,) * (len(shape) - 1))
+    ideal = 360.0 / shape[0] * np.arange(shape[0])
+    return ideal.reshape((shape[0],) + (1,) * (len(shape) - 1))
 
 
 def _wrap_360(degrees):
@@ -83,22 +84,22 @@ def wrap_180(degrees):
 # Phase
 # ============================================================================
 
-def relative_phase_deg(s21) -> np.ndarray:
+def relative_phase_deg(s21, states: int = STATES) -> np.ndarray:
     """Phase of state 0 minus phase of each state, in [0, 360)."""
-    s21 = _transmission(s21, "s21")
+    s21 = _transmission(s21, "s21", states=states)
     angle = np.degrees(np.angle(s21))
     return _wrap_360(angle[0] - angle)
 
 
-def phase_error_deg(s21) -> np.ndarray:
-    """Relative phase minus n*22.5, in (-180, 180]."""
-    relative = relative_phase_deg(s21)
+def phase_error_deg(s21, states: int = STATES) -> np.ndarray:
+    """Relative phase minus n steps of 360/states, in (-180, 180]."""
+    relative = relative_phase_deg(s21, states)
     return wrap_180(relative - _ideal(relative.shape))
 
 
-def rms_phase_error_deg(s21) -> tuple[float, int]:
+def rms_phase_error_deg(s21, states: int = STATES) -> tuple[float, int]:
     """Worst RMS phase error over frequency, and its frequency index."""
-    error = phase_error_deg(s21)
+    error = phase_error_deg(s21, states)
     if error.ndim == 1:
         error = error[:, np.newaxis]
     rms = np.sqrt(np.mean(error**2, axis=0))

@@ -6,7 +6,9 @@
 The topology of each model core is the designed one (model/cores.spice).
 Only the figures of each switch and the drawn wiring come from the netlist
 under test, so a wiring slip inside a drawn core shows up as a difference
-between model and transistors.
+between model and transistors. Each switch carries the bulk and gate network
+of the kit's RF card, whose resistances follow from the card's equations,
+and its capacitances are fitted to the block bench at 13.6 GHz.
 """
 
 from __future__ import annotations
@@ -19,6 +21,7 @@ import re
 import sys
 
 import numpy as np
+from scipy.optimize import least_squares
 
 from badsel import measure, ngspice, switches
 from badsel.measure import MeasurementError
@@ -30,29 +33,33 @@ CORES  = ROOT / "model" / "cores.spice"
 OSDI   = (ROOT / "build" / "model" / "switch.osdi", ROOT / "build" / "model" / "driver.osdi")
 CELLS  = switches.CORES
 OMEGA  = switches.OMEGA
+TOP    = "badsel"
 
 BAND   = (13.4e9, 13.8e9, 41)
 CENTRE = (13.6e9, 13.6e9, 1)
 WIDE   = (9.6e9, 17.6e9, 41)
-EDGES  = ((9.6e9, 9.6e9, 1), (17.6e9, 17.6e9, 1))
+CHECKS = ((9.6e9, 9.6e9, 1), (13.6e9, 13.6e9, 1), (17.6e9, 17.6e9, 1))
 
 
 @dataclasses.dataclass
 class SwitchModel:
-    """Figures of one Verilog-A switch, junctions by net."""
+    """Figures of one Verilog-A switch, junctions and channel bulk by net."""
 
-    card:   str
-    ron:    float
-    coff:   float
-    cj:     dict[str, float]
-    cjon:   dict[str, float]
-    cgon:   float
-    cgoff:  float
-    cgbon:  float
-    cgboff: float
-    rg:     float
-    rbulkoff: float
-    rbulkon:  float
+    card:      str
+    ron:       float
+    con:       float
+    coff:      float
+    cj:        dict[str, float]
+    cbon:      dict[str, float]
+    cgon:      float
+    cgoff:     float
+    cgbon:     float
+    cgboff:    float
+    rg:        float
+    rgate:     float
+    rjunction: float
+    rbulk:     float
+    rwell:     float
 
 
 @dataclasses.dataclass
@@ -63,7 +70,7 @@ class Instance:
 
 
 # ============================================================================
-# Gate network taken out of the measured two-port
+# Lumped reading of the measured two-port, one bulk node (finger table)
 # ============================================================================
 
 def gate_network(cg: float, cgb: float, rg: float, omega: float = OMEGA) -> np.ndarray:
@@ -129,6 +136,179 @@ def deembed(found: switches.Measured, rg: float, ends: tuple[str, str]) -> dict:
 
 
 # ============================================================================
+# Bulk and gate network of the kit's RF card
+# ============================================================================
+
+# sg13g2_lv_nmos_psp_rf in the kit's sg13g2_moslv_parm.lib, PSP defaults
+# where the card sets nothing, and ngcon = 2 from the sg13_lv_nmos subcircuit
+RBULKO = 0.002          # ohm m, rbulko = 0.002 ng/w
+RWELLO = 0.002          # ohm m, rwello = 0.002 ng/w
+RJUNO  = 5000.0         # ohm, rjunso = rjundo = 5000 l/w
+RSHG   = 3.0            # ohm/sq
+RGO    = 40.0           # ohm
+RINT   = 1.3025e-11     # ohm m2
+XGW    = 1e-7           # m
+NGCON  = 2
+
+
+def unit_network(width: float, length: float) -> dict[str, float]:
+    """Resistances that PSP builds for one RF-card unit of one finger.
+
+    PSP scales each O-parameter by nf (1 here), and the kit's card has no
+    temperature term on any of them, so they hold at every corner.
+    """
+    rgate = RSHG * (width / 3 / NGCON + XGW) / (NGCON * length) + RINT / (width * length) + RGO
+    return {"rgate":     rgate,
+            "rjunction": RJUNO * length / width,
+            "rbulk":     RBULKO / width,
+            "rwell":     RWELLO / width}
+
+
+def card_network(switch: switches.Switch) -> dict[str, float]:
+    """The units of a switch in parallel, one network of the card."""
+    conductance = dict.fromkeys(("rgate", "rjunction", "rbulk", "rwell"), 0.0)
+    for finger in switch.fingers:
+        for key in ("ng", "m"):
+            if switches.spice_number(finger.params.get(key, "1")) != 1:
+                raise MeasurementError(f"{finger.name}: {key}={finger.params[key]}, the model"
+                                       " takes units of one finger only")
+        unit = unit_network(switches.spice_number(finger.params["w"]),
+                            switches.spice_number(finger.params["l"]))
+        for key, value in unit.items():
+            conductance[key] += 1 / value
+    return {key: 1 / value for key, value in conductance.items()}
+
+
+NODES = ("d", "s", "g", "gp", "bd", "bs", "bi", "bp", "ctl")
+
+
+def nodal(values: dict, on: bool, omega: float) -> np.ndarray:
+    """Admittance matrix of the model switch over NODES, body as reference."""
+    index = {node: position for position, node in enumerate(NODES)}
+    matrix = np.zeros((len(NODES) + 1, len(NODES) + 1), complex)
+
+    def branch(first, second, admittance):
+        one, two = index.get(first, len(NODES)), index.get(second, len(NODES))
+        matrix[[one, two], [one, two]] += admittance
+        matrix[one, two] -= admittance
+        matrix[two, one] -= admittance
+
+    cap = lambda farad: 1j * omega * farad
+    if on:
+        branch("d", "s", 1 / values["ron"] + cap(values["con"]))
+        branch("d", "bp", cap(values["cbd"]))
+        branch("s", "bp", cap(values["cbs"]))
+        cg, cgb = values["cgon"], values["cgbon"]
+    else:
+        branch("d", "s", cap(values["coff"]))
+        cg, cgb = values["cgoff"], values["cgboff"]
+
+    branch("d", "bd", cap(values["cjd"]))
+    branch("s", "bs", cap(values["cjs"]))
+    branch("bd", "bi", 1 / values["rjunction"])
+    branch("bs", "bi", 1 / values["rjunction"])
+    branch("bp", "bi", 1 / values["rbulk"])
+    branch("bi", "b", 1 / values["rwell"])
+
+    branch("gp", "d", cap(cg / 2))
+    branch("gp", "s", cap(cg / 2))
+    branch("gp", "bp", cap(cgb))
+    branch("g", "gp", 1 / values["rgate"])
+    branch("ctl", "g", 1 / values["rg"])
+    return matrix[:-1, :-1]
+
+
+def _reduce(matrix: np.ndarray, ports: list[int], inner: list[int]) -> np.ndarray:
+    outer = matrix[np.ix_(ports, ports)]
+    return outer - matrix[np.ix_(ports, inner)] @ np.linalg.solve(
+        matrix[np.ix_(inner, inner)], matrix[np.ix_(inner, ports)])
+
+
+def switch_two_port(values: dict, on: bool, omega: float = OMEGA) -> np.ndarray:
+    """Drain and source admittance with the control net at AC ground, as in the block bench."""
+    matrix = np.delete(np.delete(nodal(values, on, omega), -1, 0), -1, 1)
+    return _reduce(matrix, [0, 1], list(range(2, len(NODES) - 1)))
+
+
+def gate_reading(values: dict, on: bool, omega: float = OMEGA) -> tuple[float, float]:
+    """Gate capacitance to drain and source, and to the body, as the block
+    bench reads them: gate driven directly, drain and source at AC ground."""
+    matrix = nodal(values, on, omega)
+    held = [NODES.index("d"), NODES.index("s"), NODES.index("g")]
+    free = [NODES.index(node) for node in ("gp", "bd", "bs", "bi", "bp")]
+    voltage = np.zeros(len(NODES), complex)
+    voltage[NODES.index("g")] = 1
+    voltage[free] = np.linalg.solve(matrix[np.ix_(free, free)], -matrix[np.ix_(free, held)] @ voltage[held])
+    current = matrix @ voltage
+    channel = -(current[0] + current[1]).imag / omega
+    return channel, current[2].imag / omega - channel
+
+
+# Fit in femtofarads and ohms; a misfit above this share of the two-port
+# means the card's network no longer describes the switch
+MISFIT = 0.01
+FEMTO  = 1e-15
+
+
+def _misfit(values: dict, on: bool, found: switches.Measured) -> np.ndarray:
+    measured = found.y_on if on else found.y_off
+    cg, cgb = (found.cg_on, found.cgb_on) if on else (found.cg_off, found.cgb_off)
+    two_port = (switch_two_port(values, on) - measured) / np.max(np.abs(measured))
+    gate = (np.array(gate_reading(values, on)) - (cg, cgb)) / cg
+    return np.concatenate([two_port.ravel().view(float), gate])
+
+
+def fit(found: switches.Measured, rg: float, network: dict[str, float],
+        ends: tuple[str, str]) -> dict:
+    """Capacitances and Ron of the card's network, fitted to the block
+    bench's two-port and gate readings at 13.6 GHz.
+
+    The junctions sit at 0 V in both states, so one pair serves both. The
+    resistances are the card's own, so only capacitances and Ron are free.
+    ends names the nets on the driven (first) and the second port.
+    """
+    if not rg > 0:
+        raise MeasurementError(f"gate resistance {rg} ohm is not positive")
+    fixed = dict(network, rg=rg)
+    shunt = (found.y_off[0, 0] + found.y_off[1, 0]).imag / OMEGA / FEMTO
+
+    def off(x):
+        return dict(fixed, coff=x[0] * FEMTO, cjd=x[1] * FEMTO, cjs=x[2] * FEMTO,
+                    cgoff=x[3] * FEMTO, cgboff=x[4] * FEMTO)
+
+    result = least_squares(lambda x: _misfit(off(x), False, found),
+                           [0.0, shunt, shunt, found.cg_off / FEMTO, found.cgb_off / FEMTO],
+                           xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    values = off(result.x)
+    worst = np.max(np.abs(_misfit(values, False, found)))
+
+    def on(x):
+        return dict(values, ron=x[0], con=x[1] * FEMTO, cbd=x[2] * FEMTO, cbs=x[3] * FEMTO,
+                    cgon=x[4] * FEMTO, cgbon=x[5] * FEMTO)
+
+    result = least_squares(lambda x: _misfit(on(x), True, found),
+                           [(1 / -found.y_on[1, 0]).real, 0.0, 0.0, 0.0,
+                            found.cg_on / FEMTO, found.cgb_on / FEMTO],
+                           xtol=1e-12, ftol=1e-12, gtol=1e-12)
+    values = on(result.x)
+    worst = max(worst, np.max(np.abs(_misfit(values, True, found))))
+
+    if worst > MISFIT:
+        raise MeasurementError(f"the card's network misses the measured two-port by"
+                               f" {100 * worst:.2g} % of its largest entry")
+    if not values["ron"] > 0:
+        raise MeasurementError(f"Ron comes out {values['ron']:.4g} ohm, not positive")
+    for name in ("cjd", "cjs", "cgon", "cgoff"):
+        if not values[name] > 0:
+            raise MeasurementError(f"{name} comes out {values[name] / FEMTO:.3g} fF, not positive")
+
+    values["cj"] = {ends[0]: values.pop("cjd"), ends[1]: values.pop("cjs")}
+    values["cbon"] = {ends[0]: values.pop("cbd"), ends[1]: values.pop("cbs")}
+    values["misfit"] = worst
+    return values
+
+
+# ============================================================================
 # Model cores and their cards
 # ============================================================================
 
@@ -185,10 +365,12 @@ def core_models(header: str, netlist: str, cell: str, vdd: float,
         own = switches.switch_header(header, cell, positions[gate])
         found = switches.measure(own, switch, vdd, folder)
         rg = switches.resistor_ohm(own, switch, folder)
-        values = deembed(found, rg, ends)
-        result.append(SwitchModel(instance.card, values["ron"], values["coff"], values["cj"], values["cjon"],
-                                  found.cg_on, found.cg_off, found.cgb_on, found.cgb_off, rg,
-                                  values["rbulkoff"], values["rbulkon"]))
+        try:
+            values = fit(found, rg, card_network(switch), ends)
+        except MeasurementError as error:
+            raise MeasurementError(f"{cell}: switch {gate}: {error}") from None
+        values.pop("misfit")
+        result.append(SwitchModel(card=instance.card, **values))
     if measured:
         raise MeasurementError(f"{cell}: the model core lacks the switches {', '.join(measured)}")
     return result
@@ -199,12 +381,15 @@ def cards(models: list[SwitchModel], cell: str) -> str:
     lines = []
     for switch in models:
         drain, source = instances[switch.card].nodes[0], instances[switch.card].nodes[2]
-        lines.append(f".model {switch.card} badsel_switch ron={switch.ron:.6g} coff={switch.coff:.6g}"
-                     f" cjdoff={switch.cj[drain]:.6g} cjsoff={switch.cj[source]:.6g}"
-                     f" cjdon={switch.cjon[drain]:.6g} cjson={switch.cjon[source]:.6g}"
+        lines.append(f".model {switch.card} badsel_switch ron={switch.ron:.6g} con={switch.con:.6g}"
+                     f" coff={switch.coff:.6g}"
+                     f" cjd={switch.cj[drain]:.6g} cjs={switch.cj[source]:.6g}"
+                     f" cbdon={switch.cbon[drain]:.6g} cbson={switch.cbon[source]:.6g}"
+                     f" rjund={switch.rjunction:.6g} rjuns={switch.rjunction:.6g}"
+                     f" rbulk={switch.rbulk:.6g} rwell={switch.rwell:.6g}"
                      f" cgon={switch.cgon:.6g} cgoff={switch.cgoff:.6g}"
-                     f" cgbon={switch.cgbon:.6g} cgboff={switch.cgboff:.6g} rg={switch.rg:.6g}"
-                     f" rbulkoff={switch.rbulkoff:.6g} rbulkon={switch.rbulkon:.6g}")
+                     f" cgbon={switch.cgbon:.6g} cgboff={switch.cgboff:.6g}"
+                     f" rgate={switch.rgate:.6g} rg={switch.rg:.6g}")
     return "\n".join(lines)
 
 
@@ -233,7 +418,7 @@ def wiring(netlist: str, cell: str, ports: list[str]) -> str:
 
 def library(netlist: str, models: dict[str, list[SwitchModel]]) -> str:
     parts = ["* Switch cards and drawn wiring, written by badsel.model"]
-    for cell in CELLS:
+    for cell in models:
         _, ports = model_instances(cell)
         parts.append(cards(models[cell], cell))
         parts.append(wiring(netlist, cell, ports))
@@ -251,27 +436,93 @@ def from_json(text: str) -> dict[str, list[SwitchModel]]:
 
 
 # ============================================================================
+# Top cell: state pins and model cores from its netlist
+# ============================================================================
+
+@dataclasses.dataclass
+class Top:
+    name:  str
+    bits:  int
+    cells: tuple[str, ...]
+
+    @property
+    def states(self) -> int:
+        return 2 ** self.bits
+
+    @property
+    def netlist(self) -> pathlib.Path:
+        return ROOT / "spice" / f"{self.name}.spice"
+
+
+_INCLUDE = re.compile(r"^\.include\s+(\S+)", re.IGNORECASE)
+_PIN     = re.compile(r"^b(\d+)$")
+
+
+def _subcircuits(path: pathlib.Path, found: dict) -> None:
+    """Subcircuit ports and instantiated cells of a file and its includes."""
+    current = None
+    for line in switches.joined_lines(path.read_text()):
+        words = line.split()
+        include = _INCLUDE.match(line)
+        if include:
+            _subcircuits(ROOT / include.group(1), found)
+        elif words[0].lower() == ".subckt":
+            current = found.setdefault(words[1], {"ports": words[2:], "cells": []})
+        elif words[0].lower().startswith(".ends"):
+            current = None
+        elif current is not None and words[0][0] in "xX":
+            current["cells"].append([word for word in words[1:] if "=" not in word][-1])
+
+
+def read_top(name: str) -> Top:
+    """State bits from the pins b0, b1, ... of the top, and the model cores it reaches."""
+    path = ROOT / "spice" / f"{name}.spice"
+    if not path.exists():
+        raise MeasurementError(f"no top cell {name}: {path} is missing")
+    found: dict = {}
+    _subcircuits(path, found)
+    if name not in found:
+        raise MeasurementError(f"{path} defines no subcircuit {name}")
+    pins = sorted(int(match.group(1)) for port in found[name]["ports"] if (match := _PIN.match(port)))
+    if not pins or pins != list(range(len(pins))):
+        raise MeasurementError(f"{name}: state pins must be b0 to bN, found {pins}")
+
+    cores = [words[1] for words in (line.split() for line in switches.joined_lines(CORES.read_text()))
+             if words[0].lower() == ".subckt"]
+    reached, queue = set(), [name]
+    while queue:
+        cell = queue.pop()
+        for child in found.get(cell, {"cells": []})["cells"]:
+            if child not in reached:
+                reached.add(child)
+                queue.append(child)
+    cells = tuple(cell for cell in cores if cell in reached)
+    if not cells:
+        raise MeasurementError(f"{name} reaches no model core of {CORES.name}")
+    return Top(name, len(pins), cells)
+
+
+# ============================================================================
 # Decks
 # ============================================================================
 
-def fixture(vdd: float, sweeps, directions: int = 2) -> str:
-    """The shifter between 50-ohm ports, 16 states, each port driven in turn
-    (or port 1 alone, with one direction)."""
+def fixture(vdd: float, sweeps, directions: int = 2, top: Top | None = None) -> str:
+    """The shifter between 50-ohm ports in every state, each port driven in
+    turn (or port 1 alone, with one direction)."""
+    top = top or read_top(TOP)
     analyses = "\n".join(
         f"    ac lin {points} {start:.6g} {stop:.6g}\n    write sparams.raw v(rfin) v(rfout)"
         for start, stop, points in sweeps)
+    levels = "\n".join(f"vb{bit:<3d} p{bit} 0  {{vdd*(floor(code/{2**bit})-2*floor(code/{2**(bit + 1)}))}}"
+                        for bit in range(top.bits))
+    resistors = "\n".join(f"rb{bit:<3d} p{bit} b{bit} 100" for bit in range(top.bits))
+    pins = " ".join(f"b{bit}" for bit in range(top.bits))
     return f"""
 .param vdd={vdd} code=0 dir=0
 
-* pins through 100 ohm, code 0 to 15 on b3 b2 b1 b0
-vb0   p0 0  {{vdd*(code-2*floor(code/2))}}
-vb1   p1 0  {{vdd*(floor(code/2)-2*floor(code/4))}}
-vb2   p2 0  {{vdd*(floor(code/4)-2*floor(code/8))}}
-vb3   p3 0  {{vdd*floor(code/8)}}
-rb0   p0 b0 100
-rb1   p1 b1 100
-rb2   p2 b2 100
-rb3   p3 b3 100
+* pins through 100 ohm, code 0 to {top.states - 1}, b0 lowest
+{levels}
+{resistors}
 vsup  vdd 0 {{vdd}}
 
 vp1   s1 0  dc 0 ac {{1-dir}}
@@ -279,13 +530,13 @@ vp2   s2 0  dc 0 ac {{dir}}
 rp1   s1 rfin  50
 rp2   s2 rfout 50
 
-xdut  rfin rfout b0 b1 b2 b3 vdd 0 badsel
+xdut  rfin rfout {pins} vdd 0 {top.name}
 
 .control
 set filetype=binary
 set appendwrite
 let state = 0
-while state < 16
+while state < {top.states}
   let direction = 0
   while direction < {directions}
     alterparam code = $&state
@@ -301,19 +552,23 @@ end
 """
 
 
-def transistor_deck(header: str, netlist: pathlib.Path, vdd: float, sweeps) -> str:
+def transistor_deck(header: str, netlist: pathlib.Path, vdd: float, sweeps,
+                    top: Top | None = None) -> str:
+    top = top or read_top(TOP)
     return (f"* transistor cascade\n{header}\n.include {netlist}\n"
-            f".include {ROOT / 'spice' / 'badsel.spice'}\n" + fixture(vdd, sweeps))
+            f".include {top.netlist}\n" + fixture(vdd, sweeps, top=top))
 
 
-def model_deck(library_file: pathlib.Path, vdd: float, sweeps, directions: int = 2) -> str:
+def model_deck(library_file: pathlib.Path, vdd: float, sweeps, directions: int = 2,
+               top: Top | None = None) -> str:
+    top = top or read_top(TOP)
     for osdi in OSDI:
         if not osdi.exists():
             raise MeasurementError(f"{osdi} is missing; run make model")
     loads = "\n".join(f"pre_osdi {osdi}" for osdi in OSDI)
     deck = (f"* Verilog-A model\n.control\n{loads}\n.endc\n.include {library_file}\n"
-            f".include {CORES}\n.include {ROOT / 'spice' / 'badsel.spice'}\n"
-            + fixture(vdd, sweeps, directions))
+            f".include {CORES}\n.include {top.netlist}\n"
+            + fixture(vdd, sweeps, directions, top))
     return deck.replace(".control\nset filetype", ".control\nset num_threads=1\nset filetype", 1)
 
 
@@ -335,11 +590,11 @@ def run_deck(deck: str, folder: pathlib.Path, name: str, expected: int) -> list:
     return plots
 
 
-def simulate(deck: str, folder: pathlib.Path, name: str, sweeps) -> list:
-    """S-parameters of the 16 states, one list of networks a sweep."""
+def simulate(deck: str, folder: pathlib.Path, name: str, sweeps, states: int = measure.STATES) -> list:
+    """S-parameters of every state, one list of networks a sweep."""
     count = len(sweeps)
-    plots = run_deck(deck, folder, name, 2 * measure.STATES * count)
-    return [networks(plots[index::count]) for index in range(count)]
+    plots = run_deck(deck, folder, name, 2 * states * count)
+    return [networks(plots[index::count], states) for index in range(count)]
 
 
 def forward_s21(deck: str, folder: pathlib.Path, name: str) -> np.ndarray:
@@ -358,36 +613,38 @@ def forward_s21(deck: str, folder: pathlib.Path, name: str) -> np.ndarray:
 
 def agreement(model_s21, transistor_s21) -> np.ndarray:
     """Relative phase of the model minus that of the transistors, each state."""
-    return measure.wrap_180(measure.relative_phase_deg(model_s21)
-                            - measure.relative_phase_deg(transistor_s21))
+    states = len(model_s21)
+    return measure.wrap_180(measure.relative_phase_deg(model_s21, states)
+                            - measure.relative_phase_deg(transistor_s21, states))
 
 
 def loss_db(s21) -> np.ndarray:
     return -20 * np.log10(np.abs(s21))
 
 
-def check_states(s21, name: str, half_turn: bool = True) -> None:
+def check_states(s21, name: str, half_turn: bool = True, states: int = measure.STATES) -> None:
     """Fail on a run whose states did not all change.
 
     A failed alterparam leaves the old code in place, and a transistor run
-    and a model run stuck alike would agree to 0 degrees. State 8 alone
-    switches the 180-degree bit, so in band it lies near 180 degrees.
+    and a model run stuck alike would agree to 0 degrees. The middle state
+    alone switches the 180-degree bit, so in band it lies near 180 degrees.
     """
     s21 = np.asarray(s21)
     if s21.ndim == 1:
         s21 = s21[:, None]
-    if s21.shape[0] != measure.STATES or not np.all(np.isfinite(s21)):
+    if s21.shape[0] != states or not np.all(np.isfinite(s21)):
         raise MeasurementError(f"{name}: S21 of {s21.shape[0]} states, or not finite")
     scale = np.abs(s21).mean(axis=0)
-    for first in range(measure.STATES):
-        for second in range(first + 1, measure.STATES):
+    for first in range(states):
+        for second in range(first + 1, states):
             gap = np.min(np.abs(s21[first] - s21[second]) / scale)
             if gap < 0.01:
                 raise MeasurementError(f"{name}: states {first} and {second} give one S21")
     if half_turn:
-        offset = np.abs(measure.wrap_180(measure.relative_phase_deg(s21)[8] - 180))
+        half = states // 2
+        offset = np.abs(measure.wrap_180(measure.relative_phase_deg(s21, states)[half] - 180))
         if np.max(offset) > 45:
-            raise MeasurementError(f"{name}: state 8 lies {np.max(offset):.1f} degrees from 180")
+            raise MeasurementError(f"{name}: state {half} lies {np.max(offset):.1f} degrees from 180")
 
 
 # ============================================================================
@@ -405,60 +662,63 @@ def _environment():
         raise MeasurementError(f"missing {error}: run under the sign-off tool") from None
 
 
-def build(header: str, netlist_file: pathlib.Path, vdd: float,
-          folder: pathlib.Path) -> tuple[pathlib.Path, dict]:
+def build(header: str, netlist_file: pathlib.Path, vdd: float, folder: pathlib.Path,
+          cells=CELLS) -> tuple[pathlib.Path, dict]:
     netlist = netlist_file.read_text()
-    models = {cell: core_models(header, netlist, cell, vdd, folder) for cell in CELLS}
+    models = {cell: core_models(header, netlist, cell, vdd, folder) for cell in cells}
     library_file = folder / "model.lib"
     library_file.write_text(library(netlist, models))
     (folder / "model.json").write_text(to_json(models))
 
-    print("switch            ron_ohm  coff_ff  cgon_ff  cgoff_ff  rg_kohm  junctions_ff (off/on)")
-    for cell in CELLS:
+    print("switch            ron_ohm  coff_ff  con_ff  cgon_ff  cgoff_ff  rg_kohm  rbulk_ohm"
+          "  junctions_ff (channel bulk on)")
+    for cell in cells:
         for switch in models[cell]:
-            junctions = "  ".join(f"{net} {value * 1e15:.2f}/{switch.cjon[net] * 1e15:.2f}"
+            junctions = "  ".join(f"{net} {value * 1e15:.2f} ({switch.cbon[net] * 1e15:.2f})"
                                   for net, value in switch.cj.items())
-            print(f"{switch.card:16s}  {switch.ron:7.3f}  {switch.coff * 1e15:7.2f}  "
-                  f"{switch.cgon * 1e15:7.1f}  {switch.cgoff * 1e15:8.1f}  {switch.rg / 1e3:7.2f}  {junctions}")
+            print(f"{switch.card:16s}  {switch.ron:7.3f}  {switch.coff * 1e15:7.2f}  {switch.con * 1e15:6.2f}  "
+                  f"{switch.cgon * 1e15:7.1f}  {switch.cgoff * 1e15:8.1f}  {switch.rg / 1e3:7.2f}  "
+                  f"{switch.rbulk:9.1f}  {junctions}")
     return library_file, models
 
 
-def bench() -> int:
+def bench(top: Top) -> int:
     header, netlist_file, vdd, folder, _ = _environment()
-    library_file, _ = build(header, netlist_file, vdd, folder)
+    library_file, _ = build(header, netlist_file, vdd, folder, top.cells)
 
-    transistors, = simulate(transistor_deck(header, netlist_file, vdd, [CENTRE]),
-                            folder, "transistors", [CENTRE])
-    centre, band = simulate(model_deck(library_file, vdd, [CENTRE, BAND]),
-                            folder, "model", [CENTRE, BAND])
+    states = top.states
+    transistors, = simulate(transistor_deck(header, netlist_file, vdd, [CENTRE], top),
+                            folder, "transistors", [CENTRE], states)
+    centre, band = simulate(model_deck(library_file, vdd, [CENTRE, BAND], top=top),
+                            folder, "model", [CENTRE, BAND], states)
 
     model_s21 = stack(centre, 1, 0)[:, 0]
     transistor_s21 = stack(transistors, 1, 0)[:, 0]
-    check_states(model_s21, "model")
-    check_states(transistor_s21, "transistors")
-    check_states(stack(band, 1, 0), "model band")
+    check_states(model_s21, "model", states=states)
+    check_states(transistor_s21, "transistors", states=states)
+    check_states(stack(band, 1, 0), "model band", states=states)
     difference = agreement(model_s21, transistor_s21)
-    model_phase = measure.relative_phase_deg(model_s21)
-    transistor_phase = measure.relative_phase_deg(transistor_s21)
+    model_phase = measure.relative_phase_deg(model_s21, states)
+    transistor_phase = measure.relative_phase_deg(transistor_s21, states)
 
     print("state  transistors_deg  model_deg  difference_deg  transistors_db  model_db  (13.6 GHz)")
-    for state in range(measure.STATES):
+    for state in range(states):
         print(f"{state:5d}  {transistor_phase[state]:15.3f}  {model_phase[state]:9.3f}  "
               f"{difference[state]:14.3f}  {loss_db(transistor_s21)[state]:14.3f}  "
               f"{loss_db(model_s21)[state]:8.3f}")
 
-    rms, _ = measure.rms_phase_error_deg(stack(band, 1, 0))
+    rms, _ = measure.rms_phase_error_deg(stack(band, 1, 0), states)
     print(f"phase_agreement_deg = {np.max(np.abs(difference)):.6g}")
     print(f"loss_agreement_db = {np.max(np.abs(loss_db(model_s21) - loss_db(transistor_s21))):.6g}")
     print(f"rms_phase_error_deg = {rms:.6g}")
     print(f"transistor_rms_state_error_deg = "
-          f"{np.sqrt(np.mean(measure.phase_error_deg(transistor_s21)**2)):.6g}")
+          f"{np.sqrt(np.mean(measure.phase_error_deg(transistor_s21, states)**2)):.6g}")
     return 0
 
 
-def parameters() -> int:
+def parameters(top: Top) -> int:
     header, netlist_file, vdd, folder, _ = _environment()
-    _, models = build(header, netlist_file, vdd, folder)
+    _, models = build(header, netlist_file, vdd, folder, top.cells)
     print(f"switch_count = {sum(len(found) for found in models.values())}")
     return 0
 
@@ -506,7 +766,7 @@ def statistical_header(header: str) -> str:
     return result
 
 
-def process() -> int:
+def process(top: Top) -> int:
     header, netlist_file, vdd, folder, corner = _environment()
     if corner != "tt":
         raise MeasurementError(f"the statistical libraries are centred on tt, not {corner}")
@@ -514,7 +774,7 @@ def process() -> int:
         raise MeasurementError("the statistical draw is taken at 1.20 V and 27 C only")
     header = statistical_header(header)
     (folder / "statistical.spice").write_text(header)
-    _, models = build(header, netlist_file, vdd, folder)
+    _, models = build(header, netlist_file, vdd, folder, top.cells)
     print(f"switch_count = {sum(len(found) for found in models.values())}")
     return 0
 
@@ -529,10 +789,10 @@ def sweep_rows(corner: str, states) -> list[str]:
     s21 = stack(states, 1, 0)
     s11 = stack(states, 0, 0)
     s22 = stack(states, 1, 1)
-    relative = measure.relative_phase_deg(s21)
-    error = measure.phase_error_deg(s21)
+    relative = measure.relative_phase_deg(s21, len(states))
+    error = measure.phase_error_deg(s21, len(states))
     rows = []
-    for state in range(measure.STATES):
+    for state in range(len(states)):
         for index, hertz in enumerate(frequency):
             rows.append(f"{corner},{state},{hertz / 1e9:.4f},{relative[state, index]:.4f},"
                         f"{error[state, index]:.4f},{loss_db(s21[state, index]):.4f},"
@@ -541,31 +801,34 @@ def sweep_rows(corner: str, states) -> list[str]:
     return rows
 
 
-def sweep() -> int:
+def sweep(top: Top) -> int:
     header, netlist_file, vdd, folder, corner = _environment()
-    library_file, _ = build(header, netlist_file, vdd, folder)
+    library_file, _ = build(header, netlist_file, vdd, folder, top.cells)
 
-    wide, = simulate(model_deck(library_file, vdd, [WIDE]), folder, "model", [WIDE])
-    check_states(stack(wide, 1, 0), "model wide", half_turn=False)
+    states = top.states
+    wide, = simulate(model_deck(library_file, vdd, [WIDE], top=top), folder, "model", [WIDE], states)
+    check_states(stack(wide, 1, 0), "model wide", half_turn=False, states=states)
     (folder / "sweep.csv").write_text("\n".join([",".join(SWEEP_COLUMNS), *sweep_rows(corner, wide)]) + "\n")
 
-    # Model against transistors at both ends of the sweep
-    transistors = simulate(transistor_deck(header, netlist_file, vdd, EDGES), folder, "transistors", EDGES)
-    models = simulate(model_deck(library_file, vdd, EDGES), folder, "edges", EDGES)
-    print("state  " + "  ".join(f"difference_{start / 1e9:g}GHz_deg" for start, _, _ in EDGES))
-    for (start, _, _), model, transistor in zip(EDGES, models, transistors):
-        check_states(stack(model, 1, 0), f"model at {start / 1e9:g} GHz", half_turn=False)
-        check_states(stack(transistor, 1, 0), f"transistors at {start / 1e9:g} GHz", half_turn=False)
+    # Model against transistors at both ends of the sweep and at its centre
+    transistors = simulate(transistor_deck(header, netlist_file, vdd, CHECKS, top), folder,
+                           "transistors", CHECKS, states)
+    models = simulate(model_deck(library_file, vdd, CHECKS, top=top), folder, "edges", CHECKS, states)
+    print("state  " + "  ".join(f"difference_{start / 1e9:g}GHz_deg" for start, _, _ in CHECKS))
+    for (start, _, _), model, transistor in zip(CHECKS, models, transistors):
+        check_states(stack(model, 1, 0), f"model at {start / 1e9:g} GHz", half_turn=False, states=states)
+        check_states(stack(transistor, 1, 0), f"transistors at {start / 1e9:g} GHz", half_turn=False,
+                     states=states)
     differences = [agreement(stack(model, 1, 0)[:, 0], stack(transistor, 1, 0)[:, 0])
                    for model, transistor in zip(models, transistors)]
-    for state in range(measure.STATES):
+    for state in range(states):
         print(f"{state:5d}  " + "  ".join(f"{difference[state]:22.3f}" for difference in differences))
-    for (start, _, _), difference in zip(EDGES, differences):
+    for (start, _, _), difference in zip(CHECKS, differences):
         name = f"{start / 1e9:g}".replace(".", "g")
         print(f"agreement_{name}ghz_deg = {np.max(np.abs(difference)):.6g}")
 
     frequency = wide[0].f
-    error = measure.phase_error_deg(stack(wide, 1, 0))
+    error = measure.phase_error_deg(stack(wide, 1, 0), states)
     rms = np.sqrt(np.mean(error**2, axis=0))
     band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
     print(f"rms_phase_error_band_deg = {rms[band].max():.6g}")
@@ -574,14 +837,18 @@ def sweep() -> int:
     return 0
 
 
+MODES = {"bench": bench, "parameters": parameters, "process": process, "sweep": sweep}
+
+
 def main() -> int:
-    mode = sys.argv[1] if len(sys.argv) > 1 else "bench"
-    modes = {"bench": bench, "parameters": parameters, "process": process, "sweep": sweep}
-    if mode not in modes:
-        print(f"model: unknown mode {mode}; one of {', '.join(modes)}", file=sys.stderr)
+    """python3 -m badsel.model [MODE] [TOP], by default the bench on badsel."""
+    words = sys.argv[1:]
+    mode = words.pop(0) if words and words[0] in MODES else "bench"
+    if len(words) > 1 or (words and not re.fullmatch(r"\w+", words[0])):
+        print(f"model: usage: python3 -m badsel.model [{'|'.join(MODES)}] [TOP]", file=sys.stderr)
         return 2
     try:
-        return modes[mode]()
+        return MODES[mode](read_top(words[0] if words else TOP))
     except MeasurementError as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -30,8 +30,9 @@ VDD      = 1.20
 BAND     = (13.4e9, 13.8e9, 9)
 MINIMUM  = 10
 
-MOS      = ("ron", "coff", "cgon", "cgoff", "cgbon", "cgboff", "rbulkoff", "rbulkon")
-JUNCTION = ("cj", "cjon")
+MOS      = ("ron", "con", "coff", "cgon", "cgoff", "cgbon", "cgboff",
+            "rgate", "rjunction", "rbulk", "rwell")
+JUNCTION = ("cj", "cbon")
 
 
 # ============================================================================

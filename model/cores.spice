@@ -9,6 +9,16 @@
 .model inverter badsel_driver rout=1k
 
 * ============================================================================
+* 11.25 degrees: one shunt switch from the line to its spiral
+* ============================================================================
+
+.subckt core_11 sig sh bit vdd vss
+n1      sig  g1  sh   vss  ctl  core_11_g1
+ndriver bit  ctl vdd  vss  inverter
+xwiring sig sh bit vdd vss ctl g1  wiring_core_11
+.ends core_11
+
+* ============================================================================
 * 22.5 degrees: series switch, two shunt switches
 * ============================================================================
 

@@ -1,5 +1,5 @@
 // ----------------------------------------------------------------------------
-// switch.va   Passive switch: Ron on, Coff off, junctions, gate network
+// switch.va   Passive switch on the nodes of the kit's RF card
 // ----------------------------------------------------------------------------
 
 `include "constants.vams"
@@ -8,62 +8,70 @@
 module badsel_switch(d, g, s, b, ctl);
     inout d, g, s, b, ctl;
     electrical d, g, s, b, ctl;
-    electrical bulk;
+    electrical gp, bd, bs, bi, bp;
 
     // channel
     parameter real ron    = 5.0     from (0:inf);
+    parameter real con    = 0.0;
     parameter real coff   = 0.0;
 
-    // junctions to the body, off and on
-    parameter real cjdoff = 30e-15  from [0:inf);
-    parameter real cjsoff = 30e-15  from [0:inf);
-    parameter real cjdon  = 30e-15  from [0:inf);
-    parameter real cjson  = 30e-15  from [0:inf);
+    // junctions and the channel's own charge to the bulk
+    parameter real cjd    = 30e-15  from [0:inf);
+    parameter real cjs    = 30e-15  from [0:inf);
+    parameter real cbdon  = 2e-15;
+    parameter real cbson  = 2e-15;
 
-    // substrate under the ring, shared by both junctions
-    parameter real rbulkoff = 40.0  from (0:inf);
-    parameter real rbulkon  = 40.0  from (0:inf);
+    // bulk network inside the ring
+    parameter real rjund  = 65.0    from (0:inf);
+    parameter real rjuns  = 65.0    from (0:inf);
+    parameter real rbulk  = 200.0   from (0:inf);
+    parameter real rwell  = 200.0   from (0:inf);
 
     // gate network
     parameter real cgoff  = 100e-15 from [0:inf);
     parameter real cgon   = 200e-15 from [0:inf);
     parameter real cgboff = 10e-15  from [0:inf);
     parameter real cgbon  = 1e-15   from [0:inf);
+    parameter real rgate  = 70.0    from (0:inf);
     parameter real rg     = 15e3    from (0:inf);
 
     // state
     parameter real von    = 0.45;
     parameter real vwidth = 0.04    from (0:inf);
 
-    real on, cg, cgb, cjdrain, cjsource, rbulk;
+    real on, cg, cgb;
 
     analog begin
         // The state follows the gate above the body, because the diffusions
         // sit at 0 V DC. A smooth step, since OpenVAF has no event functions.
         on = 0.5 * (1 + tanh((V(g, b) - von) / vwidth));
 
-        cg       = cgoff  + on * (cgon  - cgoff);
-        cgb      = cgboff + on * (cgbon - cgboff);
-        cjdrain  = cjdoff + on * (cjdon - cjdoff);
-        cjsource = cjsoff + on * (cjson - cjsoff);
-        rbulk    = rbulkoff + on * (rbulkon - rbulkoff);
+        cg  = cgoff  + on * (cgon  - cgoff);
+        cgb = cgboff + on * (cgbon - cgboff);
 
         // Off, drain and source couple mostly through the floating gate, so
-        // coff is the residue beside it, near zero and of either sign.
+        // coff is the residue beside it. On, con stands for the channel's
+        // spread under the gate. Both are small and of either sign.
         I(d, s) <+ on * V(d, s) / ron;
-        I(d, s) <+ ddt((1 - on) * coff * V(d, s));
+        I(d, s) <+ ddt(((1 - on) * coff + on * con) * V(d, s));
 
-        // Both junctions return through one substrate resistance, because
-        // the RF card puts them on a common bulk node inside the ring. An on
-        // channel adds a few femtofarads a side.
-        I(d, bulk) <+ ddt(cjdrain * V(d, bulk));
-        I(s, bulk) <+ ddt(cjsource * V(s, bulk));
-        I(bulk, b) <+ V(bulk, b) / rbulk;
+        // junctions, each behind its own resistance to the inner bulk node
+        I(d, bd)  <+ ddt(cjd * V(d, bd));
+        I(s, bs)  <+ ddt(cjs * V(s, bs));
+        I(bd, bi) <+ V(bd, bi) / rjund;
+        I(bs, bi) <+ V(bs, bi) / rjuns;
+
+        // channel bulk under the gate, then the well to the ring
+        I(d, bp)  <+ ddt(on * cbdon * V(d, bp));
+        I(s, bp)  <+ ddt(on * cbson * V(s, bp));
+        I(bp, bi) <+ V(bp, bi) / rbulk;
+        I(bi, b)  <+ V(bi, b) / rwell;
 
         // gate
-        I(g, d)   <+ ddt(0.5 * cg * V(g, d));
-        I(g, s)   <+ ddt(0.5 * cg * V(g, s));
-        I(g, b)   <+ ddt(cgb * V(g, b));
+        I(gp, d)  <+ ddt(0.5 * cg * V(gp, d));
+        I(gp, s)  <+ ddt(0.5 * cg * V(gp, s));
+        I(gp, bp) <+ ddt(cgb * V(gp, bp));
+        I(g, gp)  <+ V(g, gp) / rgate;
         I(ctl, g) <+ V(ctl, g) / rg;
     end
 endmodule

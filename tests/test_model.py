@@ -1,5 +1,5 @@
 # ----------------------------------------------------------------------------
-# test_model.py   Model builder: de-embedding, wiring, switch module
+# test_model.py   Model builder: card network, fit, wiring, switch module
 # ----------------------------------------------------------------------------
 
 import pathlib
@@ -12,17 +12,88 @@ import pytest
 from badsel import model
 from badsel.measure import MeasurementError
 from badsel.rawfile import read_raw
-from badsel.switches import Measured
+from badsel.switches import Device, Measured, Switch
 
 OMEGA = model.OMEGA
 
-# Figures of a made-up switch, unequal on each side
-KNOWN = dict(ron=3.0, coff=0.4e-15, cjdoff=20e-15, cjsoff=24e-15, cjdon=23e-15, cjson=28e-15,
+# Figures of a made-up switch on the card's network, unequal on each side
+KNOWN = dict(ron=3.0, con=-8e-15, coff=0.4e-15, cjd=20e-15, cjs=24e-15, cbd=1.8e-15, cbs=2.2e-15,
+             cgoff=120e-15, cgon=180e-15, cgboff=9e-15, cgbon=1e-15, rg=12e3,
+             rgate=7.0, rjunction=6.5, rbulk=20.0, rwell=20.0)
+NETWORK = {key: KNOWN[key] for key in ("rgate", "rjunction", "rbulk", "rwell")}
+
+
+def measured(figures=KNOWN) -> Measured:
+    readings = {state: model.gate_reading(figures, state) for state in (True, False)}
+    return Measured(model.switch_two_port(figures, True), model.switch_two_port(figures, False),
+                    readings[True][0], readings[False][0], readings[True][1], readings[False][1])
+
+
+# ============================================================================
+# Card network and fit
+# ============================================================================
+
+def test_unit_network_of_a_10um_unit():
+    unit = model.unit_network(10e-6, 0.13e-6)
+    assert unit["rbulk"] == pytest.approx(200.0)
+    assert unit["rwell"] == pytest.approx(200.0)
+    assert unit["rjunction"] == pytest.approx(65.0)
+    assert unit["rgate"] == pytest.approx(20.38 + 10.02 + 40.0, abs=0.05)
+
+
+def test_card_network_puts_units_in_parallel():
+    finger = Device("X1", ["d", "g", "s", "0"], "sg13_lv_nmos", {"w": "10u", "l": "0.13u"})
+    switch = Switch("g", [finger] * 4, Device("R1", ["ctl", "g", "0"], "rhigh", {}))
+    assert model.card_network(switch)["rbulk"] == pytest.approx(50.0)
+    merged = Switch("g", [Device("X1", finger.nodes, finger.model, dict(finger.params, ng="4"))],
+                    switch.resistor)
+    with pytest.raises(MeasurementError, match="ng=4"):
+        model.card_network(merged)
+
+
+def test_floating_gate_couples_drain_to_source():
+    # Off, with no junction or residue, only the two gate halves in series
+    # couple the ends: 30 fF across for 120 fF of gate
+    figures = dict(KNOWN, coff=0.0, cjd=0.0, cjs=0.0, cgboff=0.0, rg=1e15)
+    across = -model.switch_two_port(figures, False)[1, 0].imag / OMEGA
+    assert across == pytest.approx(30e-15, rel=1e-6)
+
+
+def test_fit_returns_known_figures():
+    values = model.fit(measured(), KNOWN["rg"], NETWORK, ("a", "b"))
+    assert values["misfit"] < 1e-6
+    for name in ("ron", "con", "coff", "cgon", "cgoff", "cgbon", "cgboff"):
+        assert values[name] == pytest.approx(KNOWN[name], rel=1e-4, abs=1e-19), name
+    assert values["cj"] == pytest.approx({"a": KNOWN["cjd"], "b": KNOWN["cjs"]}, rel=1e-5)
+    assert values["cbon"] == pytest.approx({"a": KNOWN["cbd"], "b": KNOWN["cbs"]}, rel=1e-4)
+
+
+def test_fit_keeps_sides_apart():
+    values = model.fit(measured(), KNOWN["rg"], NETWORK, ("b", "a"))
+    assert values["cj"]["b"] == pytest.approx(KNOWN["cjd"], rel=1e-5)
+    assert values["cj"]["a"] == pytest.approx(KNOWN["cjs"], rel=1e-5)
+
+
+def test_fit_refuses_a_network_the_switch_does_not_have():
+    # A switch whose bulk runs through half the card's resistance
+    other = measured(dict(KNOWN, rbulk=KNOWN["rbulk"] / 2, rwell=KNOWN["rwell"] / 2,
+                          rjunction=KNOWN["rjunction"] / 2))
+    with pytest.raises(MeasurementError, match="misses the measured two-port"):
+        model.fit(other, KNOWN["rg"], NETWORK, ("a", "b"))
+
+
+def test_fit_rejects_bad_input():
+    with pytest.raises(MeasurementError, match="not positive"):
+        model.fit(measured(), 0.0, NETWORK, ("a", "b"))
+
+
+# Figures of a made-up switch read as one bulk node, as the finger table reads it
+LUMPED = dict(ron=3.0, coff=0.4e-15, cjdoff=20e-15, cjsoff=24e-15, cjdon=23e-15, cjson=28e-15,
              cgoff=120e-15, cgon=180e-15, cgboff=9e-15, cgbon=1e-15, rg=12e3,
              rbulkoff=45.0, rbulkon=38.0)
 
 
-def two_port(on: bool, figures=KNOWN) -> np.ndarray:
+def lumped_two_port(on: bool, figures=LUMPED) -> np.ndarray:
     """Admittance of the switch module by hand, control net at AC ground."""
     if on:
         through = 1 / figures["ron"]
@@ -41,13 +112,13 @@ def two_port(on: bool, figures=KNOWN) -> np.ndarray:
     return core + model.gate_network(cg, cgb, figures["rg"])
 
 
-def measured(figures=KNOWN) -> Measured:
-    return Measured(two_port(True, figures), two_port(False, figures), figures["cgon"],
+def lumped(figures=LUMPED) -> Measured:
+    return Measured(lumped_two_port(True, figures), lumped_two_port(False, figures), figures["cgon"],
                     figures["cgoff"], figures["cgbon"], figures["cgboff"])
 
 
 # ============================================================================
-# Gate network and de-embedding
+# Lumped reading for the finger table
 # ============================================================================
 
 def test_gate_network_limits():
@@ -63,47 +134,47 @@ def test_gate_network_limits():
 
 
 def test_deembed_returns_known_figures():
-    values = model.deembed(measured(), KNOWN["rg"], ("a", "b"))
-    assert values["ron"] == pytest.approx(KNOWN["ron"], rel=1e-9)
-    assert values["coff"] == pytest.approx(KNOWN["coff"], rel=1e-6)
-    assert values["cj"] == pytest.approx({"a": KNOWN["cjdoff"], "b": KNOWN["cjsoff"]}, rel=1e-9)
-    assert values["cjon"] == pytest.approx({"a": KNOWN["cjdon"], "b": KNOWN["cjson"]}, rel=1e-9)
-    assert values["rbulkoff"] == pytest.approx(KNOWN["rbulkoff"], rel=1e-9)
-    assert values["rbulkon"] == pytest.approx(KNOWN["rbulkon"], rel=1e-9)
+    values = model.deembed(lumped(), LUMPED["rg"], ("a", "b"))
+    assert values["ron"] == pytest.approx(LUMPED["ron"], rel=1e-9)
+    assert values["coff"] == pytest.approx(LUMPED["coff"], rel=1e-6)
+    assert values["cj"] == pytest.approx({"a": LUMPED["cjdoff"], "b": LUMPED["cjsoff"]}, rel=1e-9)
+    assert values["cjon"] == pytest.approx({"a": LUMPED["cjdon"], "b": LUMPED["cjson"]}, rel=1e-9)
+    assert values["rbulkoff"] == pytest.approx(LUMPED["rbulkoff"], rel=1e-9)
+    assert values["rbulkon"] == pytest.approx(LUMPED["rbulkon"], rel=1e-9)
 
 
 def test_deembed_sees_a_shared_bulk_not_two_series_resistors():
     # The bulk node couples drain to source, so a half-size bulk resistance
     # is not the same switch
-    low = model.deembed(measured(dict(KNOWN, rbulkoff=KNOWN["rbulkoff"] / 2)), KNOWN["rg"], ("a", "b"))
-    assert low["rbulkoff"] == pytest.approx(KNOWN["rbulkoff"] / 2, rel=1e-9)
-    assert low["coff"] == pytest.approx(KNOWN["coff"], rel=1e-6)
+    low = model.deembed(lumped(dict(LUMPED, rbulkoff=LUMPED["rbulkoff"] / 2)), LUMPED["rg"], ("a", "b"))
+    assert low["rbulkoff"] == pytest.approx(LUMPED["rbulkoff"] / 2, rel=1e-9)
+    assert low["coff"] == pytest.approx(LUMPED["coff"], rel=1e-6)
 
 
 def test_deembed_refuses_junctions_that_give_power():
     with pytest.raises(MeasurementError, match="off state: the bulk resistance"):
-        model.deembed(measured(dict(KNOWN, rbulkoff=-10.0)), KNOWN["rg"], ("a", "b"))
+        model.deembed(lumped(dict(LUMPED, rbulkoff=-10.0)), LUMPED["rg"], ("a", "b"))
 
 
 def test_deembed_keeps_sides_apart():
-    swapped = model.deembed(measured(), KNOWN["rg"], ("b", "a"))
-    assert swapped["cj"]["b"] == pytest.approx(KNOWN["cjdoff"])
-    assert swapped["cj"]["a"] == pytest.approx(KNOWN["cjsoff"])
+    swapped = model.deembed(lumped(), LUMPED["rg"], ("b", "a"))
+    assert swapped["cj"]["b"] == pytest.approx(LUMPED["cjdoff"])
+    assert swapped["cj"]["a"] == pytest.approx(LUMPED["cjsoff"])
 
 
 def test_deembed_with_half_the_gate_leaves_a_residue():
-    wrong = measured()
-    wrong.cg_off = KNOWN["cgoff"] / 2
-    values = model.deembed(wrong, KNOWN["rg"], ("a", "b"))
-    assert values["coff"] > 10 * KNOWN["coff"]
+    wrong = lumped()
+    wrong.cg_off = LUMPED["cgoff"] / 2
+    values = model.deembed(wrong, LUMPED["rg"], ("a", "b"))
+    assert values["coff"] > 10 * LUMPED["coff"]
 
 
 def test_deembed_rejects_bad_input():
     with pytest.raises(MeasurementError, match="not positive"):
-        model.deembed(measured(), 0.0, ("a", "b"))
-    negative = dict(KNOWN, cjdoff=-30e-15)
+        model.deembed(lumped(), 0.0, ("a", "b"))
+    negative = dict(LUMPED, cjdoff=-30e-15)
     with pytest.raises(MeasurementError, match="junction at the drain"):
-        model.deembed(measured(negative), KNOWN["rg"], ("a", "b"))
+        model.deembed(lumped(negative), LUMPED["rg"], ("a", "b"))
 
 
 # ============================================================================
@@ -188,7 +259,9 @@ def test_switch_module_matches_hand_figures(tmp_path, on):
     if shutil.which("ngspice") is None:
         pytest.fail("ngspice is not on the PATH")
 
-    parameters = " ".join(f"{key}={value}" for key, value in KNOWN.items())
+    names = {"cjd": "cjd", "cjs": "cjs", "cbd": "cbdon", "cbs": "cbson", "rjunction": "rjund"}
+    parameters = " ".join(f"{names.get(key, key)}={value}" for key, value in KNOWN.items())
+    parameters += f" rjuns={KNOWN['rjunction']}"
     deck = f"""* switch alone
 .control
 pre_osdi {osdi}
@@ -219,5 +292,5 @@ write switch.raw i(vd) i(vs)
     assert run.returncode == 0, run.stdout[-2000:]
     plots = read_raw(tmp_path / "switch.raw")
     simulated = np.array([[-plot.vector("i(vd)")[0], -plot.vector("i(vs)")[0]] for plot in plots]).T
-    expected = two_port(on)
+    expected = model.switch_two_port(KNOWN, on)
     assert simulated == pytest.approx(expected, rel=1e-3, abs=1e-9)

@@ -20,9 +20,10 @@ spec.loader.exec_module(yield_script)
 
 
 def models(scale: float = 1.0, rg: float = 10e3) -> dict:
-    switch = model.SwitchModel(card="c_g1", ron=3.0 * scale, coff=-1e-17, cj={"in": 20e-15, "out": 22e-15},
-                               cjon={"in": 22e-15, "out": 24e-15}, cgon=200e-15, cgoff=130e-15,
-                               cgbon=1e-15, cgboff=9e-15, rg=rg, rbulkoff=45.0, rbulkon=40.0)
+    switch = model.SwitchModel(card="c_g1", ron=3.0 * scale, con=-1e-14, coff=-1e-17,
+                               cj={"in": 20e-15, "out": 22e-15}, cbon={"in": 2e-15, "out": 2.2e-15},
+                               cgon=200e-15, cgoff=130e-15, cgbon=1e-15, cgboff=9e-15, rg=rg,
+                               rgate=6.0, rjunction=6.5, rbulk=20.0, rwell=20.0)
     return {cell: [dataclasses.replace(switch, card=f"{cell}_g1")] for cell in model.CELLS}
 
 
