@@ -265,6 +265,9 @@ def fit(found: switches.Measured, rg: float, network: dict[str, float],
 
     The junctions sit at 0 V in both states, so one pair serves both. The
     resistances are the card's own, so only capacitances and Ron are free.
+    The residues across the channel (coff, con) and the gate's charge to
+    the bulk take either sign, since the lumped network stands for a
+    channel spread under the gate.
     ends names the nets on the driven (first) and the second port.
     """
     if not rg > 0:

@@ -30,8 +30,8 @@ module badsel_switch(d, g, s, b, ctl);
     // gate network
     parameter real cgoff  = 100e-15 from [0:inf);
     parameter real cgon   = 200e-15 from [0:inf);
-    parameter real cgboff = 10e-15  from [0:inf);
-    parameter real cgbon  = 1e-15   from [0:inf);
+    parameter real cgboff = 10e-15;
+    parameter real cgbon  = 1e-15;
     parameter real rgate  = 70.0    from (0:inf);
     parameter real rg     = 15e3    from (0:inf);
 
