@@ -640,7 +640,9 @@ def check_states(s21, name: str, half_turn: bool = True, states: int = measure.S
     scale = np.abs(s21).mean(axis=0)
     for first in range(states):
         for second in range(first + 1, states):
-            gap = np.min(np.abs(s21[first] - s21[second]) / scale)
+            # Across a wide sweep two states can cross at one frequency,
+            # so a stuck state is one that equals another everywhere
+            gap = np.max(np.abs(s21[first] - s21[second]) / scale)
             if gap < 0.01:
                 raise MeasurementError(f"{name}: states {first} and {second} give one S21")
     if half_turn:

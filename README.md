@@ -132,7 +132,7 @@ targets below.
 | `make touchstone` | the 16 states at tt, extracted cores, build/touchstone/state00.s2p to state15.s2p |
 | `make model`      | the Verilog-A model (model/), compiled by OpenVAF into build/model |
 | `make cards`      | the model's switch cards and drawn wiring of each corner, build/model/CORNER.lib |
-| `make sweep`      | the model from 9.6 to 17.6 GHz at the four corners, design/sweep.csv and design/sweep_check.txt |
+| `make sweep`      | the model from 9.6 to 17.6 GHz at the four corners, both tops, design/sweep.csv (badsel), design/sweep5.csv (badsel5) and design/sweep_check.txt |
 | `make yield`      | a seeded Monte Carlo of RMS phase error on the model at tt, global process from the PDK's statistical libraries and per-switch mismatch, design/yield.txt |
 
 Section 13 of the datasheet shows how a deck uses the model. `make sweep`
