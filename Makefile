@@ -7,7 +7,8 @@ export PDK_ROOT
 
 CORES    := core_11 core_22 core_45 core_90 core_180
 CORNERS  := tt ss_cold ss_hot ff_cold
-BLOCKS   := bits $(CORES:core_%=switches_%)
+BLOCKS   := bits $(filter-out switches_11,$(CORES:core_%=switches_%))
+BLOCKS5  := bits switches_11
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC  := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CORES:%=build/xschem/%.spice)
@@ -99,9 +100,10 @@ sparams: netlists layout
 # error budget, and the model bench measures the same switches itself.
 blocks: netlists layout
 	@mkdir -p build/blocks
-	@for bench in $(BLOCKS); do for corner in $(CORNERS); do \
-	    log=build/blocks/$$bench.$$corner.log; \
-	    signoff sim signoff/badsel.toml $$bench --corner $$corner > $$log 2>&1 \
+	@for run in $(BLOCKS:%=badsel:%) $(BLOCKS5:%=badsel5:%); do for corner in $(CORNERS); do \
+	    config=$${run%%:*}; bench=$${run#*:}; \
+	    log=build/blocks/$$config.$$bench.$$corner.log; \
+	    signoff sim signoff/$$config.toml $$bench --corner $$corner > $$log 2>&1 \
 	        || { cat $$log; exit 1; }; \
 	    grep -q "^$$bench $$corner: [a-z0-9_]*=" $$log \
 	        || { cat $$log; echo "$$bench $$corner printed no figure"; exit 1; }; \

@@ -31,7 +31,7 @@ from badsel.rawfile import read_raw
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 CORES  = ROOT / "model" / "cores.spice"
 OSDI   = (ROOT / "build" / "model" / "switch.osdi", ROOT / "build" / "model" / "driver.osdi")
-CELLS  = switches.CORES
+CELLS  = ("core_22", "core_45", "core_90", "core_180")   # the four-bit top's cores
 OMEGA  = switches.OMEGA
 TOP    = "badsel"
 

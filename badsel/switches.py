@@ -29,7 +29,7 @@ FREQUENCY = 13.6e9
 OMEGA     = 2 * math.pi * FREQUENCY
 SWITCH    = "sg13_lv_nmos"
 RESISTOR  = "rhigh"
-CORES     = ("core_22", "core_45", "core_90", "core_180")
+CORES     = ("core_22", "core_45", "core_90", "core_180", "core_11")
 
 
 @dataclasses.dataclass

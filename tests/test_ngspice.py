@@ -211,17 +211,18 @@ def test_nominal_header_is_kept_whole():
 def test_every_switch_of_a_sample_gets_its_own_seed():
     seeds = {seed_of(switches.switch_header(SAMPLE, cell, position))
              for cell in switches.CORES for position in range(5)}
-    assert len(seeds) == 4 * 5
+    assert len(seeds) == len(switches.CORES) * 5
     assert seed_of(switches.switch_header(SAMPLE, "core_22", 0)) == 1101
     assert seed_of(switches.switch_header(SAMPLE.replace("seed=1 ", "seed=2 "), "core_22", 0)) == 2101
     assert seed_of(switches.switch_header(SAMPLE, "core_180", 4)) == 1405
+    assert seed_of(switches.switch_header(SAMPLE, "core_11", 0)) == 1501
 
 
 def test_sample_header_without_one_seed_fails():
     with pytest.raises(MeasurementError, match="0 seed lines"):
         switches.switch_header(SAMPLE.replace(".option seed=1", "* no seed"), "core_22", 0)
     with pytest.raises(MeasurementError, match="not one of"):
-        switches.switch_header(SAMPLE, "core_11", 0)
+        switches.switch_header(SAMPLE, "core_33", 0)
 
 
 @pytest.mark.parametrize("header", [NOMINAL, SAMPLE])
