@@ -19,7 +19,7 @@ PYTHON   ?= python3
 
 export PDK := ihp-sg13g2
 
-.PHONY: all setup netlists layout model sparams blocks compression crossings corners-record spiral-tolerance spiral-view \
+.PHONY: all setup netlists layout model sparams blocks compression crossings corners-record cascade spiral-tolerance spiral-view \
         drift sweep yield \
         cards plots touchstone check test signoff clean
 
@@ -160,6 +160,10 @@ crossings: netlists layout
 
 corners-record: netlists layout
 	$(call bench_record,corners,signoff/badsel.toml,linearity switching,$(CORNERS))
+
+# The 180-degree bit as two whole 90-degree sections, against the product
+cascade: netlists layout
+	$(call bench_record,cascade,design/cascade.toml,bits sparams noise mismatch idle,$(CORNERS))
 
 # ============================================================================
 # Temperature drift of the states at tt and 1.20 V, recorded once

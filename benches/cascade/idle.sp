@@ -1,0 +1,5 @@
+* idle.sp   Static supply current in every state, cascaded-90 variant
+
+.include spice/tops/badsel_cascade.spice
+.include benches/idle.inc
+.end
