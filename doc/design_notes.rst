@@ -823,3 +823,38 @@ driver script, so core_11 takes the T cores' driver (8 µm in two fingers
 and 4 µm). The drawn bit reads 12.73 to 13.62 degrees over the four
 corners, with 0.47 to 0.56 dB in the reference state and 17.1 dB or more of
 return loss.
+
+29. Recentring the five-bit steps
+=================================
+
+The four cores are shared with badsel, so badsel5 recentres its steps by
+the spirals of its own bit netlists alone. The 32-state table at 13.6 GHz
+was first taken with a scratch AC deck of the sparams bench's form, on the
+extracted four-bit cores of 070651d and core_11 as a schematic, and one
+constant shift per step was fitted to the least largest state error over
+the four corners (a linear program over 128 state errors). The steps of
+the bits alone change almost linearly with their arm spirals: 11.3 degrees
+per unit of inductance scale for the 22.5-degree arm, 24.1 for the 45,
+79 for the 90-degree arms and 155 for the three arms of the 180-degree bit
+(each from a 3 or 10 % step at tt). Two rounds of fit and shift were
+needed, because a shift of one bit moves the others' interaction.
+
+=====  ==========================================  =====================  ===========
+Round  Spirals                                      Largest state error    Fit says
+                                                    at 13.6 GHz, AC        reachable
+=====  ==========================================  =====================  ===========
+0      badsel's, fifth bit 1.05 nH                  6.17° ff_cold          4.31°
+1      22.5 arm 0.837, 45 arm 1.015, 180 arms       5.40° ss_hot           4.51°
+       1.012 times, fifth bit 0.98 nH
+2      22.5 arm 0.815, 45 arm 1.008, 90 arms        4.68° ss_hot           4.52°
+       0.996, 180 arms 1.013 times, fifth bit
+       1.0 nH
+=====  ==========================================  =====================  ===========
+
+With the drawn core_11 in place of its schematic the same table reads
+4.72 degrees at ss_hot. The function bench, in transient, reads 5.17
+degrees at ss_hot against the limit of 5.625 (``signoff sim
+signoff/badsel5.toml function --corner ss_hot`` on 6d9a036), 0.45 degrees
+above the AC table, so the fit's remaining freedom of about 0.2 degrees
+was not used. The 22.5-degree arm of badsel5 is 0.175 nH against 0.214 nH
+in badsel, the largest change.

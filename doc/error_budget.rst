@@ -333,3 +333,53 @@ constant meet, and it leaves 4.4 ns against the limit. The slowest step
 back from 15 to 0 is at ss_cold (6.18 ns), where the highest threshold and
 the slowest gate resistors meet. The limit applies to the step from 0 to
 15 alone. No crossing was added as a row.
+
+12. Five-bit mode
+=================
+
+The five-bit top badsel5 places the 11.25-degree bit at rfout, after the
+45-degree bit, and keeps the four cores of badsel. Its own bit netlists
+carry only their spirals, recentred on the 32-state table (design notes,
+section 29). The bits alone at every corner are listed below as step,
+loss in the reference and delay states, and worst return loss over the
+band and both states (``signoff sim signoff/badsel5.toml bits --corner C``
+on 340f8d8, extracted cores).
+
+=========  ================  ================  ================  ================  ================
+Corner     11.25             22.5              45                90                180
+=========  ================  ================  ================  ================  ================
+tt         13.22°, 0.50 /    21.66°, 0.89 /    45.00°, 1.15 /    89.33°, 2.68 /    181.18°, 4.16 /
+           0.12 dB, 17.3 dB  0.59 dB, 16.1 dB  1.02 dB, 13.4 dB  2.19 dB, 15.9 dB  3.13 dB, 16.4 dB
+ss_cold    13.10°, 0.52 /    21.50°, 0.88 /    45.01°, 1.24 /    89.59°, 2.85 /    181.48°, 4.48 /
+           0.13 dB, 17.2 dB  0.61 dB, 15.9 dB  1.06 dB, 13.2 dB  2.25 dB, 15.2 dB  3.20 dB, 16.3 dB
+ss_hot     12.73°, 0.56 /    21.53°, 0.88 /    45.16°, 1.46 /    90.32°, 3.29 /    182.90°, 5.28 /
+           0.14 dB, 17.0 dB  0.71 dB, 15.1 dB  1.21 dB, 12.5 dB  2.47 dB, 13.5 dB  3.47 dB, 15.2 dB
+ff_cold    13.62°, 0.47 /    21.71°, 0.89 /    44.57°, 0.97 /    87.93°, 2.36 /    179.19°, 3.47 /
+           0.11 dB, 17.6 dB  0.50 dB, 17.0 dB  0.87 dB, 14.4 dB  1.99 dB, 16.1 dB  2.87 dB, 18.7 dB
+=========  ================  ================  ================  ================  ================
+
+The lines that the fifth bit adds to the budget are given below.
+
+================  =======================================================
+Line              11.25-degree bit
+================  =======================================================
+Phase             about 2° long alone (12.73 to 13.62°), because the
+                  cascade shortens it by about as much
+Loss              0.47 to 0.56 dB in the reference state, within the
+                  0.65 dB that the noise figure leaves at ss_hot
+Return loss       17.0 dB or more alone. A lossless shunt susceptance that
+                  gives 11.25° reflects at least sin 5.625° = 0.098 (20.2
+                  dB) in each state with opposite signs, so no neighbour
+                  cancels it in both, and the branch resistance adds the
+                  rest. At rfout it meets only the 45-degree bit.
+================  =======================================================
+
+The return-loss line is judged on the cascade. With the fifth bit at
+rfout the 32-state cascade holds 10.53 dB at tt, 10.45 dB at ss_cold, 10.43
+dB at ss_hot and 10.23 dB at ff_cold, against 10.54, 10.49, 10.59 and 10.50
+dB for badsel (``signoff sim signoff/badsel5.toml sparams --corner C`` on
+6d9a036, and on 070651d for badsel, whose four-bit top is that of f5cbdd1). A first cut at rfin gave 8.69 dB at
+ff_cold in the review of the five-bit plan (design review, E2), so the
+place at rfout stands. State 0 loses 11.18 dB at ss_hot, 0.26 dB more than
+badsel, and the noise figure reads 12.01 dB there (``signoff sim
+signoff/badsel5.toml noise --corner ss_hot`` on 6d9a036).
