@@ -592,3 +592,131 @@ k = 0.
        between 0.32 and 0.35 of C, and one turn's series inductance falls
        within a factor of 2 of ω²LC/6. The ngspice subcircuit matches the
        equations to 0.1 %.
+
+9. Findings on the five-bit plan
+================================
+
+The five-bit plan and its later change were reviewed three times by
+reviewers who had no part in them. The first review (E1 to E5) read the
+plan section on the five-bit mode with 32-state AC decks of its own on a
+first-cut fifth bit. Before the fifth bit was built, one fresh reviewer
+took the specification and the changed plan (the fifth bit's topology,
+place and sizes, the five-bit top, its benches and the time budget) and
+worked 32-state sparams, noise and switching runs of its own on a scratch
+top (F1 to F4). A second fresh reviewer took the cascaded 180-degree bit
+and the model change, and ran the sweep, the bits bench and model tops with
+one core swapped for transistors (G1 to G3). Each finding below was
+checked against its run before the plan was fixed. No limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 12 25 28
+
+   * - #
+     - Finding
+     - Severity
+     - Fix, or reason for none
+     - Test or run, and result
+   * - E1
+     - With 32 codes at 8 ns a code the function bench would take about
+       22 minutes a corner, and both tops about 195 CPU-minutes.
+     - blocks the CI budget
+     - Each code runs from its own operating point with a 1 ns lead-in
+       and a 13-period window, two decks at a time. The two top
+       configurations run side by side.
+     - ``signoff sim signoff/badsel5.toml function --corner C`` on
+       6d9a036 and 340f8d8: 3 min 22 s and 6.6 CPU-minutes at tt, 3 min
+       30 s and 6.8 CPU-minutes at ff_cold. The time of each stage of
+       .ci/run is in section 6.
+   * - E2
+     - A shunt susceptance giving 11.25° reflects at least 0.098 in each
+       state with opposite signs, so no neighbour cancels it in both. At
+       rfin the first cut gave 8.69 dB at ff_cold.
+     - blocks return_loss at rfin
+     - bit_11 at rfout, after the 45-degree bit, with its own line in the
+       error budget (section 12).
+     - sparams of badsel5 on 6d9a036: 10.53, 10.45, 10.43 and 10.23 dB
+       at tt, ss_cold, ss_hot and ff_cold.
+   * - E3
+     - The four-bit function reads 5.81° at ff_cold, above the five-bit
+       limit of 5.625°, and the shared cores can't be resized.
+     - risks function
+     - All five steps recentred by badsel5's own spirals, with a
+       least-maximum fit on the 32-state table (design notes, section 29).
+     - function of badsel5: 3.57° at tt, 5.17° at ss_hot and 4.01° at
+       ff_cold (on 6d9a036 and 340f8d8). ss_cold is given by the sign-off
+       run of section 6.
+   * - E4
+     - The cascaded-90 variant with the product's spirals loses 12.31 dB
+       in state 0 at ss_hot (noise figure 13.1 dB) and reads 9.0° RMS at
+       ff_cold.
+     - fails noise_figure as a variant
+     - Compared in a recorded make target with its own spirals, and its
+       misses stated in the datasheet. The product keeps the merged bit.
+     - ``make cascade`` (design/cascade.txt). With the product's spirals
+       the run reproduces 12.31 dB at ss_hot and 9.01° at ff_cold.
+   * - E5
+     - The fifth bit's loss allowance is 0.65 dB, not 0.75, because the
+       noise bench reads 0.08 dB above the passive formula.
+     - minor
+     - Allowance corrected. The bit loses 0.47 to 0.56 dB.
+     - noise of badsel5 at ss_hot on 6d9a036: 12.01 dB against 12.5.
+   * - F1
+     - Units do not lengthen the fifth bit's step: 8.98° with six units
+       at 1.4 nH and 8.10° with twelve, so the step needs a shorter
+       spiral, whose reference state loses more and reflects more (15.2
+       dB alone at ff_cold with a schematic core).
+     - risks return_loss at ff_cold
+     - Spiral 1.0 nH, six units. The drawn core holds 17.0 dB or more
+       alone, and the bit's reflection is a line of the error budget.
+     - bits of badsel5 on 340f8d8: bit11_return_loss_db 16.99 to 17.62;
+       sparams of badsel5 at ff_cold 10.23 dB.
+   * - F2
+     - The plan quoted the four-bit noise figure at ss_hot as 12.1 dB;
+       the bench gives 11.78 dB. With the plan's figure the five-bit top
+       would have failed.
+     - risks noise_figure
+     - Baseline corrected to the bench figure.
+     - noise of badsel5 at ss_hot: 12.01 dB, 0.49 dB of margin.
+   * - F3
+     - ngspice keeps the first of two subcircuits of one name and says
+       nothing, so a top that pulls in a second bit_22 runs the wrong
+       spirals.
+     - risks function and model_agreement
+     - badsel5's bits have their own names (bit5_22 and so on), and the
+       benches reach a top only through its wrapper.
+     - tests/test_netlists.py: each top defines every subcircuit once,
+       and a case with a second definition is found.
+   * - F4
+     - The function bench already ran 1.96 ns a code, so its saving is
+       spent, and both tops come to about 116 of 120 CPU-minutes.
+     - minor (CI time)
+     - The budget is taken again from measured runs (section 6).
+     - .ci/run time in section 6.
+   * - G1
+     - The model switch already carried a junction-to-bulk network, and
+       each switch alone matched its model within 0.05 fF over the sweep,
+       while the assembled model was 6.2° off at 17.6 GHz at tt. The error
+       sits in the assembled cores, not in the switch alone.
+     - blocks the sweep target
+     - The switch now carries the card's own nodes: a junction and bulk
+       resistance per side, the bulk under the gate and the well to the
+       ring, and the card's internal gate resistance with its gate-bulk
+       capacitance, resistances from the card's equations.
+     - ``signoff sim design/records.toml sweep --corner C``: 17.6 GHz
+       agreement 1.24° at tt, 1.16° at ss_cold, 0.69° at ss_hot and 1.90°
+       at ff_cold, the last over 1.5 (datasheet, section 8).
+   * - G2
+     - ``make cascade`` ran only bits, sparams and noise, so the
+       variant's mismatch and supply rows could not be compared.
+     - risks the comparison
+     - The target also runs the mismatch and idle benches. The function
+       and switching benches stay out of it, because the variant fails
+       the noise figure before either matters.
+     - ``make cascade`` (design/cascade.txt).
+   * - G3
+     - Retuning the spirals of bit_90 for the variant would move the
+       product's 90-degree bit too.
+     - minor
+     - The variant's two sections are their own subcircuit, half_90.
+     - tests/test_netlists.py on spice/badsel_cascade.spice.
