@@ -521,35 +521,39 @@ def fixture(vdd: float, sweeps, directions: int = 2, top: Top | None = None) -> 
     analyses = "\n".join(
         f"    ac lin {points} {start:.6g} {stop:.6g}\n    write sparams.raw v(rfin) v(rfout)"
         for start, stop, points in sweeps)
-    levels = "\n".join(f"vb{bit:<3d} p{bit} 0  {{vdd*(floor(code/{2**bit})-2*floor(code/{2**(bit + 1)}))}}"
-                        for bit in range(top.bits))
+    levels = "\n".join(f"vb{bit:<3d} p{bit} 0  dc 0" for bit in range(top.bits))
+    setters = "\n".join(f"  alter vb{bit} dc = {vdd:.6g}*(floor(state/{2**bit}) - 2*floor(state/{2**(bit + 1)}))"
+                         for bit in range(top.bits))
     resistors = "\n".join(f"rb{bit:<3d} p{bit} b{bit} 100" for bit in range(top.bits))
     pins = " ".join(f"b{bit}" for bit in range(top.bits))
     return f"""
-.param vdd={vdd} code=0 dir=0
+.param vdd={vdd}
 
 * pins through 100 ohm, code 0 to {top.states - 1}, b0 lowest
 {levels}
 {resistors}
 vsup  vdd 0 {{vdd}}
 
-vp1   s1 0  dc 0 ac {{1-dir}}
-vp2   s2 0  dc 0 ac {{dir}}
+vp1   s1 0  dc 0 ac 1
+vp2   s2 0  dc 0 ac 0
 rp1   s1 rfin  50
 rp2   s2 rfout 50
 
 xdut  rfin rfout {pins} vdd 0 {top.name}
 
 .control
+* alter, not alterparam and reset: every reset of the extracted netlist
+* keeps about 80 MB, 5 GB over the 64 runs of the five-bit top
 set filetype=binary
 set appendwrite
+save v(rfin) v(rfout)
 let state = 0
 while state < {top.states}
+{setters}
   let direction = 0
   while direction < {directions}
-    alterparam code = $&state
-    alterparam dir = $&direction
-    reset
+    alter vp1 ac = 1 - direction
+    alter vp2 ac = direction
 {analyses}
     let direction = direction + 1
   end
@@ -633,7 +637,7 @@ def loss_db(s21) -> np.ndarray:
 def check_states(s21, name: str, half_turn: bool = True, states: int = measure.STATES) -> None:
     """Fail on a run whose states did not all change.
 
-    A failed alterparam leaves the old code in place, and a transistor run
+    A failed alter leaves the old code in place, and a transistor run
     and a model run stuck alike would agree to 0 degrees. The middle state
     alone switches the 180-degree bit, so in band it lies near 180 degrees.
     """

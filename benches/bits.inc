@@ -49,6 +49,7 @@ xbit4 in4 out4 bit4 vdd 0  dut_bit4
 .control
 set filetype=binary
 set appendwrite
+save v(in0) v(out0) v(in1) v(out1) v(in2) v(out2) v(in3) v(out3) v(in4) v(out4)
 foreach state 0 1
   foreach direction 0 1
     alterparam delay = $state

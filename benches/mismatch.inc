@@ -27,6 +27,7 @@ xdut  rfin rfout b0 b1 b2 b3 b4 vdd 0 dut
 .control
 set filetype=binary
 set appendwrite
+save v(rfout)
 let half = 2^(bits-1)
 foreach code 0 $&half
   alterparam code = $code
