@@ -8,7 +8,10 @@ Only the figures of each switch and the drawn wiring come from the netlist
 under test, so a wiring slip inside a drawn core shows up as a difference
 between model and transistors. Each switch carries the bulk and gate network
 of the kit's RF card, whose resistances follow from the card's equations,
-and its capacitances are fitted to the block bench at 13.6 GHz.
+and its capacitances are fitted to the block bench at 13.6 GHz. The rhigh
+gate resistor keeps its own charge to the body at each end, read from a
+copy of the resistor in the same bench, so that the fit does not fold it
+into the gate network, where the wiring of a core would then expose it.
 """
 
 from __future__ import annotations
@@ -56,6 +59,10 @@ class SwitchModel:
     cgbon:     float
     cgboff:    float
     rg:        float
+    crgon:     float
+    crgoff:    float
+    crcon:     float
+    crcoff:    float
     rgate:     float
     rjunction: float
     rbulk:     float
@@ -199,9 +206,11 @@ def nodal(values: dict, on: bool, omega: float) -> np.ndarray:
         branch("d", "bp", cap(values["cbd"]))
         branch("s", "bp", cap(values["cbs"]))
         cg, cgb = values["cgon"], values["cgbon"]
+        crg, crc = values.get("crgon", 0.0), values.get("crcon", 0.0)
     else:
         branch("d", "s", cap(values["coff"]))
         cg, cgb = values["cgoff"], values["cgboff"]
+        crg, crc = values.get("crgoff", 0.0), values.get("crcoff", 0.0)
 
     branch("d", "bd", cap(values["cjd"]))
     branch("s", "bs", cap(values["cjs"]))
@@ -215,6 +224,10 @@ def nodal(values: dict, on: bool, omega: float) -> np.ndarray:
     branch("gp", "bp", cap(cgb))
     branch("g", "gp", 1 / values["rgate"])
     branch("ctl", "g", 1 / values["rg"])
+
+    # gate resistor's own charge to the body, at each end
+    branch("g", "b", cap(crg))
+    branch("ctl", "b", cap(crc))
     return matrix[:-1, :-1]
 
 
@@ -232,8 +245,12 @@ def switch_two_port(values: dict, on: bool, omega: float = OMEGA) -> np.ndarray:
 
 def gate_reading(values: dict, on: bool, omega: float = OMEGA) -> tuple[float, float]:
     """Gate capacitance to drain and source, and to the body, as the block
-    bench reads them: gate driven directly, drain and source at AC ground."""
-    matrix = nodal(values, on, omega)
+    bench reads them: gate driven directly, drain and source at AC ground.
+
+    The bench reads the gate of copies without their resistor, so the
+    resistor's charge is left out here too.
+    """
+    matrix = nodal(dict(values, crgon=0.0, crgoff=0.0), on, omega)
     held = [NODES.index("d"), NODES.index("s"), NODES.index("g")]
     free = [NODES.index(node) for node in ("gp", "bd", "bs", "bi", "bp")]
     voltage = np.zeros(len(NODES), complex)
@@ -267,12 +284,18 @@ def fit(found: switches.Measured, rg: float, network: dict[str, float],
     resistances are the card's own, so only capacitances and Ron are free.
     The residues across the channel (coff, con) and the gate's charge to
     the bulk take either sign, since the lumped network stands for a
-    channel spread under the gate.
+    channel spread under the gate. The gate resistor's charge to the body
+    at each end is measured on its own and held.
     ends names the nets on the driven (first) and the second port.
     """
     if not rg > 0:
         raise MeasurementError(f"gate resistance {rg} ohm is not positive")
-    fixed = dict(network, rg=rg)
+    fixed = dict(network, rg=rg, crgon=found.crg_on, crgoff=found.crg_off,
+                 crcon=found.crc_on, crcoff=found.crc_off)
+    for name in ("crgon", "crgoff", "crcon", "crcoff"):
+        if not fixed[name] >= 0:
+            raise MeasurementError(f"the gate resistor's {name} comes out"
+                                   f" {fixed[name] / FEMTO:.3g} fF, below zero")
     shunt = (found.y_off[0, 0] + found.y_off[1, 0]).imag / OMEGA / FEMTO
 
     def off(x):
@@ -392,7 +415,9 @@ def cards(models: list[SwitchModel], cell: str) -> str:
                      f" rbulk={switch.rbulk:.6g} rwell={switch.rwell:.6g}"
                      f" cgon={switch.cgon:.6g} cgoff={switch.cgoff:.6g}"
                      f" cgbon={switch.cgbon:.6g} cgboff={switch.cgboff:.6g}"
-                     f" rgate={switch.rgate:.6g} rg={switch.rg:.6g}")
+                     f" rgate={switch.rgate:.6g} rg={switch.rg:.6g}"
+                     f" crgon={switch.crgon:.6g} crgoff={switch.crgoff:.6g}"
+                     f" crcon={switch.crcon:.6g} crcoff={switch.crcoff:.6g}")
     return "\n".join(lines)
 
 
@@ -675,7 +700,7 @@ def build(header: str, netlist_file: pathlib.Path, vdd: float, folder: pathlib.P
     library_file.write_text(library(netlist, models))
     (folder / "model.json").write_text(to_json(models))
 
-    print("switch            ron_ohm  coff_ff  con_ff  cgon_ff  cgoff_ff  rg_kohm  rbulk_ohm"
+    print("switch            ron_ohm  coff_ff  con_ff  cgon_ff  cgoff_ff  rg_kohm  crg_ff  rbulk_ohm"
           "  junctions_ff (channel bulk on)")
     for cell in cells:
         for switch in models[cell]:
@@ -683,7 +708,7 @@ def build(header: str, netlist_file: pathlib.Path, vdd: float, folder: pathlib.P
                                   for net, value in switch.cj.items())
             print(f"{switch.card:16s}  {switch.ron:7.3f}  {switch.coff * 1e15:7.2f}  {switch.con * 1e15:6.2f}  "
                   f"{switch.cgon * 1e15:7.1f}  {switch.cgoff * 1e15:8.1f}  {switch.rg / 1e3:7.2f}  "
-                  f"{switch.rbulk:9.1f}  {junctions}")
+                  f"{switch.crgoff * 1e15:6.2f}  {switch.rbulk:9.1f}  {junctions}")
     return library_file, models
 
 

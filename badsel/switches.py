@@ -169,15 +169,20 @@ class Measured:
     """Admittances of one switch at 13.6 GHz, gate resistor to an AC ground.
 
     Gate capacitances are to drain and source together, and to the body,
-    in each state.
+    in each state. The gate resistor's own capacitance to the body is read
+    at its gate end and at its control end, the other end held.
     """
 
-    y_on:    np.ndarray
-    y_off:   np.ndarray
-    cg_on:   float
-    cg_off:  float
-    cgb_on:  float
-    cgb_off: float
+    y_on:     np.ndarray
+    y_off:    np.ndarray
+    cg_on:    float
+    cg_off:   float
+    cgb_on:   float
+    cgb_off:  float
+    crg_on:   float = 0.0
+    crg_off:  float = 0.0
+    crc_on:   float = 0.0
+    crc_off:  float = 0.0
 
 
 # Drain driven, then source, in each gate state
@@ -196,11 +201,13 @@ def deck(header: str, switch: Switch, vdd: float, pre_layout: str | None = None)
         _instance(finger, ["gds", "gd", "gds", "0"], **changes).replace(finger.name, finger.name + "c", 1)
         for finger in switch.fingers)
     resistor = _instance(switch.resistor, ["ctl", "g", "0"])
+    resistor_only = _instance(switch.resistor, ["rc", "rg", "0"]).replace(
+        switch.resistor.name, switch.resistor.name + "c", 1)
     runs = []
     for state, drive in STATES:
         level = vdd if state == "on" else 0
         runs.append(f"alterparam level={level}\nalterparam drive={drive}\nreset\nop\nprint v(g)\n"
-                    f"ac lin 1 {FREQUENCY} {FREQUENCY}\nwrite switch.raw i(vd) i(vs) i(vgd) i(vgds)")
+                    f"ac lin 1 {FREQUENCY} {FREQUENCY}\nwrite switch.raw i(vd) i(vs) i(vgd) i(vgds) i(vrc) i(vrg)")
     analyses = "\n".join(runs)
     return f"""* one switch
 {header}
@@ -210,9 +217,12 @@ vs   s   0 dc 0 ac {{drive}}
 vctl ctl 0 dc {{level}}
 vgd  gd  0 dc {{level}} ac 1
 vgds gds 0 dc 0
+vrc  rc  0 dc {{level}} ac {{1-drive}}
+vrg  rg  0 dc {{level}} ac {{drive}}
 {transistor}
 {resistor}
 {gate_only}
+{resistor_only}
 .control
 set filetype=binary
 set appendwrite
@@ -260,17 +270,20 @@ def measure(header: str, switch: Switch, vdd: float, folder: pathlib.Path,
 
     # Branch currents flow into the sources, so the admittance is minus them
     matrices = {"on": np.zeros((2, 2), complex), "off": np.zeros((2, 2), complex)}
-    gate, channel = {}, {}
+    gate, channel, ends = {}, {}, {}
     for (state, drive), plot in zip(STATES, plots):
         matrices[state][0, drive] = -plot.vector("i(vd)")[0]
         matrices[state][1, drive] = -plot.vector("i(vs)")[0]
         gate[state] = -plot.vector("i(vgd)")[0].imag / OMEGA
         channel[state] = plot.vector("i(vgds)")[0].imag / OMEGA
+        end = ("c", "g")[drive]
+        ends[state, end] = -plot.vector(f"i(vr{end})")[0].imag / OMEGA
 
     if np.allclose(matrices["on"], matrices["off"], rtol=1e-3, atol=0):
         raise MeasurementError(f"{switch.name}: the on and off states give one admittance")
     return Measured(matrices["on"], matrices["off"], channel["on"], channel["off"],
-                    gate["on"] - channel["on"], gate["off"] - channel["off"])
+                    gate["on"] - channel["on"], gate["off"] - channel["off"],
+                    ends["on", "g"], ends["off", "g"], ends["on", "c"], ends["off", "c"])
 
 
 def figures(header: str, switch: Switch, vdd: float, folder: pathlib.Path,

@@ -32,6 +32,7 @@ MINIMUM  = 10
 
 MOS      = ("ron", "con", "coff", "cgon", "cgoff", "cgbon", "cgboff",
             "rgate", "rjunction", "rbulk", "rwell")
+RESISTOR = ("rg", "crgon", "crgoff", "crcon", "crcoff")
 JUNCTION = ("cj", "cbon")
 
 
@@ -44,7 +45,7 @@ def flatten(models: dict) -> dict[str, float]:
     flat = {}
     for cell in model.CELLS:
         for switch in models[cell]:
-            for name in (*MOS, "rg"):
+            for name in (*MOS, *RESISTOR):
                 flat[f"{switch.card}:{name}"] = getattr(switch, name)
             for name in JUNCTION:
                 for net, value in getattr(switch, name).items():
@@ -57,7 +58,7 @@ def rebuild(template: dict, flat: dict[str, float]) -> dict:
     for cell in model.CELLS:
         result[cell] = []
         for switch in template[cell]:
-            values = {name: flat[f"{switch.card}:{name}"] for name in (*MOS, "rg")}
+            values = {name: flat[f"{switch.card}:{name}"] for name in (*MOS, *RESISTOR)}
             for name in JUNCTION:
                 values[name] = {net: flat[f"{switch.card}:{name}:{net}"]
                                 for net in getattr(switch, name)}

@@ -540,7 +540,9 @@ OpenVAF has no event functions.
 Every figure of a switch is taken at the corner from the block bench on
 the same netlist that sign-off simulates. The switch is simulated alone
 with its gate resistor, at 13.6 GHz, and its gate network is taken out of
-the measured two-port (badsel/model.py). The drawn wiring capacitance of
+the measured two-port (badsel/model.py). The gate resistor's own
+capacitance to the body at each end is read from a copy of the resistor in
+the same bench and kept beside Rg. The drawn wiring capacitance of
 each core is copied from the extracted netlist. The model bench then
 simulates the model and the transistors for all 16 states and prints
 phase_agreement_deg.

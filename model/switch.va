@@ -34,12 +34,16 @@ module badsel_switch(d, g, s, b, ctl);
     parameter real cgbon  = 1e-15;
     parameter real rgate  = 70.0    from (0:inf);
     parameter real rg     = 15e3    from (0:inf);
+    parameter real crgoff = 0.0     from [0:inf);
+    parameter real crgon  = 0.0     from [0:inf);
+    parameter real crcoff = 0.0     from [0:inf);
+    parameter real crcon  = 0.0     from [0:inf);
 
     // state
     parameter real von    = 0.45;
     parameter real vwidth = 0.04    from (0:inf);
 
-    real on, cg, cgb;
+    real on, cg, cgb, crg, crc;
 
     analog begin
         // The state follows the gate above the body, because the diffusions
@@ -48,6 +52,8 @@ module badsel_switch(d, g, s, b, ctl);
 
         cg  = cgoff  + on * (cgon  - cgoff);
         cgb = cgboff + on * (cgbon - cgboff);
+        crg = crgoff + on * (crgon - crgoff);
+        crc = crcoff + on * (crcon - crcoff);
 
         // Off, drain and source couple mostly through the floating gate, so
         // coff is the residue beside it. On, con stands for the channel's
@@ -73,5 +79,9 @@ module badsel_switch(d, g, s, b, ctl);
         I(gp, bp) <+ ddt(cgb * V(gp, bp));
         I(g, gp)  <+ V(g, gp) / rgate;
         I(ctl, g) <+ V(ctl, g) / rg;
+
+        // gate resistor's charge to the body at each end
+        I(g, b)   <+ ddt(crg * V(g, b));
+        I(ctl, b) <+ ddt(crc * V(ctl, b));
     end
 endmodule

@@ -19,6 +19,7 @@ OMEGA = model.OMEGA
 # Figures of a made-up switch on the card's network, unequal on each side
 KNOWN = dict(ron=3.0, con=-8e-15, coff=0.4e-15, cjd=20e-15, cjs=24e-15, cbd=1.8e-15, cbs=2.2e-15,
              cgoff=120e-15, cgon=180e-15, cgboff=9e-15, cgbon=1e-15, rg=12e3,
+             crgon=0.9e-15, crgoff=0.8e-15, crcon=0.7e-15, crcoff=0.6e-15,
              rgate=7.0, rjunction=6.5, rbulk=20.0, rwell=20.0)
 NETWORK = {key: KNOWN[key] for key in ("rgate", "rjunction", "rbulk", "rwell")}
 
@@ -26,7 +27,8 @@ NETWORK = {key: KNOWN[key] for key in ("rgate", "rjunction", "rbulk", "rwell")}
 def measured(figures=KNOWN) -> Measured:
     readings = {state: model.gate_reading(figures, state) for state in (True, False)}
     return Measured(model.switch_two_port(figures, True), model.switch_two_port(figures, False),
-                    readings[True][0], readings[False][0], readings[True][1], readings[False][1])
+                    readings[True][0], readings[False][0], readings[True][1], readings[False][1],
+                    figures["crgon"], figures["crgoff"], figures["crcon"], figures["crcoff"])
 
 
 # ============================================================================
@@ -66,6 +68,23 @@ def test_fit_returns_known_figures():
         assert values[name] == pytest.approx(KNOWN[name], rel=1e-4, abs=1e-19), name
     assert values["cj"] == pytest.approx({"a": KNOWN["cjd"], "b": KNOWN["cjs"]}, rel=1e-5)
     assert values["cbon"] == pytest.approx({"a": KNOWN["cbd"], "b": KNOWN["cbs"]}, rel=1e-4)
+    for name in ("crgon", "crgoff", "crcon", "crcoff"):
+        assert values[name] == KNOWN[name], name
+
+
+def test_gate_reading_leaves_the_resistor_out():
+    bare = dict(KNOWN, crgon=0.0, crgoff=0.0)
+    for on in (True, False):
+        assert model.gate_reading(KNOWN, on) == pytest.approx(model.gate_reading(bare, on), rel=1e-12)
+
+
+def test_resistor_charge_loads_the_floating_gate():
+    # Charge at the gate end of the resistor holds the gate nearer ground,
+    # so the drain sees more of its gate half and less coupling across
+    bare = dict(KNOWN, crgoff=0.0)
+    loaded, unloaded = model.switch_two_port(KNOWN, False), model.switch_two_port(bare, False)
+    assert loaded[0, 0].imag > unloaded[0, 0].imag
+    assert -loaded[1, 0].imag < -unloaded[1, 0].imag
 
 
 def test_fit_keeps_sides_apart():
@@ -85,6 +104,8 @@ def test_fit_refuses_a_network_the_switch_does_not_have():
 def test_fit_rejects_bad_input():
     with pytest.raises(MeasurementError, match="not positive"):
         model.fit(measured(), 0.0, NETWORK, ("a", "b"))
+    with pytest.raises(MeasurementError, match="below zero"):
+        model.fit(measured(dict(KNOWN, crgoff=-0.1e-15)), KNOWN["rg"], NETWORK, ("a", "b"))
 
 
 # Figures of a made-up switch read as one bulk node, as the finger table reads it

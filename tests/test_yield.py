@@ -23,6 +23,7 @@ def models(scale: float = 1.0, rg: float = 10e3) -> dict:
     switch = model.SwitchModel(card="c_g1", ron=3.0 * scale, con=-1e-14, coff=-1e-17,
                                cj={"in": 20e-15, "out": 22e-15}, cbon={"in": 2e-15, "out": 2.2e-15},
                                cgon=200e-15, cgoff=130e-15, cgbon=1e-15, cgboff=9e-15, rg=rg,
+                               crgon=0.8e-15, crgoff=0.8e-15, crcon=0.8e-15, crcoff=0.8e-15,
                                rgate=6.0, rjunction=6.5, rbulk=20.0, rwell=20.0)
     return {cell: [dataclasses.replace(switch, card=f"{cell}_g1")] for cell in model.CELLS}
 
