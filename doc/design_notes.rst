@@ -858,3 +858,25 @@ signoff/badsel5.toml function --corner ss_hot`` on 6d9a036), 0.45 degrees
 above the AC table, so the fit's remaining freedom of about 0.2 degrees
 was not used. The 22.5-degree arm of badsel5 is 0.175 nH against 0.214 nH
 in badsel, the largest change.
+
+30. Memory of the AC benches
+============================
+
+The first whole run of signoff/badsel5.toml (on 6d9a036) lost its sparams
+deck at tt to the kernel's out-of-memory killer, so the three sparams rows
+had no value there, and the planted fault of core_11 was reported as
+catching nothing because its row failed without it. One sparams deck of
+badsel5 held 5.1 GB. The cause was ``alterparam`` with ``reset`` before
+each analysis. Every reset rebuilds the extracted netlist and keeps about
+80 MB, 2.6 GB over the 32 runs of badsel and 5.1 GB over the 64 of
+badsel5, and the four corners run side by side. The AC benches and the
+model's decks now hold the pin sources at 0 V in the netlist and set the
+code with ``alter`` on each source, and the port drive the same way, which
+needs no reset. The deck then holds 0.12 GB and runs in 21 s instead of
+49 s, and badsel's sparams and the five-bit noise figure read the same to
+every printed digit (``signoff sim signoff/badsel.toml sparams --corner
+tt`` and ``signoff sim signoff/badsel5.toml noise --corner ss_hot`` on
+9f3691d). The line test case of the sparams bench steered its lines by a
+parameter and now steers them by its pins through conductances, because
+an ideal switch keeps its state from one operating point to the next and
+ignored the new code.

@@ -77,6 +77,56 @@ signoff/core_NN.toml` on commit b42f0c1).
 | core_90  | 2660 µm²    | 274 fF   | 1.76° ff_cold      | PASS     |
 | core_180 | 3801 µm²    | 394 fF   | 2.72° ff_cold      | PASS     |
 
+### 2.1 Five-bit mode
+
+The second top cell `badsel5` (spice/badsel5.spice) adds an 11.25-degree bit
+at rfout, after the 45-degree bit. The bit is a shunt branch on the line, a
+switch of six ringed 10 µm units (core_11, drawn) in series with a 1.0 nH
+spiral to vss. It has no series switch, so it adds about 0.26 dB to state 0
+at ss_hot. The four other bits use badsel's drawn cores unchanged, with
+spirals of their own that recentre the five steps on the 32-state table.
+rfin, rfout, vdd and vss are as in badsel, and the state pins are below.
+
+| Pin | Bit                                   |
+|-----|---------------------------------------|
+| b0  | 11.25 degrees, 1 adds the delay       |
+| b1  | 22.5 degrees                          |
+| b2  | 45 degrees                            |
+| b3  | 90 degrees                            |
+| b4  | 180 degrees                           |
+
+State n is the word b4 b3 b2 b1 b0, and its ideal phase is n × 11.25
+degrees behind state 0. The rows are those of badsel over 32 states, with
+the function rows held to half the step (5.625 degrees) and settling timed
+from 0 to 31. The figures below are from `signoff run signoff/badsel5.toml`
+on 6d9a036 with its sparams bench taken again on 9f3691d (the first run's
+tt deck was stopped by the machine's memory limit, design notes, section
+30), every figure on the extracted cores.
+
+| Row                         | Limit       | tt        | Worst             | Bench     | Status  |
+|-----------------------------|-------------|-----------|-------------------|-----------|---------|
+| function_typical            | ≤ 5.625°    | 3.57°     | tt only           | function  | met     |
+| function                    | ≤ 5.625°    | 3.57°     | 5.17° ss_hot      | function  | met     |
+| rms_phase_error             | ≤ 8°        | 4.73°     | 6.86° ss_hot      | sparams   | met     |
+| rms_amplitude_error         | ≤ 1.2 dB    | 0.582 dB  | 0.993 dB ss_hot   | sparams   | met     |
+| noise_figure (85 C)         | ≤ 12.5 dB   | 10.64 dB  | 12.01 dB ss_hot   | noise     | met     |
+| return_loss                 | ≥ 9 dB      | 10.53 dB  | 10.23 dB ff_cold  | sparams   | met     |
+| settling, 0 to 31           | ≤ 10 ns     | 3.38 ns   | 3.38 ns tt        | switching | met     |
+| phase_sigma_180, 30 samples | ≤ 2°        | 0.015°    | tt only           | mismatch  | met     |
+| supply_current              | ≤ 1 µA      | 0.040 µA  | tt only           | idle      | met     |
+| model_agreement             | ≤ 1.5°      | 0.137°    | 0.160° ss_cold    | model     | met     |
+| input_p1db (stretch)        | ≥ +5 dBm    | +1.28 dBm | tt only           | linearity | missed  |
+| rms_phase_error (stretch)   | ≤ 5°        | 4.73°     | 6.86° ss_hot      | sparams   | missed at ss_cold, ss_hot and ff_cold |
+
+core_11 has its own configuration (`signoff run signoff/core_11.toml`,
+SIGNOFF PASS on 35898b9): 1158 µm², DRC clean, LVS matched, and the step
+error of its bit alone 1.48 to 2.37 degrees over the corners against
+5.625.
+
+The 180-degree bit built from two whole 90-degree sections is kept as a
+recorded variant (`make cascade`, design/cascade.txt) and compared with the
+product's merged bit in the datasheet, section 16.
+
 Everything not met, and every part not built yet, is listed in
 signoff/pending with its reason.
 
@@ -93,13 +143,12 @@ S-parameters of all 16 states at tt as a table:
 
     make setup sparams
 
-The five-bit top badsel5 (spice/badsel5.spice) is judged in its own
-configuration, signoff/badsel5.toml, by the same benches over its 32 states.
-Each top's wrapper in spice/tops/ sets its bit count, from which the decks,
-posts and command benches take the number of states. The 11.25-degree core
-is not drawn yet, so the five-bit benches run on the schematic for now:
+The five-bit top badsel5 (spice/badsel5.spice, section 2.1) is judged in
+its own configuration, signoff/badsel5.toml, by the same benches over its 32
+states. Each top's wrapper in spice/tops/ sets its bit count, from which the
+decks, posts and command benches take the number of states:
 
-    signoff sim signoff/badsel5.toml sparams --corner tt --schematic
+    signoff sim signoff/badsel5.toml sparams --corner tt
 
 The tests run pytest, then `signoff run` on each configuration in signoff/:
 
@@ -107,7 +156,7 @@ The tests run pytest, then `signoff run` on each configuration in signoff/:
 
 `make blocks` runs the block benches (the switch figures of each core and
 each bit alone) at every corner; their figures feed doc/error_budget.rst.
-`make layout` draws the four cores into build/layout. `make compression`,
+`make layout` draws the five cores into build/layout. `make compression`,
 `make crossings` and `make corners-record` (compression and settling in
 both directions at the four sign-off corners) are recorded runs outside
 CI, whose results are committed in design/ with the command and commit that
@@ -151,9 +200,9 @@ made them.
 
 | Path                    | Contents                                                |
 |-------------------------|---------------------------------------------------------|
-| xschem/core_*.sch       | leaf cores: switches, gate resistors, inverter, bypass  |
-| layout/                 | Magic scripts of the four cores, GDS post-processing    |
-| spice/                  | spiral, the four bits with their leads, the cascade     |
+| xschem/core_*.sch       | the five leaf cores: switches, gate resistors, inverter, bypass |
+| layout/                 | Magic scripts of the five cores, GDS post-processing    |
+| spice/                  | spiral, the bits with their leads, the four-bit and five-bit tops, the cascaded-90 variant |
 | spice/tops/             | each top as the benches see it (dut, its bits alone, bits) |
 | benches/                | testbench bodies (.inc), the decks of each top, Python posts |
 | badsel/                 | measurement package (numpy, scikit-rf)                  |
