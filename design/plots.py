@@ -39,7 +39,7 @@ LAYOUTS = ROOT / "build" / "layout"
 SWEEP   = ROOT / "design" / "sweep.csv"
 OUT     = ROOT / "doc" / "plots"
 
-CORES      = ("core_22", "core_45", "core_90", "core_180")
+CORES      = ("core_11", "core_22", "core_45", "core_90", "core_180")
 CORNERS    = ("tt", "ss_cold", "ss_hot", "ff_cold")
 SIZE_IN    = (6.4, 3.6)
 LAYOUT_IN  = (6.4, 4.8)

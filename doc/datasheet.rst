@@ -154,7 +154,7 @@ Input P1dB (stretch)                ≥ +5 dBm     +1.26 dBm   tt only          
 RMS phase error (stretch)           ≤ 5°         3.89°       6.02° ff_cold     extracted  sparams
 ==================================  ===========  ==========  ================  =========  =========
 
-The two stretch rows are missed (section 14). Further figures without a
+The two stretch rows are missed (section 16). Further figures without a
 limit are listed below.
 
 ==================================  ================  ==================  =========  =========
@@ -372,16 +372,22 @@ corner. Every switch is a row of 10 µm single-finger units (8 µm in the
 shunt switches of core_22), each in its own substrate ring, with ground
 bars on Metal1 to Metal5 outside the rows and vss pins on Metal5 at both
 ends of the core. The areas and wiring come from ``signoff run
-signoff/core_NN.toml`` on commit b42f0c1.
+signoff/core_NN.toml`` on commit b42f0c1, and on 35898b9 for core_11.
 
 =========  ==========  ===========  ====================
 Core       Area        Wiring       Step error, worst
 =========  ==========  ===========  ====================
+core_11    1158 µm²    66 fF        2.37° ff_cold
 core_22    1144 µm²    64 fF        1.14° ff_cold
 core_45    1770 µm²    125 fF       0.61° ff_cold
 core_90    2660 µm²    274 fF       1.76° ff_cold
 core_180   3801 µm²    394 fF       2.72° ff_cold
 =========  ==========  ===========  ====================
+
+.. figure:: plots/layout_core_11.png
+
+   core_11: shunt switch of six 10 µm units from sig to sh, its driver west
+   of the gate strap and the bypass east of it.
 
 .. figure:: plots/layout_core_22.png
 
@@ -587,7 +593,66 @@ function. The 16 states at tt are also written as Touchstone files by
 ``make touchstone`` (build/touchstone/state00.s2p to state15.s2p), from the
 transistor sparams bench on the extracted cores.
 
-14. Open items
+14. Five-bit mode
+=================
+
+The second top cell ``badsel5`` (spice/badsel5.spice) gives 32 states of
+11.25 degrees. It places an 11.25-degree bit at rfout, after the 45-degree
+bit, and keeps the four drawn cores of badsel. The fifth bit is a shunt
+branch on the line: core_11, a switch of six ringed 10 µm units with its
+own inverter, rhigh gate resistor and bypass, in series with a 1.0 nH
+spiral to vss. With b0 low the switch is on and the branch is the spiral,
+which leads. With b0 high the branch is the off-capacitance in series with
+the spiral, which lags by the step. The bit has no series switch, so it
+costs about 0.26 dB in state 0 at ss_hot. Its own bit netlists give the
+other four bits spirals that recentre the five steps on the 32-state
+table (error budget, section 12).
+
+The pins rfin, rfout, vdd and vss are those of badsel. The state pins are
+given below, and state n is the word b4 b3 b2 b1 b0, with an ideal phase
+of n × 11.25 degrees behind state 0.
+
+=======  ======  =====================================================
+Pin      Kind    Description
+=======  ======  =====================================================
+b0       input   11.25-degree bit, 1 adds the delay
+b1       input   22.5-degree bit
+b2       input   45-degree bit
+b3       input   90-degree bit
+b4       input   180-degree bit
+=======  ======  =====================================================
+
+The rows of the five-bit mode are those of the specification over 32
+states, with the function rows held to half the step and settling timed
+from word 0 to 31. The table gives each row at every corner from
+``signoff run signoff/badsel5.toml`` on 6d9a036, with the sparams bench
+taken again on 9f3691d (design notes, section 30), all on the extracted
+cores except model_agreement.
+
+=========================  ===========  ========  ========  ========  ========
+Row                        Limit        tt        ss_cold   ss_hot    ff_cold
+=========================  ===========  ========  ========  ========  ========
+function                   ≤ 5.625°     3.57°     3.83°     5.17°     4.01°
+rms_phase_error            ≤ 8°         4.73°     5.11°     6.86°     5.62°
+rms_amplitude_error        ≤ 1.2 dB     0.58 dB   0.71 dB   0.99 dB   0.45 dB
+noise_figure, 85 C         ≤ 12.5 dB    10.64 dB  11.96 dB  12.01 dB  10.01 dB
+return_loss                ≥ 9 dB       10.53 dB  10.45 dB  10.43 dB  10.23 dB
+insertion loss, worst      none         9.14 dB   9.72 dB   11.18 dB  8.05 dB
+settling, 0 to 31          ≤ 10 ns      3.38 ns   3.38 ns   1.91 ns   3.38 ns
+phase_sigma_180            ≤ 2°         0.015°    tt only   tt only   tt only
+supply_current             ≤ 1 µA       0.040 µA  tt only   tt only   tt only
+model_agreement            ≤ 1.5°       0.14°     0.16°     0.11°     0.13°
+input_p1db (stretch)       ≥ +5 dBm     +1.28     tt only   tt only   tt only
+=========================  ===========  ========  ========  ========  ========
+
+The worst state error of the function bench, 5.17 degrees at ss_hot, is
+0.45 degrees above the 32-state AC table at 13.6 GHz, and it leaves 0.46
+degrees against half the step. core_11 is signed off in its own
+configuration (section 10), and the fifth bit alone reads 12.73 to 13.62
+degrees, 0.47 to 0.56 dB in its reference state and 17.0 dB or more of
+return loss over the corners.
+
+16. Open items
 ==============
 
 Three items are open, and they stand in signoff/pending with their

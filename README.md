@@ -125,7 +125,7 @@ error of its bit alone 1.48 to 2.37 degrees over the corners against
 
 The 180-degree bit built from two whole 90-degree sections is kept as a
 recorded variant (`make cascade`, design/cascade.txt) and compared with the
-product's merged bit in the datasheet, section 16.
+product's merged bit in the datasheet, section 15.
 
 Everything not met, and every part not built yet, is listed in
 signoff/pending with its reason.
