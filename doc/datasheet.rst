@@ -280,12 +280,12 @@ circuit is that of b42f0c1 (design/plots.py), from the extracted cores.
 =============
 
 The model carries the sweep from 9.6 to 17.6 GHz in 0.2 GHz steps for all
-16 states at the four corners (``make sweep`` on commit a4af41b, whose
-circuit is that of b42f0c1, recorded in design/sweep.csv with relative
-phase, phase error, loss and return loss of each state and frequency).
-Outside the band the steps drift far from 22.5 degrees, as a filter
-shifter's do, and the RMS phase error reaches 109 to 111 degrees at the
-ends of the sweep.
+16 states of badsel and all 32 of badsel5 at the four corners (``make
+sweep``, recorded in design/sweep.csv and design/sweep5.csv with relative
+phase, phase error, loss and return loss of each state and frequency, and
+in design/sweep_check.txt). Outside the band the steps drift far from
+their ideal values, as a filter shifter's do, and the RMS phase error
+reaches 107 to 111 degrees at the ends of the sweep.
 
 .. figure:: plots/sweep.png
 
@@ -295,26 +295,27 @@ ends of the sweep.
 Each state's error is drawn continuously over frequency and lies within
 ±180 degrees at 13.6 GHz, so states 14 and 15 run past 180 degrees near
 17 GHz. The RMS curves take the errors wrapped into ±180 degrees, as the
-row defines them (plot drawn by ``python3 design/plots.py sweep`` on
-commit df4484a, picked onto main as e0e1e10).
+row defines them.
 
 The same run compared the model with the transistors at both ends of the
-sweep (design/sweep_check.txt). The worst difference of relative phase over
-the 16 states is listed below, so that the sweep can be read with that
-margin.
+sweep and at its centre. The worst difference of relative phase over the
+states is listed below for both tops, so that the sweep can be read with
+that margin.
 
-=========  ==========  ===========
-Corner     9.6 GHz     17.6 GHz
-=========  ==========  ===========
-tt         0.54°       6.18°
-ss_cold    0.55°       6.80°
-ss_hot     0.70°       7.81°
-ff_cold    0.48°       4.47°
-=========  ==========  ===========
+=========  =======================  =======================
+Corner     badsel, 9.6 / 13.6 /     badsel5, 9.6 / 13.6 /
+           17.6 GHz                 17.6 GHz
+=========  =======================  =======================
+tt         0.054 / 0.045 / 0.032°   0.056 / 0.050 / 0.034°
+ss_cold    0.045 / 0.065 / 0.037°   0.046 / 0.071 / 0.040°
+ss_hot     0.082 / 0.030 / 0.037°   0.086 / 0.038 / 0.038°
+ff_cold    0.058 / 0.029 / 0.035°   0.059 / 0.034 / 0.037°
+=========  =======================  =======================
 
-The model is fitted at 13.6 GHz, and its lumped junction and bulk network
-follows the RF card's distributed one well below the band but not above
-it, so the upper part of the sweep is good to about 8 degrees only.
+The model switch carries the RF card's own junction, bulk and gate
+network, and the gate resistor's charge to the body at each end, so the
+model holds across the whole sweep (section 13). Before that change the
+model was 4.5 to 7.8 degrees off at 17.6 GHz (design notes, section 31).
 
 9. Yield
 ========
@@ -536,12 +537,15 @@ spirals are those of spice/ unchanged.
 The switch is Ron between drain and source when on. When off, drain and
 source couple mostly through the floating gate, so the gate network carries
 most of the off-capacitance (Cg to drain and source, Cgb to the body, Rg to
-the control net), and coff holds only the small residue beside it. Each
-side has a junction in the off and in the on state, because an on channel
-adds a few femtofarads a side, which moves the steps by degrees. Both
-junctions reach the body through one shared bulk resistance, as on the
-PDK's RF card. The state follows the gate voltage through a tanh, since
-OpenVAF has no event functions.
+the control net), and coff holds only the small residue beside it. The
+body side has the RF card's own nodes. Each junction reaches its own inner
+bulk node, which joins the bulk under the gate and the well contact to the
+ring through the card's resistances, and the gate has the card's internal
+resistance and its capacitance to the bulk under the channel. The
+resistances come from the card's equations for the unit geometry, in
+parallel over the units, and the capacitances are fitted. The state
+follows the gate voltage through a tanh, since OpenVAF has no event
+functions.
 
 Every figure of a switch is taken at the corner from the block bench on
 the same netlist that sign-off simulates. The switch is simulated alone
@@ -550,8 +554,9 @@ the measured two-port (badsel/model.py). The gate resistor's own
 capacitance to the body at each end is read from a copy of the resistor in
 the same bench and kept beside Rg. The drawn wiring capacitance of
 each core is copied from the extracted netlist. The model bench then
-simulates the model and the transistors for all 16 states and prints
-phase_agreement_deg.
+simulates the model and the transistors for every state of the top (16
+or 32) and prints phase_agreement_deg. ``python3 -m badsel.model bench
+badsel5`` runs it on the five-bit top, whose model cores include core_11.
 
 ``make cards`` writes the switch cards and wiring of each corner to
 build/model/CORNER.lib. A deck run from the project root uses the model as
@@ -584,9 +589,9 @@ below.
     .endc
     .end
 
-The model is fitted at 13.6 GHz. It holds within 0.86 degrees of the
-transistors at 13.6 GHz and 0.70 degrees at 9.6 GHz, and drifts to 4.5 to
-7.8 degrees at 17.6 GHz (section 8). It has no temperature or
+The model is fitted at 13.6 GHz. It holds within 0.09 degrees of the
+transistors at 9.6, 13.6 and 17.6 GHz at every corner, for both tops
+(section 8). It has no temperature or
 supply dependence of its own, so a card set is valid only at its corner,
 and it has no noise or large-signal behaviour beyond the smooth state
 function. The 16 states at tt are also written as Touchstone files by

@@ -880,3 +880,39 @@ tt`` and ``signoff sim signoff/badsel5.toml noise --corner ss_hot`` on
 parameter and now steers them by its pins through conductances, because
 an ideal switch keeps its state from one operating point to the next and
 ignored the new code.
+
+31. Model across the sweep
+==========================
+
+The model agreed with the transistors within 0.9 degrees at 9.6 and 13.6
+GHz, but was 6.18, 6.80, 7.81 and 4.47 degrees off at 17.6 GHz at tt,
+ss_cold, ss_hot and ff_cold (``make sweep`` on a4af41b). Its switch then
+held one shared bulk resistance and lumped junctions fitted at 13.6 GHz.
+Two attempts closed it, each run with ``signoff sim design/records.toml
+sweep --corner C`` on scratch commits of the model.
+
+The first gave the model switch the RF card's own nodes: a junction and a
+bulk resistance for each side, the bulk under the gate, the well contact to
+the ring, and the card's internal gate resistance with its gate-to-bulk
+capacitance, the resistances from the card's equations. The 17.6 GHz
+figures fell to 1.24, 1.16, 0.69 and 1.90 degrees, the last still over
+1.5. A comparison of each model core with its extracted core as a
+multiport, gates and control inside, then found the cores already within
+0.07 fF, and the 22.5-degree bit so close to resonance at 17.6 GHz that
+0.05 fF at its shunt nodes moves its step by 1.1 degrees. The block bench
+read the switch with its rhigh gate resistor in place but its gate
+capacitance on copies without it, so the fit folded the resistor's charge
+to the body (0.71 to 0.86 fF at each end) into the gate network and left a
+coff of about −0.1 fF. That fold holds on the bench's floating gate but not
+under a core's gate wiring. The second attempt reads a copy of the
+resistor in the same bench and keeps its end capacitances beside Rg, fixed
+during the fit. Every coff now fits to about 0 fF, and the sweep agrees
+within 0.09 degrees at every corner and frequency for both tops (section
+8 of the datasheet). A naive first try that added the resistor's charge on
+top of the old fit doubled the error at the shunt nodes and was dropped.
+
+OpenVAF compiled a state-dependent capacitance written as
+``coff_low + on * (coff_high - coff_low)`` without error, but the module
+then lost the floating-gate coupling in AC. Written as
+``(1 - on) * coff_low + on * coff_high`` it works, and the committed module
+holds no term of the first form.
