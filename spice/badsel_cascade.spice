@@ -22,8 +22,8 @@ xbit45   n3   rfout b1 vdd vss  bit_45
 xcore  in out mid shm bit vdd vss  core_90
 
 * T arms, shunt spiral from the switch's source to vss, port spirals
-xlsa   in   mid  vss  spiral  w=8u s=2.1u d=64.32u nr=2       $ 0.5217 nH
-xlsb   mid  out  vss  spiral  w=8u s=2.1u d=64.32u nr=2       $ 0.5217 nH
+xlsa   in   mid  vss  spiral  w=8u s=2.1u d=64.85u nr=2       $ 0.5264 nH
+xlsb   mid  out  vss  spiral  w=8u s=2.1u d=64.85u nr=2       $ 0.5264 nH
 xlp    shm  vss  vss  spiral  w=8u s=2.1u d=71.53u nr=2       $ 0.5872 nH
 xlfa   in   vss  vss  spiral  w=6u s=2.1u d=55.67u nr=3       $ 0.9890 nH
 xlfb   out  vss  vss  spiral  w=6u s=2.1u d=55.67u nr=3       $ 0.9890 nH
