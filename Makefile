@@ -146,7 +146,7 @@ define bench_record
 	       signoff sim $(2) $$bench --corner $$corner \
 	           --out build/$(1)/$$bench.$$corner > build/$(1)/$$bench.$$corner.log 2>&1 \
 	           || { cat build/$(1)/$$bench.$$corner.log >&2; exit 1; }; \
-	       grep "^$$bench $$corner: " build/$(1)/$$bench.$$corner.log \
+	       grep "^$$bench $$corner[ :]" build/$(1)/$$bench.$$corner.log \
 	           || { echo "$$bench $$corner printed no figure" >&2; exit 1; }; \
 	   done; done; } > build/$(1).txt
 	@mv build/$(1).txt design/$(1).txt

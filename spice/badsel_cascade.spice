@@ -18,9 +18,7 @@ xbit45   n3   rfout b1 vdd vss  bit_45
 .ends badsel_cascade
 
 * The sections share the step unequally, about 38 and 136 degrees at tt,
-* because a short first section loses less in the reference state. The
-* wrapper's pair for the bits bench (dut_bit3) still places half_90 twice,
-* so its 180-degree figures are not those of this pair.
+* because a short first section loses less in the reference state
 
 * First section, short arms
 .subckt half_90 in out bit vdd vss

@@ -1,5 +1,5 @@
 * ----------------------------------------------------------------------------
-* badsel_cascade.spice   Cascaded-90 variant as the benches see it
+* badsel_cascade.spice   Two-section variant as the benches see it
 * ----------------------------------------------------------------------------
 
 .include spice/badsel_cascade.spice
@@ -28,10 +28,10 @@ xbit  in out bit vdd vss  bit_45
 xbit  in out bit vdd vss  bit_90
 .ends dut_bit2
 
-* The two half sections together, both on the pin
+* The two sections together, both on the pin
 .subckt dut_bit3 in out bit vdd vss
 xhalfa  in   mid  bit vdd vss  half_90
-xhalfb  mid  out  bit vdd vss  half_90
+xhalfb  mid  out  bit vdd vss  half_90b
 .ends dut_bit3
 
 * Stand-in for the missing fifth bit, a plain through line. The post
