@@ -916,3 +916,57 @@ OpenVAF compiled a state-dependent capacitance written as
 then lost the floating-gate coupling in AC. Written as
 ``(1 - on) * coff_low + on * coff_high`` it works, and the committed module
 holds no term of the first form.
+
+32. The variant with two core_90 sections
+=========================================
+
+The later-work variant replaces the merged 180-degree bit with two whole
+sections, each with its own drawn core_90, inverter and spirals, both on
+b3 (spice/badsel_cascade.spice). With the product's 90-degree spirals in
+both sections it lost 12.31 dB in state 0 at ss_hot, read a noise figure
+of 13.21 dB and 9.01 degrees RMS at ff_cold (``signoff sim
+design/cascade.toml sparams`` and ``noise`` on 340f8d8), because a fourth
+series switch costs at least 1.2 dB at ss_hot. Three attempts on the
+spirals of the two sections were made, each with sparams and noise at every
+corner (noise at 85 C), on the commits named below. RMS phase error is in
+degrees, the rest in dB, and the noise figure is the worst state's.
+
+=======  ===================================  =========  =====  =====  =====  =====  =====
+Attempt  Change (commit)                      Corner     RMS    RL     Loss   NF     Amp.
+=======  ===================================  =========  =====  =====  =====  =====  =====
+1        Arms of both sections 0.5217 to      tt         4.80   10.99  10.30  11.84  0.63
+         0.5264 nH, the pair's step           ss_cold    5.52   11.21  10.88  13.15  0.73
+         recentred between ss_hot and         ss_hot     8.07   12.17  12.31  13.21  0.95
+         ff_cold (c9fce49)                    ff_cold    8.11   9.88   9.30   11.28  0.59
+2        Attempt 1's arms, port spirals       tt         5.25   11.67  9.89   11.50  0.60
+         2.16 nH outside and 1.09 nH at the   ss_cold    5.65   11.54  10.51  12.91  0.74
+         junction, second section mirrored    ss_hot     7.65   10.66  12.10  12.96  1.05
+         (bd8a559)                            ff_cold    5.45   13.31  8.64   10.81  0.45
+3        All ten spirals free, the step       tt         4.92   10.15  10.07  11.32  0.54
+         shared about 38 and 136 degrees      ss_cold    5.14   10.12  10.45  12.30  0.50
+         (183a0c6)                            ss_hot     7.40   9.35   11.56  12.35  0.51
+                                              ff_cold    7.80   9.35   9.18   10.74  0.62
+=======  ===================================  =========  =====  =====  =====  =====  =====
+
+Two equal sections can't meet the noise figure. Attempt 1 misses the RMS
+phase error by about 0.1 degree at ss_hot and ff_cold, because the pair's
+step spreads 9.1 degrees over the corners, and attempt 2 meets it but
+reads 12.96 dB. A scratch model of the cascade built from core_90's
+four-port at each corner and the other bits' S-parameters, which matched
+the sparams bench to about 0.01 degree and 0.01 dB, put the best noise
+figure at about 12.73 dB with both sections within 90 ± 10 degrees. That
+figure is the model's, not a bench's. The noise figure falls below 12.5 dB
+only when the first section is made short, and attempt 3 does so with an
+arm of 0.080 nH, the smallest spiral allowed, because below that the
+leads and wiring left out of the netlist would be of similar size. Its
+sections are then 38 and 136 degrees, no longer two 90-degree sections.
+Every row of the variant holds at every corner in attempt 3, but with less
+margin than the product's merged bit (section 15 of the datasheet), so the
+product keeps the merged bit. The first section's outer port spiral,
+3.50 nH, reads only 2.33 nH effective in the drawn view at k = 1 and is the
+variant's most sensitive spiral to drawn capacitance.
+
+``make cascade`` first stopped after its first noise run, because its
+record looked for lines starting with the bench and corner and a colon,
+and the noise and mismatch benches print a qualifier after the corner.
+The record now accepts a space or a colon there.
