@@ -657,12 +657,53 @@ configuration (section 10), and the fifth bit alone reads 12.73 to 13.62
 degrees, 0.47 to 0.56 dB in its reference state and 17.0 dB or more of
 return loss over the corners.
 
+15. 180-degree bit of two sections
+==================================
+
+The later-work variant of the four-bit top replaces the merged 180-degree
+bit with two whole sections on b3, each with its own drawn core_90,
+inverter and spirals (spice/badsel_cascade.spice). Its spirals were
+retuned in three attempts (design notes, section 32). With equal 90-degree
+sections the noise figure stays above the limit (12.96 dB at ss_hot at
+best), so the recorded variant shares the step about 38 and 136 degrees.
+The comparison below takes the variant from ``make cascade`` on 0ef532d
+(design/cascade.txt) and the product from the same benches of
+signoff/badsel.toml on 070651d, whose four-bit top is that of f5cbdd1, and
+from .ci/run on 0ef0019 for the noise figure. All figures are on the extracted cores.
+
+======================================  ======================  ======================
+Figure                                  Merged bit (product)    Two sections (variant)
+======================================  ======================  ======================
+180-degree step at 13.6 GHz, corners    177.30 to 180.81°       175.51 to 181.05°
+180-degree step over band and corners   174.34 to 184.34°       171.37 to 185.58°
+Loss, reference / delay, tt             4.16 / 3.09 dB          4.85 / 5.54 dB
+Loss difference, ss_hot                 1.86 dB                 0.20 dB
+Return loss of the bit alone, worst     15.19 dB                7.06 dB
+RMS phase error, worst corner           6.02° ff_cold           7.80° ff_cold
+RMS amplitude error, worst corner       1.00 dB ss_hot          0.62 dB ff_cold
+Return loss of the top, worst corner    10.49 dB ss_cold        9.35 dB ss_hot
+Worst loss of the top, ss_hot           10.92 dB                11.56 dB
+Noise figure, ss_hot, 85 C              11.78 dB                12.35 dB
+Sigma of the 180-degree state           0.015°                  0.018°
+Core area of the bit                    3801 µm²                5320 µm²
+Spirals of the bit                      7                       10
+======================================  ======================  ======================
+
+The variant meets every row at every corner, but with less margin than
+the merged bit in phase error (0.20 against 1.98 degrees), return loss
+(0.35 against 1.49 dB) and noise figure (0.15 against 0.72 dB), and it
+takes 40 % more core area. Only its amplitude error is better, because its
+two sections' losses differ little. The product keeps the merged bit. Note
+that the variant's bit alone reflects strongly (7.06 dB), which its
+neighbours cancel in the cascade, so it can't be used as a stand-alone
+block.
+
 16. Open items
 ==============
 
-Three items are open, and they stand in signoff/pending with their
-reasons. Two are stretch rows, which gate nothing, and the third is the
-drawn spirals' figure of merit.
+Three items of the four-bit top are open, and they stand in
+signoff/pending with their reasons. Two are stretch rows, which gate
+nothing, and the third is the drawn spirals' figure of merit.
 
 * Input P1dB is +1.26 dBm at tt against +5 dBm, for state 15. Off switches
   conduct once their drain-source swing nears twice the threshold, and no
@@ -675,9 +716,10 @@ drawn spirals' figure of merit.
   k_max = 0.031 against an aim of 1 (section 11). Three attempts are
   recorded in the design notes (section 25).
 
-The later work of the specification, a five-bit mode with an 11.25-degree
-bit and a 180-degree bit built from two cascaded 90-degree sections, is not
-built yet, and both stand in signoff/pending.
+The five-bit mode adds two stretch rows of its own, missed for the same
+reasons (+1.28 dBm at tt, and 5.11, 6.86 and 5.62 degrees RMS at ss_cold,
+ss_hot and ff_cold against 5), and its own bits have no drawn-spiral view
+yet. Each stands in signoff/pending.
 
 Note that the spirals are lumped models with a Q of 15 outside the drawn
 cores. Their layout and its extraction are not part of this IP, and the
