@@ -281,7 +281,8 @@ circuit is that of b42f0c1 (design/plots.py), from the extracted cores.
 
 The model carries the sweep from 9.6 to 17.6 GHz in 0.2 GHz steps for all
 16 states of badsel and all 32 of badsel5 at the four corners (``make
-sweep``, recorded in design/sweep.csv and design/sweep5.csv with relative
+sweep`` on 54f18ca, whose only uncommitted change was to README.md, which
+the run does not read; recorded in design/sweep.csv and design/sweep5.csv with relative
 phase, phase error, loss and return loss of each state and frequency, and
 in design/sweep_check.txt). Outside the band the steps drift far from
 their ideal values, as a filter shifter's do, and the RMS phase error

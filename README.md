@@ -72,6 +72,7 @@ signoff/core_NN.toml` on commit b42f0c1).
 
 | Core     | Area        | Wiring   | Step error, worst  | Sign-off |
 |----------|-------------|----------|--------------------|----------|
+| core_11  | 1158 µm²    | 66 fF    | 2.37° ff_cold      | PASS (35898b9) |
 | core_22  | 1144 µm²    | 64 fF    | 1.14° ff_cold      | PASS     |
 | core_45  | 1770 µm²    | 125 fF   | 0.61° ff_cold      | PASS     |
 | core_90  | 2660 µm²    | 274 fF   | 1.76° ff_cold      | PASS     |
@@ -150,7 +151,8 @@ decks, posts and command benches take the number of states:
 
     signoff sim signoff/badsel5.toml sparams --corner tt
 
-The tests run pytest, then `signoff run` on each configuration in signoff/:
+The tests run pytest, then `signoff run` on each configuration in signoff/,
+the five cores one after another and then the two tops side by side:
 
     make check
 
