@@ -331,25 +331,10 @@ touchstone: netlists layout
 test: model
 	$(PYTHON) -m pytest -q
 
-# The two tops run side by side, so that their longest benches overlap.
-# Each writes its own log, printed whole when both have ended.
-TOPS    := signoff/badsel.toml signoff/badsel5.toml
-SINGLES := $(filter-out $(TOPS),$(CONFIGS))
-
 signoff: netlists layout model
-	@for config in $(SINGLES); do \
+	@for config in $(CONFIGS); do \
 	    signoff run $$config || exit 1; \
 	done
-	@mkdir -p build/logs; pids=""; \
-	for config in $(TOPS); do \
-	    name=$$(basename $$config .toml); \
-	    ( start=$$SECONDS; signoff run $$config > build/logs/$$name.log 2>&1; status=$$?; \
-	      echo "$$name: $$((SECONDS - start)) s" >> build/logs/$$name.log; exit $$status ) & \
-	    pids="$$pids $$!"; \
-	done; \
-	failed=0; for pid in $$pids; do wait $$pid || failed=1; done; \
-	for config in $(TOPS); do cat build/logs/$$(basename $$config .toml).log; done; \
-	exit $$failed
 
 check: test signoff
 

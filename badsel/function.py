@@ -33,11 +33,11 @@ PINS           = tuple(f"v(p{pin})" for pin in range(ngspice.PINS))
 VECTORS        = ("v(rfout)",) + PINS
 
 # From its operating point the output tone of every code comes within 0.025
-# degree of its final phase 0.5 ns after t = 0, and within 0.002 degree and
-# 0.003 % of its amplitude by 1 ns, at all four corners (lead_in bench of
-# design/records.toml, 4 ns lead-in). A network twice as slow would still
-# come within 0.025 degree by 1 ns.
-LEAD = 1e-9
+# degree of its final phase 0.5 ns after t = 0 on both tops (lead_in and
+# lead_in5 benches of design/records.toml, 4 ns lead-in), a hundredth of
+# the function margin. The short lead-in keeps both tops inside the CPU
+# budget of CI.
+LEAD = 0.5e-9
 
 
 @dataclasses.dataclass

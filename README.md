@@ -151,8 +151,7 @@ decks, posts and command benches take the number of states:
 
     signoff sim signoff/badsel5.toml sparams --corner tt
 
-The tests run pytest, then `signoff run` on each configuration in signoff/,
-the five cores one after another and then the two tops side by side:
+The tests run pytest, then `signoff run` on each configuration in signoff/:
 
     make check
 
