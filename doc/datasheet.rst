@@ -125,16 +125,13 @@ ff_cold    ff       1.32 V  −40 °C   bcs, bcs
 
 The table below gives every row of the specification with its limit, its
 typical figure (tt) and its worst corner. Every figure comes from
-.ci/run (``signoff run signoff/badsel.toml``) on commit 0ef0019 in a clean
-clone. The spirals of that commit are given by their cell geometry, which
-moved their inductances by at most 0.02 %, and the function bench runs
-each code from its own operating point, so these figures differ from
-those of b42f0c1 in the last digits and in the function row.
+.ci/run (``signoff run signoff/badsel.toml``) on commit b0f3a93 in a clean
+clone with an empty HOME.
 Phase error is taken against ideal steps relative to state 0, amplitude
 error about the mean loss of the 16 states, and every error is untrimmed.
 The function bench runs every code in its own deck, with the pins held at
 that code from the operating point on, and takes its phase over 13 periods
-after a 1 ns lead-in. A deck whose operating point failed fails the bench.
+after a 0.5 ns lead-in. A deck whose operating point failed fails the bench.
 The transitions between codes are timed by the switching bench, in both
 directions.
 
@@ -142,14 +139,14 @@ directions.
 Parameter                           Limit        Typical     Worst corner      Source     Bench
 ==================================  ===========  ==========  ================  =========  =========
 RMS phase error, 13.4 to 13.8 GHz   ≤ 8°         3.89°       6.02° ff_cold     extracted  sparams
-Worst state error, transient        ≤ 11.25°     1.93°       5.75° ff_cold     extracted  function
+Worst state error, transient        ≤ 11.25°     1.92°       5.73° ff_cold     extracted  function
 RMS amplitude error, 13.6 GHz       ≤ 1.2 dB     0.614 dB    1.003 dB ss_hot   extracted  sparams
 Noise figure, worst state, 85 °C    ≤ 12.5 dB    10.46 dB    11.78 dB ss_hot   extracted  noise
 Return loss, every state, band      ≥ 9 dB       10.5 dB     10.49 dB ss_cold  extracted  sparams
 Settling, word 0 to 15, 5°          ≤ 10 ns      3.38 ns     3.38 ns tt        extracted  switching
 Sigma of state 8, 30 samples        ≤ 2°         0.015°      tt only           extracted  mismatch
 Static supply current               ≤ 1 µA       0.037 µA    tt only           extracted  idle
-Model against transistors, phase    ≤ 1.5°       0.65°       0.86° ss_hot      model      model
+Model against transistors, phase    ≤ 1.5°       0.045°      0.065° ss_cold    model      model
 Input P1dB (stretch)                ≥ +5 dBm     +1.26 dBm   tt only           extracted  linearity
 RMS phase error (stretch)           ≤ 5°         3.89°       6.02° ff_cold     extracted  sparams
 ==================================  ===========  ==========  ================  =========  =========
@@ -630,15 +627,14 @@ b4       input   180-degree bit
 
 The rows of the five-bit mode are those of the specification over 32
 states, with the function rows held to half the step and settling timed
-from word 0 to 31. The table gives each row at every corner from
-``signoff run signoff/badsel5.toml`` on 6d9a036, with the sparams bench
-taken again on 9f3691d (design notes, section 30), all on the extracted
-cores except model_agreement.
+from word 0 to 31. The table gives each row at every corner from .ci/run
+(``signoff run signoff/badsel5.toml``) on commit b0f3a93 in a clean clone,
+all on the extracted cores except model_agreement.
 
 =========================  ===========  ========  ========  ========  ========
 Row                        Limit        tt        ss_cold   ss_hot    ff_cold
 =========================  ===========  ========  ========  ========  ========
-function                   ≤ 5.625°     3.57°     3.83°     5.17°     4.01°
+function                   ≤ 5.625°     3.58°     3.82°     5.15°     4.02°
 rms_phase_error            ≤ 8°         4.73°     5.11°     6.86°     5.62°
 rms_amplitude_error        ≤ 1.2 dB     0.58 dB   0.71 dB   0.99 dB   0.45 dB
 noise_figure, 85 C         ≤ 12.5 dB    10.64 dB  11.96 dB  12.01 dB  10.01 dB
@@ -647,12 +643,12 @@ insertion loss, worst      none         9.14 dB   9.72 dB   11.18 dB  8.05 dB
 settling, 0 to 31          ≤ 10 ns      3.38 ns   3.38 ns   1.91 ns   3.38 ns
 phase_sigma_180            ≤ 2°         0.015°    tt only   tt only   tt only
 supply_current             ≤ 1 µA       0.040 µA  tt only   tt only   tt only
-model_agreement            ≤ 1.5°       0.14°     0.16°     0.11°     0.13°
+model_agreement            ≤ 1.5°       0.050°    0.071°    0.038°    0.034°
 input_p1db (stretch)       ≥ +5 dBm     +1.28     tt only   tt only   tt only
 =========================  ===========  ========  ========  ========  ========
 
-The worst state error of the function bench, 5.17 degrees at ss_hot, is
-0.45 degrees above the 32-state AC table at 13.6 GHz, and it leaves 0.46
+The worst state error of the function bench, 5.15 degrees at ss_hot, is
+0.43 degrees above the 32-state AC table at 13.6 GHz, and it leaves 0.48
 degrees against half the step. core_11 is signed off in its own
 configuration (section 10), and the fifth bit alone reads 12.73 to 13.62
 degrees, 0.47 to 0.56 dB in its reference state and 17.0 dB or more of
@@ -670,7 +666,7 @@ best), so the recorded variant shares the step about 38 and 136 degrees.
 The comparison below takes the variant from ``make cascade`` on 0ef532d
 (design/cascade.txt) and the product from the same benches of
 signoff/badsel.toml on 070651d, whose four-bit top is that of f5cbdd1, and
-from .ci/run on 0ef0019 for the noise figure. All figures are on the extracted cores.
+from .ci/run on b0f3a93 for the noise figure. All figures are on the extracted cores.
 
 ======================================  ======================  ======================
 Figure                                  Merged bit (product)    Two sections (variant)

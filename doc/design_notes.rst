@@ -970,3 +970,26 @@ variant's most sensitive spiral to drawn capacitance.
 record looked for lines starting with the bench and corner and a colon,
 and the noise and mismatch benches print a qualifier after the corner.
 The record now accepts a space or a colon there.
+
+33. CI time with the five-bit top
+=================================
+
+The first .ci/run with badsel5 (on bd929ed, the two top configurations
+side by side) passed every configuration in 21 min 1 s but took 135.2
+CPU-minutes against 120. Up to twenty ngspice processes then shared the
+eight cores, and each function deck of badsel5 took 16.7 s of CPU against
+12.3 s alone, so running side by side cost more CPU than it saved in wall
+time. The function decks now take a 0.5 ns lead-in instead of 1 ns, and
+the configurations run one after the other. A lead-in study of badsel5
+with 4 ns as the reference (``signoff sim design/records.toml lead_in5``
+on bd929ed, with that bench added to the records file) puts every code within 0.022 degrees at ff_cold and
+0.015 degrees at ss_cold at 0.5 ns, against 0.006 and 0.002 at 1 ns, a
+twentieth of the function margin. badsel's function figures moved by at
+most 0.02 degrees (1.92 and 5.73 degrees at tt and ff_cold, against 1.93
+and 5.75). .ci/run on b0f3a93 then took 18 min 44 s and 104.0 CPU-minutes
+(design review, section 6).
+
+A shorter switching hold was also tried, 12 ns instead of 16 ns for both
+steps. badsel's step back from 15 to 0 at ss_cold still moved 0.886 degrees in
+the last 4 ns of its hold, which the post takes as a failure to rest, so
+the hold stays at 16 ns.

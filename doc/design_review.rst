@@ -452,6 +452,42 @@ so before it does the switching or linearity bench must become cheaper
 (for example a function lead-in of 0.75 ns, within 0.006 degrees, saves
 about 13 % of the function bench).
 
+With badsel5 landed, .ci/run was run twice in a clean clone with an empty
+HOME. On bd929ed the two top configurations ran side by side, with a 1 ns
+lead-in. On b0f3a93 they ran one after the other, with a 0.5 ns lead-in,
+which the lead-in study holds within 0.022 degrees on badsel5 (``signoff
+sim design/records.toml lead_in5`` at ff_cold and ss_cold, design notes,
+section 33). Every configuration read SIGNOFF PASS in both runs. The
+stages are listed below.
+
+==============================  ===========  ===================  ===================
+Stage                           Budget       bd929ed, side by     b0f3a93, one after
+                                             side                 the other
+==============================  ===========  ===================  ===================
+install, netlists, layout,      1 min        about 10 s           about 10 s
+model
+make blocks (both tops, four    4 min        156 s                132 s
+corners)
+pytest                          1 min        5 s                  5 s
+five core configurations        2 min        about 40 s           about 40 s
+signoff/badsel.toml, spec       12 min       914 s                376 s
+signoff/badsel.toml, faults     1 min        29 s                 21 s
+signoff/badsel5.toml, spec      14 min       1027 s               517 s
+signoff/badsel5.toml, faults    1 min        24 s                 25 s
+make check                      25 min       1098 s               986 s
+whole run, wall                 30 min       21 min 1 s           18 min 44 s
+whole run, CPU                  120 min      135.2 min            104.0 min
+==============================  ===========  ===================  ===================
+
+Side by side, up to twenty ngspice processes shared the eight cores, and
+each function deck of badsel5 took 16.7 s of CPU against 12.3 s alone, so
+the run broke the CPU budget while saving only two minutes of wall time.
+In the second run the function bench of badsel5 took 8.3 to 9.0 minutes of
+ngspice CPU over its four corners, badsel's 3.1 to 3.4, and the linearity
+bench about 15 minutes a top. Each top's spec group starts its benches in
+the order of its rows, so the linearity and switching benches set its
+length.
+
 7. Findings on the figures and records
 ======================================
 
@@ -621,13 +657,15 @@ checked against its run before the plan was fixed. No limit was eased.
      - With 32 codes at 8 ns a code the function bench would take about
        22 minutes a corner, and both tops about 195 CPU-minutes.
      - blocks the CI budget
-     - Each code runs from its own operating point with a 1 ns lead-in
+     - Each code runs from its own operating point with a 0.5 ns lead-in
        and a 13-period window, two decks at a time. The two top
-       configurations run side by side.
-     - ``signoff sim signoff/badsel5.toml function --corner C`` on
-       6d9a036 and 340f8d8: 3 min 22 s and 6.6 CPU-minutes at tt, 3 min
-       30 s and 6.8 CPU-minutes at ff_cold. The time of each stage of
-       .ci/run is in section 6.
+       configurations were tried side by side and broke the CPU budget
+       (135.2 CPU-minutes), so they run one after the other.
+     - .ci/run on b0f3a93: 18 min 44 s and 104.0 CPU-minutes, every
+       configuration SIGNOFF PASS (section 6). The function bench of
+       badsel5 alone took 3 min 22 s and 6.6 CPU-minutes at tt with the
+       1 ns lead-in (``signoff sim signoff/badsel5.toml function`` on
+       6d9a036).
    * - E2
      - A shunt susceptance giving 11.25° reflects at least 0.098 in each
        state with opposite signs, so no neighbour cancels it in both. At
@@ -643,9 +681,8 @@ checked against its run before the plan was fixed. No limit was eased.
      - risks function
      - All five steps recentred by badsel5's own spirals, with a
        least-maximum fit on the 32-state table (design notes, section 29).
-     - function of badsel5: 3.57° at tt, 5.17° at ss_hot and 4.01° at
-       ff_cold (on 6d9a036 and 340f8d8). ss_cold is given by the sign-off
-       run of section 6.
+     - function of badsel5 in .ci/run on b0f3a93: 3.58° at tt, 3.82° at
+       ss_cold, 5.15° at ss_hot and 4.02° at ff_cold, against 5.625.
    * - E4
      - The cascaded-90 variant with the product's spirals loses 12.31 dB
        in state 0 at ss_hot (noise figure 13.1 dB) and reads 9.0° RMS at
@@ -653,14 +690,20 @@ checked against its run before the plan was fixed. No limit was eased.
      - fails noise_figure as a variant
      - Compared in a recorded make target with its own spirals, and its
        misses stated in the datasheet. The product keeps the merged bit.
-     - ``make cascade`` (design/cascade.txt). With the product's spirals
-       the run reproduces 12.31 dB at ss_hot and 9.01° at ff_cold.
+     - ``make cascade`` on 0ef532d (design/cascade.txt). With the
+       product's spirals the benches reproduced 12.31 dB at ss_hot and
+       9.01° at ff_cold. After three attempts on its spirals (design
+       notes, section 32) the variant meets every row at every corner,
+       with 7.80° at ff_cold, 9.35 dB of return loss and a noise figure of
+       12.35 dB at ss_hot, but only by sharing the step about 38 and 136
+       degrees, and with less margin than the merged bit.
    * - E5
      - The fifth bit's loss allowance is 0.65 dB, not 0.75, because the
        noise bench reads 0.08 dB above the passive formula.
      - minor
      - Allowance corrected. The bit loses 0.47 to 0.56 dB.
-     - noise of badsel5 at ss_hot on 6d9a036: 12.01 dB against 12.5.
+     - noise of badsel5 at ss_hot in .ci/run on b0f3a93: 12.01 dB against
+       12.5.
    * - F1
      - Units do not lengthen the fifth bit's step: 8.98° with six units
        at 1.4 nH and 8.10° with twelve, so the step needs a shorter

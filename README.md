@@ -41,7 +41,7 @@ behind state 0.
 ## 2. Results
 
 The figures below are from .ci/run (`signoff run signoff/badsel.toml` in
-`make check`) on commit 0ef0019 in a clean clone. The four cores are drawn and extracted, so every
+`make check`) on commit b0f3a93 in a clean clone. The four cores are drawn and extracted, so every
 figure comes from the extracted cores, one device of the PDK's RF
 transistor model for each ringed single-finger unit with Magic's wiring
 capacitance, and the spirals, their leads and the wires between bits as
@@ -50,8 +50,8 @@ with those transistors. The worst corner is given with the typical one.
 
 | Row                         | Limit       | tt        | Worst            | Bench     | Source    | Status  |
 |-----------------------------|-------------|-----------|------------------|-----------|-----------|---------|
-| function_typical            | ≤ 11.25°    | 1.93°     | tt only          | function  | extracted | met     |
-| function                    | ≤ 11.25°    | 1.93°     | 5.75° ff_cold    | function  | extracted | met     |
+| function_typical            | ≤ 11.25°    | 1.92°     | tt only          | function  | extracted | met     |
+| function                    | ≤ 11.25°    | 1.92°     | 5.73° ff_cold    | function  | extracted | met     |
 | rms_phase_error             | ≤ 8°        | 3.89°     | 6.02° ff_cold    | sparams   | extracted | met     |
 | rms_amplitude_error         | ≤ 1.2 dB    | 0.614 dB  | 1.003 dB ss_hot  | sparams   | extracted | met     |
 | noise_figure (85 C)         | ≤ 12.5 dB   | 10.46 dB  | 11.78 dB ss_hot  | noise     | extracted | met     |
@@ -59,7 +59,7 @@ with those transistors. The worst corner is given with the typical one.
 | settling, 0 to 15           | ≤ 10 ns     | 3.38 ns   | 3.38 ns tt       | switching | extracted | met     |
 | phase_sigma_180, 30 samples | ≤ 2°        | 0.015°    | tt only          | mismatch  | extracted | met     |
 | supply_current              | ≤ 1 µA      | 0.037 µA  | tt only          | idle      | extracted | met     |
-| model_agreement             | ≤ 1.5°      | 0.65°     | 0.86° ss_hot     | model     | model     | met     |
+| model_agreement             | ≤ 1.5°      | 0.045°    | 0.065° ss_cold   | model     | model     | met     |
 | input_p1db (stretch)        | ≥ +5 dBm    | +1.26 dBm | tt only          | linearity | extracted | missed  |
 | rms_phase_error (stretch)   | ≤ 5°        | 3.89°     | 6.02° ff_cold    | sparams   | extracted | missed at ss_hot and ff_cold |
 
@@ -99,15 +99,14 @@ rfin, rfout, vdd and vss are as in badsel, and the state pins are below.
 State n is the word b4 b3 b2 b1 b0, and its ideal phase is n × 11.25
 degrees behind state 0. The rows are those of badsel over 32 states, with
 the function rows held to half the step (5.625 degrees) and settling timed
-from 0 to 31. The figures below are from `signoff run signoff/badsel5.toml`
-on 6d9a036 with its sparams bench taken again on 9f3691d (the first run's
-tt deck was stopped by the machine's memory limit, design notes, section
-30), every figure on the extracted cores.
+from 0 to 31. The figures below are from .ci/run (`signoff run
+signoff/badsel5.toml` in `make check`) on commit b0f3a93 in a clean clone,
+every figure on the extracted cores except model_agreement.
 
 | Row                         | Limit       | tt        | Worst             | Bench     | Status  |
 |-----------------------------|-------------|-----------|-------------------|-----------|---------|
-| function_typical            | ≤ 5.625°    | 3.57°     | tt only           | function  | met     |
-| function                    | ≤ 5.625°    | 3.57°     | 5.17° ss_hot      | function  | met     |
+| function_typical            | ≤ 5.625°    | 3.58°     | tt only           | function  | met     |
+| function                    | ≤ 5.625°    | 3.58°     | 5.15° ss_hot      | function  | met     |
 | rms_phase_error             | ≤ 8°        | 4.73°     | 6.86° ss_hot      | sparams   | met     |
 | rms_amplitude_error         | ≤ 1.2 dB    | 0.582 dB  | 0.993 dB ss_hot   | sparams   | met     |
 | noise_figure (85 C)         | ≤ 12.5 dB   | 10.64 dB  | 12.01 dB ss_hot   | noise     | met     |
@@ -115,7 +114,7 @@ tt deck was stopped by the machine's memory limit, design notes, section
 | settling, 0 to 31           | ≤ 10 ns     | 3.38 ns   | 3.38 ns tt        | switching | met     |
 | phase_sigma_180, 30 samples | ≤ 2°        | 0.015°    | tt only           | mismatch  | met     |
 | supply_current              | ≤ 1 µA      | 0.040 µA  | tt only           | idle      | met     |
-| model_agreement             | ≤ 1.5°      | 0.137°    | 0.160° ss_cold    | model     | met     |
+| model_agreement             | ≤ 1.5°      | 0.050°    | 0.071° ss_cold    | model     | met     |
 | input_p1db (stretch)        | ≥ +5 dBm    | +1.28 dBm | tt only           | linearity | missed  |
 | rms_phase_error (stretch)   | ≤ 5°        | 4.73°     | 6.86° ss_hot      | sparams   | missed at ss_cold, ss_hot and ff_cold |
 
