@@ -990,6 +990,6 @@ and 5.75). .ci/run on b0f3a93 then took 18 min 44 s and 104.0 CPU-minutes
 (design review, section 6).
 
 A shorter switching hold was also tried, 12 ns instead of 16 ns for both
-steps. badsel's step back from 15 to 0 at ss_cold still moved 0.886 degrees in
+steps. The step of badsel back from 15 to 0 at ss_cold still moved 0.886 degrees in
 the last 4 ns of its hold, which the post takes as a failure to rest, so
 the hold stays at 16 ns.
