@@ -34,7 +34,7 @@ VECTORS        = ("v(rfout)",) + PINS
 
 # From its operating point the output tone of every code comes within 0.025
 # degree of its final phase 0.5 ns after t = 0 on both tops (lead_in and
-# lead_in5 benches of design/records.toml, 4 ns lead-in), a hundredth of
+# lead_in5 benches of design/records.toml, 4 ns lead-in), a twentieth of
 # the function margin. The short lead-in keeps both tops inside the CPU
 # budget of CI.
 LEAD = 0.5e-9
