@@ -479,6 +479,11 @@ whole run, wall                 30 min       21 min 1 s           18 min 44 s
 whole run, CPU                  120 min      135.2 min            104.0 min
 ==============================  ===========  ===================  ===================
 
+A third run on 174d2a4, which changed documents and one comment only,
+took 17 min 26 s and 94.6 CPU-minutes (spec 340 and 488 s, faults 20 and
+23 s, blocks 126 s, make check 914 s), every configuration SIGNOFF PASS
+with the same figures.
+
 Side by side, up to twenty ngspice processes shared the eight cores, and
 each function deck of badsel5 took 16.7 s of CPU against 12.3 s alone, so
 the run broke the CPU budget while saving only two minutes of wall time.
