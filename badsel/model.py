@@ -737,8 +737,8 @@ def bench(top: Top) -> int:
     check_states(transistor_s21, "transistors", states=states)
     check_states(stack(band, 1, 0), "model band", states=states)
     difference = agreement(model_s21, transistor_s21)
-    model_phase = measure.relative_phase_deg(model_s21, bits=_bits(states))
-    transistor_phase = measure.relative_phase_deg(transistor_s21, bits=_bits(states))
+    model_phase = measure.relative_phase_deg(model_s21, bits=top.bits)
+    transistor_phase = measure.relative_phase_deg(transistor_s21, bits=top.bits)
 
     print("state  transistors_deg  model_deg  difference_deg  transistors_db  model_db  (13.6 GHz)")
     for state in range(states):
@@ -746,12 +746,12 @@ def bench(top: Top) -> int:
               f"{difference[state]:14.3f}  {loss_db(transistor_s21)[state]:14.3f}  "
               f"{loss_db(model_s21)[state]:8.3f}")
 
-    rms, _ = measure.rms_phase_error_deg(stack(band, 1, 0), bits=_bits(states))
+    rms, _ = measure.rms_phase_error_deg(stack(band, 1, 0), bits=top.bits)
     print(f"phase_agreement_deg = {np.max(np.abs(difference)):.6g}")
     print(f"loss_agreement_db = {np.max(np.abs(loss_db(model_s21) - loss_db(transistor_s21))):.6g}")
     print(f"rms_phase_error_deg = {rms:.6g}")
     print(f"transistor_rms_state_error_deg = "
-          f"{np.sqrt(np.mean(measure.phase_error_deg(transistor_s21, bits=_bits(states))**2)):.6g}")
+          f"{np.sqrt(np.mean(measure.phase_error_deg(transistor_s21, bits=top.bits)**2)):.6g}")
     return 0
 
 
@@ -867,7 +867,7 @@ def sweep(top: Top) -> int:
         print(f"agreement_{name}ghz_deg = {np.max(np.abs(difference)):.6g}")
 
     frequency = wide[0].f
-    error = measure.phase_error_deg(stack(wide, 1, 0), bits=_bits(states))
+    error = measure.phase_error_deg(stack(wide, 1, 0), bits=top.bits)
     rms = np.sqrt(np.mean(error**2, axis=0))
     band = (frequency >= BAND[0] - 1) & (frequency <= BAND[1] + 1)
     print(f"rms_phase_error_band_deg = {rms[band].max():.6g}")
