@@ -629,7 +629,8 @@ The rows of the five-bit mode are those of the specification over 32
 states, with the function rows held to half the step and settling timed
 from word 0 to 31. The table gives each row at every corner from .ci/run
 (``signoff run signoff/badsel5.toml``) on commit b0f3a93 in a clean clone,
-all on the extracted cores except model_agreement.
+all on the extracted cores with every switch unit on the RF card, except
+model_agreement, which compares the Verilog-A model with them.
 
 =========================  ===========  ========  ========  ========  ========
 Row                        Limit        tt        ss_cold   ss_hot    ff_cold

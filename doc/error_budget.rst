@@ -343,7 +343,7 @@ carry only their spirals, recentred on the 32-state table (design notes,
 section 29). The bits alone at every corner are listed below as step,
 loss in the reference and delay states, and worst return loss over the
 band and both states (``signoff sim signoff/badsel5.toml bits --corner C``
-on 340f8d8, extracted cores).
+on 340f8d8, extracted cores, switch units on the RF card).
 
 =========  ================  ================  ================  ================  ================
 Corner     11.25             22.5              45                90                180

@@ -101,7 +101,8 @@ degrees behind state 0. The rows are those of badsel over 32 states, with
 the function rows held to half the step (5.625 degrees) and settling timed
 from 0 to 31. The figures below are from .ci/run (`signoff run
 signoff/badsel5.toml` in `make check`) on commit b0f3a93 in a clean clone,
-every figure on the extracted cores except model_agreement.
+every figure on the extracted cores with each switch unit on the RF card,
+except model_agreement.
 
 | Row                         | Limit       | tt        | Worst             | Bench     | Status  |
 |-----------------------------|-------------|-----------|-------------------|-----------|---------|
