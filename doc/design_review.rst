@@ -482,7 +482,9 @@ whole run, CPU                  120 min      135.2 min            104.0 min
 A third run on 174d2a4, which changed documents and one comment only,
 took 17 min 26 s and 94.6 CPU-minutes (spec 340 and 488 s, faults 20 and
 23 s, blocks 126 s, make check 914 s), every configuration SIGNOFF PASS
-with the same figures.
+with the same figures. A fourth on 6ad3314, after the model bench took
+its bit count from its top, took 18 min 4 s and 98.7 CPU-minutes (make
+check 951 s), every configuration SIGNOFF PASS.
 
 Side by side, up to twenty ngspice processes shared the eight cores, and
 each function deck of badsel5 took 16.7 s of CPU against 12.3 s alone, so
