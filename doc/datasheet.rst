@@ -151,6 +151,12 @@ Input P1dB (stretch)                ≥ +5 dBm     +1.26 dBm   tt only          
 RMS phase error (stretch)           ≤ 5°         3.89°       6.02° ff_cold     extracted  sparams
 ==================================  ===========  ==========  ================  =========  =========
 
+The worst corner is taken over the four sign-off corners. Inside the
+operating conditions of section 4, the RMS phase error is largest at the
+ss process, 85 °C and 1.32 V, just under the limit. That condition lies
+outside the sign-off corners and the crossings record, so no figure from
+a recorded run is given for it.
+
 The two stretch rows are missed (section 16). Further figures without a
 limit are listed below.
 
@@ -648,6 +654,13 @@ model_agreement            ≤ 1.5°       0.050°    0.071°    0.038°    0.03
 input_p1db (stretch)       ≥ +5 dBm     +1.28     tt only   tt only   tt only
 =========================  ===========  ========  ========  ========  ========
 
+These rows hold at the four sign-off corners. At the ss process and 85 °C
+with vdd of 1.20 V or more, the RMS phase error of the five-bit mode
+exceeds 8 degrees at the top of the band, so the mode is not specified over
+the whole supply range. Sign-off runs the ss process at 85 °C only at
+1.08 V, and the crossings record holds no five-bit case, so no figure from
+a recorded run is given for those conditions.
+
 The worst state error of the function bench, 5.15 degrees at ss_hot, is
 0.43 degrees above the 32-state AC table at 13.6 GHz, and it leaves 0.48
 degrees against half the step. core_11 is signed off in its own
@@ -687,14 +700,17 @@ Core area of the bit                    3801 µm²                5320 µm²
 Spirals of the bit                      7                       10
 ======================================  ======================  ======================
 
-The variant meets every row at every corner, but with less margin than
-the merged bit in phase error (0.20 against 1.98 degrees), return loss
-(0.35 against 1.49 dB) and noise figure (0.15 against 0.72 dB), and it
-takes 40 % more core area. Only its amplitude error is better, because its
-two sections' losses differ little. The product keeps the merged bit. Note
-that the variant's bit alone reflects strongly (7.06 dB), which its
-neighbours cancel in the cascade, so it can't be used as a stand-alone
-block.
+The variant meets every row at the four sign-off corners, but misses the
+RMS phase error at crossings of the supply and temperature ranges (ss at
+27 °C and above with vdd above 1.08 V, ff at −40 °C with vdd below 1.32 V)
+and the return loss at ss, 1.32 V and 85 °C. At the sign-off corners it
+has less margin than the merged bit in phase error (0.20 against 1.98
+degrees), return loss (0.35 against 1.49 dB) and noise figure (0.15
+against 0.72 dB), and it takes 40 % more core area. Only its amplitude
+error is better, because its two sections' losses differ little. The
+product keeps the merged bit. Note that the variant's bit alone reflects
+strongly (7.06 dB), which its neighbours cancel in the cascade, so it
+can't be used as a stand-alone block.
 
 16. Open items
 ==============
@@ -716,8 +732,10 @@ nothing, and the third is the drawn spirals' figure of merit.
 
 The five-bit mode adds two stretch rows of its own, missed for the same
 reasons (+1.28 dBm at tt, and 5.11, 6.86 and 5.62 degrees RMS at ss_cold,
-ss_hot and ff_cold against 5), and its own bits have no drawn-spiral view
-yet. Each stands in signoff/pending.
+ss_hot and ff_cold against 5), its RMS phase error exceeds the limit at the
+ss process, 85 °C and vdd of 1.20 V or more (section 14), and its own bits
+have no drawn-spiral view yet. Each stands in signoff/pending, as do the
+crossings that the two-section variant misses (section 15).
 
 Note that the spirals are lumped models with a Q of 15 outside the drawn
 cores. Their layout and its extraction are not part of this IP, and the

@@ -559,6 +559,13 @@ covers it.
        corners-record`` on 0d65fa8: slowest 0 to 15 settling 5.59 ns at
        ff_passive_wcs, slowest 15 to 0 6.18 ns at ss_cold, input P1dB
        +1.03 dBm at ss_hot to +2.67 dBm at ss_cold.
+   * - D10
+     - Datasheet and README took the sign-off corners for the operating
+       range. badsel5 misses rms_phase_error at ss, 85 °C above 1.08 V,
+       and the variant misses rows at crossings.
+     - misstates the datasheet
+     - Statements narrowed, misses listed in signoff/pending.
+     - None recorded.
 
 8. Findings on the spiral-capacitance plan
 ==========================================
@@ -700,8 +707,8 @@ checked against its run before the plan was fixed. No limit was eased.
      - ``make cascade`` on 0ef532d (design/cascade.txt). With the
        product's spirals the benches reproduced 12.31 dB at ss_hot and
        9.01° at ff_cold. After three attempts on its spirals (design
-       notes, section 32) the variant meets every row at every corner,
-       with 7.80° at ff_cold, 9.35 dB of return loss and a noise figure of
+       notes, section 32) the variant meets every row at the four
+       sign-off corners, with 7.80° at ff_cold, 9.35 dB of return loss and a noise figure of
        12.35 dB at ss_hot, but only by sharing the step about 38 and 136
        degrees, and with less margin than the merged bit.
    * - E5

@@ -63,6 +63,11 @@ with those transistors. The worst corner is given with the typical one.
 | input_p1db (stretch)        | ≥ +5 dBm    | +1.26 dBm | tt only          | linearity | extracted | missed  |
 | rms_phase_error (stretch)   | ≤ 5°        | 3.89°     | 6.02° ff_cold    | sparams   | extracted | missed at ss_hot and ff_cold |
 
+The worst corner is taken over the four sign-off corners. Inside the
+operating conditions, the RMS phase error is largest at the ss process,
+85 °C and 1.32 V, just under the limit, a condition that no recorded run
+of the project covers.
+
 The insertion loss at 13.6 GHz and tt is 6.7 to 8.9 dB over the 16 states
 (sparams). The datasheet gives the spread of these figures between the
 PDK's own readings of the drawn switches. Each drawn core has its own
@@ -118,6 +123,11 @@ except model_agreement.
 | model_agreement             | ≤ 1.5°      | 0.050°    | 0.071° ss_cold    | model     | met     |
 | input_p1db (stretch)        | ≥ +5 dBm    | +1.28 dBm | tt only           | linearity | missed  |
 | rms_phase_error (stretch)   | ≤ 5°        | 4.73°     | 6.86° ss_hot      | sparams   | missed at ss_cold, ss_hot and ff_cold |
+
+These rows hold at the four sign-off corners. At the ss process and 85 °C
+with vdd of 1.20 V or more, the RMS phase error of the five-bit mode exceeds
+8 degrees at the top of the band, so the mode is not specified over the
+whole supply range.
 
 core_11 has its own configuration (`signoff run signoff/core_11.toml`,
 SIGNOFF PASS on 35898b9): 1158 µm², DRC clean, LVS matched, and the step
