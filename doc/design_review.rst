@@ -484,7 +484,13 @@ took 17 min 26 s and 94.6 CPU-minutes (spec 340 and 488 s, faults 20 and
 23 s, blocks 126 s, make check 914 s), every configuration SIGNOFF PASS
 with the same figures. A fourth on 6ad3314, after the model bench took
 its bit count from its top, took 18 min 4 s and 98.7 CPU-minutes (make
-check 951 s), every configuration SIGNOFF PASS.
+check 951 s), every configuration SIGNOFF PASS. A fifth on 9e24828, which
+changed documents and the pending list only, read SIGNOFF PASS on every
+configuration with the same figures, but took 41 min 35 s and 228.2
+CPU-minutes (spec 741 and 1297 s, faults 45 and 52 s, blocks 233 s, make
+check 2232 s), over both budgets. Its pytest stage took 11.4 s against 5 s,
+so its machine took about twice as long for each step as that of
+6ad3314, and the benches were unchanged.
 
 Side by side, up to twenty ngspice processes shared the eight cores, and
 each function deck of badsel5 took 16.7 s of CPU against 12.3 s alone, so
