@@ -714,9 +714,10 @@ checked against its run before the plan was fixed. No limit was eased.
        product's spirals the benches reproduced 12.31 dB at ss_hot and
        9.01° at ff_cold. After three attempts on its spirals (design
        notes, section 32) the variant meets every row at the four
-       sign-off corners, with 7.80° at ff_cold, 9.35 dB of return loss and a noise figure of
-       12.35 dB at ss_hot, but only by sharing the step about 38 and 136
-       degrees, and with less margin than the merged bit.
+       sign-off corners, with 7.80° at ff_cold, 9.35 dB of return loss
+       and a noise figure of 12.35 dB at ss_hot, but only by sharing the
+       step about 38 and 136 degrees, and with less margin than the
+       merged bit.
    * - E5
      - The fifth bit's loss allowance is 0.65 dB, not 0.75, because the
        noise bench reads 0.08 dB above the passive formula.
