@@ -328,7 +328,7 @@ touchstone: netlists layout
 # Tests and sign-off
 # ============================================================================
 
-test: model
+test: model layout
 	$(PYTHON) -m pytest -q
 
 signoff: netlists layout model

@@ -376,7 +376,11 @@ match and the step error of its bit alone on the extracted core at every
 corner. Every switch is a row of 10 µm single-finger units (8 µm in the
 shunt switches of core_22), each in its own substrate ring, with ground
 bars on Metal1 to Metal5 outside the rows and vss pins on Metal5 at both
-ends of the core. The areas and wiring come from ``signoff run
+ends of the core. The kit's deck measures the spaces beside wide lines
+(M1.e, M1.f, Mn.e, Mn.f) between a metal's wide part and the rest of it as
+two layers, which passes a gap inside one polygon (design notes, section
+34); layout/wide_space.py measures those gaps on Metal1 to Metal5 of every
+core in the tests. The areas and wiring come from ``signoff run
 signoff/core_NN.toml`` on commit b42f0c1, and on 35898b9 for core_11.
 
 =========  ==========  ===========  ====================

@@ -993,3 +993,22 @@ A shorter switching hold was also tried, 12 ns instead of 16 ns for both
 steps. The step of badsel back from 15 to 0 at ss_cold still moved 0.886 degrees in
 the last 4 ns of its hold, which the post takes as a failure to rest, so
 the hold stays at 16 ns.
+
+34. The bypass cap beside the ground spine
+==========================================
+
+In core_22 and core_45 the Metal5 bottom plate of the bypass cap, 21.2 µm
+wide, stood 0.5 µm from the ground spine over a run of 21.2 µm, under the
+0.6 µm that M5.f asks beside a line wider than 10 µm. The plate and the
+spine are one vss polygon, joined through the strap below the cap, and the
+kit's deck measures M5.f between the wide part of a metal and the rest of
+it as two layers, which passes a gap inside one polygon: the sign-off's
+DRC and the kit's run_drc.py, deep and flat, reported no error. The cap
+and the inverter under it now stand 0.8 µm from the spine, which adds
+11.5 µm² to core_22 and 12.6 µm² to core_45 and moves no extracted
+capacitance of the RF nets by more than 4 aF (``signoff run
+signoff/core_NN.toml --only pex`` before and after). layout/wide_space.py
+measures these gaps inside one polygon on Metal1 to Metal5 with the kit's
+values; the tests run it on the five drawn cores, and core_22's planted
+fault (tests/faults/narrow_cap_gap.patch) puts the 0.5 µm gap back and is
+caught by it.

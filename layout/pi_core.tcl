@@ -187,9 +187,11 @@ hline $column1 $ctl_x [lindex $r3 0]
 
 # The cap stands in the top right corner over the resistors, and the
 # inverter under it. Both return to the lower vss pin by their own Metal5
-# strap.
+# strap. The cap's Metal5 plate, wider than 10 um, keeps 0.8 um from the
+# spine beside it, over the kit's 0.6 um for such a plate (Mn.f); the two
+# are one vss polygon, joined by the strap below the cap.
 set cap_half   [expr {$bypass / 2.0 + 0.6}]
-set inverter_x [expr {$spine_right + 0.5 + $cap_half}]
+set inverter_x [expr {$spine_right + 0.8 + $cap_half}]
 set cap_y      [expr {$array_top - 0.2 - $cap_half}]
 set cap_bottom [expr {$cap_y - $cap_half}]
 device C1 cap_cmim 0 $inverter_x $cap_y w $bypass l $bypass

@@ -212,7 +212,7 @@ made them.
 | Path                    | Contents                                                |
 |-------------------------|---------------------------------------------------------|
 | xschem/core_*.sch       | the five leaf cores: switches, gate resistors, inverter, bypass |
-| layout/                 | Magic scripts of the five cores, GDS post-processing    |
+| layout/                 | Magic scripts of the five cores, GDS post-processing, the check of wide-line spaces inside one polygon |
 | spice/                  | spiral, the bits with their leads, the four-bit and five-bit tops, the cascaded-90 variant |
 | spice/tops/             | each top as the benches see it (dut, its bits alone, bits) |
 | benches/                | testbench bodies (.inc), the decks of each top, Python posts |
