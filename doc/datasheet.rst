@@ -381,14 +381,15 @@ ends of the core. The kit's deck measures the spaces beside wide lines
 two layers, which passes a gap inside one polygon (design notes, section
 34); layout/wide_space.py measures those gaps on Metal1 to Metal5 of every
 core in the tests. The areas and wiring come from ``signoff run
-signoff/core_NN.toml`` on commit b42f0c1, and on 35898b9 for core_11.
+signoff/core_NN.toml`` on commit b42f0c1, on 35898b9 for core_11 and on
+93a11f7 for core_22 and core_45.
 
 =========  ==========  ===========  ====================
 Core       Area        Wiring       Step error, worst
 =========  ==========  ===========  ====================
 core_11    1158 µm²    66 fF        2.37° ff_cold
-core_22    1144 µm²    64 fF        1.14° ff_cold
-core_45    1770 µm²    125 fF       0.61° ff_cold
+core_22    1156 µm²    64 fF        1.14° ff_cold
+core_45    1782 µm²    125 fF       0.61° ff_cold
 core_90    2660 µm²    274 fF       1.76° ff_cold
 core_180   3801 µm²    394 fF       2.72° ff_cold
 =========  ==========  ===========  ====================

@@ -73,13 +73,14 @@ The insertion loss at 13.6 GHz and tt is 6.7 to 8.9 dB over the 16 states
 PDK's own readings of the drawn switches. Each drawn core has its own
 configuration, in which DRC, LVS and the step error of its bit alone (bench
 bit) are judged on the extracted core at every corner (`signoff run
-signoff/core_NN.toml` on commit b42f0c1).
+signoff/core_NN.toml` on commit b42f0c1, on 93a11f7 for core_22 and
+core_45).
 
 | Core     | Area        | Wiring   | Step error, worst  | Sign-off |
 |----------|-------------|----------|--------------------|----------|
 | core_11  | 1158 µm²    | 66 fF    | 2.37° ff_cold      | PASS (35898b9) |
-| core_22  | 1144 µm²    | 64 fF    | 1.14° ff_cold      | PASS     |
-| core_45  | 1770 µm²    | 125 fF   | 0.61° ff_cold      | PASS     |
+| core_22  | 1156 µm²    | 64 fF    | 1.14° ff_cold      | PASS (93a11f7) |
+| core_45  | 1782 µm²    | 125 fF   | 0.61° ff_cold      | PASS (93a11f7) |
 | core_90  | 2660 µm²    | 274 fF   | 1.76° ff_cold      | PASS     |
 | core_180 | 3801 µm²    | 394 fF   | 2.72° ff_cold      | PASS     |
 
