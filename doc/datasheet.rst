@@ -125,7 +125,7 @@ ff_cold    ff       1.32 V  −40 °C   bcs, bcs
 
 The table below gives every row of the specification with its limit, its
 typical figure (tt) and its worst corner. Every figure comes from
-.ci/run (``signoff run signoff/badsel.toml``) on commit b0f3a93 in a clean
+.ci/run (``signoff run signoff/badsel.toml``) on commit 95f47d9 in a clean
 clone with an empty HOME.
 Phase error is taken against ideal steps relative to state 0, amplitude
 error about the mean loss of the 16 states, and every error is untrimmed.
@@ -639,14 +639,14 @@ b4       input   180-degree bit
 The rows of the five-bit mode are those of the specification over 32
 states, with the function rows held to half the step and settling timed
 from word 0 to 31. The table gives each row at every corner from .ci/run
-(``signoff run signoff/badsel5.toml``) on commit b0f3a93 in a clean clone,
+(``signoff run signoff/badsel5.toml``) on commit 95f47d9 in a clean clone,
 all on the extracted cores with every switch unit on the RF card, except
 model_agreement, which compares the Verilog-A model with them.
 
 =========================  ===========  ========  ========  ========  ========
 Row                        Limit        tt        ss_cold   ss_hot    ff_cold
 =========================  ===========  ========  ========  ========  ========
-function                   ≤ 5.625°     3.58°     3.82°     5.15°     4.02°
+function                   ≤ 5.625°     3.58°     3.82°     5.14°     4.02°
 rms_phase_error            ≤ 8°         4.73°     5.11°     6.86°     5.62°
 rms_amplitude_error        ≤ 1.2 dB     0.58 dB   0.71 dB   0.99 dB   0.45 dB
 noise_figure, 85 C         ≤ 12.5 dB    10.64 dB  11.96 dB  12.01 dB  10.01 dB
@@ -666,8 +666,8 @@ the whole supply range. Sign-off runs the ss process at 85 °C only at
 1.08 V, and the crossings record holds no five-bit case, so no figure from
 a recorded run is given for those conditions.
 
-The worst state error of the function bench, 5.15 degrees at ss_hot, is
-0.43 degrees above the 32-state AC table at 13.6 GHz, and it leaves 0.48
+The worst state error of the function bench, 5.14 degrees at ss_hot, is
+0.42 degrees above the 32-state AC table at 13.6 GHz, and it leaves 0.48
 degrees against half the step. core_11 is signed off in its own
 configuration (section 10), and the fifth bit alone reads 12.73 to 13.62
 degrees, 0.47 to 0.56 dB in its reference state and 17.0 dB or more of

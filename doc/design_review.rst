@@ -490,7 +490,13 @@ configuration with the same figures, but took 41 min 35 s and 228.2
 CPU-minutes (spec 741 and 1297 s, faults 45 and 52 s, blocks 233 s, make
 check 2232 s), over both budgets. Its pytest stage took 11.4 s against 5 s,
 so its machine took about twice as long for each step as that of
-6ad3314, and the benches were unchanged.
+6ad3314, and the benches were unchanged. A sixth on 95f47d9, after the
+bypass cap of core_22 and core_45 moved 0.3 µm from the ground spine,
+took 22 min 45 s and 126.5 CPU-minutes (spec 459 and 645 s, faults 26
+and 25 s, blocks 144 s, pytest 7.0 s, make check 1215 s), inside the wall
+time and over the CPU budget. Every configuration read SIGNOFF PASS with
+the figures of b0f3a93 at the printed precision, except the function row
+of badsel5 at ss_hot, 5.14 degrees against 5.15.
 
 Side by side, up to twenty ngspice processes shared the eight cores, and
 each function deck of badsel5 took 16.7 s of CPU against 12.3 s alone, so

@@ -41,7 +41,7 @@ behind state 0.
 ## 2. Results
 
 The figures below are from .ci/run (`signoff run signoff/badsel.toml` in
-`make check`) on commit b0f3a93 in a clean clone. The four cores are drawn and extracted, so every
+`make check`) on commit 95f47d9 in a clean clone. The four cores are drawn and extracted, so every
 figure comes from the extracted cores, one device of the PDK's RF
 transistor model for each ringed single-finger unit with Magic's wiring
 capacitance, and the spirals, their leads and the wires between bits as
@@ -106,14 +106,14 @@ State n is the word b4 b3 b2 b1 b0, and its ideal phase is n × 11.25
 degrees behind state 0. The rows are those of badsel over 32 states, with
 the function rows held to half the step (5.625 degrees) and settling timed
 from 0 to 31. The figures below are from .ci/run (`signoff run
-signoff/badsel5.toml` in `make check`) on commit b0f3a93 in a clean clone,
+signoff/badsel5.toml` in `make check`) on commit 95f47d9 in a clean clone,
 every figure on the extracted cores with each switch unit on the RF card,
 except model_agreement.
 
 | Row                         | Limit       | tt        | Worst             | Bench     | Status  |
 |-----------------------------|-------------|-----------|-------------------|-----------|---------|
 | function_typical            | ≤ 5.625°    | 3.58°     | tt only           | function  | met     |
-| function                    | ≤ 5.625°    | 3.58°     | 5.15° ss_hot      | function  | met     |
+| function                    | ≤ 5.625°    | 3.58°     | 5.14° ss_hot      | function  | met     |
 | rms_phase_error             | ≤ 8°        | 4.73°     | 6.86° ss_hot      | sparams   | met     |
 | rms_amplitude_error         | ≤ 1.2 dB    | 0.582 dB  | 0.993 dB ss_hot   | sparams   | met     |
 | noise_figure (85 C)         | ≤ 12.5 dB   | 10.64 dB  | 12.01 dB ss_hot   | noise     | met     |
