@@ -11,7 +11,8 @@ import pytest
 
 ROOT   = pathlib.Path(__file__).resolve().parent.parent
 SCRIPT = ROOT / "layout" / "wide_space.py"
-CORES  = ["core_11", "core_22", "core_45", "core_90", "core_180"]
+# The drawn cores, as make layout finds their scripts
+CORES  = sorted(script.stem for script in (ROOT / "layout").glob("core_*.tcl"))
 METAL5 = (67, 0)
 
 
@@ -66,6 +67,7 @@ def test_a_check_that_cannot_run_fails(tmp_path, case):
 
 
 def test_drawn_cores_keep_the_wide_line_spaces():
+    assert len(CORES) == 5, CORES
     paths = [ROOT / "build" / "layout" / f"{core}.gds" for core in CORES]
     missing = [path.name for path in paths if not path.is_file()]
     assert not missing, f"make layout draws {', '.join(missing)}"
